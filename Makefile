@@ -1,0 +1,47 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias cmref ls_up rx_core drv_predrv drv_core cmfb_amp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+STIMULI := build/stim/prbs2.inc build/stim/trim.inc
+CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CORNER ?= tt_3v3_27
+
+.PHONY: all build netlist stimuli prbs measure-test test clean
+all: prbs
+
+build: netlist stimuli
+netlist: $(NETLISTS)
+stimuli: $(STIMULI)
+
+# XSCHEM NETLISTS
+# Several xschem runs started together lose netlists unless undo stays in memory.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) -N $*.spice $*.sch
+	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# BENCH STIMULI
+build/stim/prbs2.inc: measure/prbs.py
+	@mkdir -p $(@D)
+	python3 -m measure.prbs --periods 2 $@
+
+build/stim/trim.inc: measure/trim.py
+	@mkdir -p $(@D)
+	python3 -m measure.trim stimulus $@
+
+# MAIN JOB
+prbs: build
+	signoff sim signoff/enarep.toml prbs --corner $(CORNER)
+
+# CHECKS
+measure-test:
+	python3 -m pytest -q tests
+
+test: build measure-test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+enarep power-up in either supply order, then PRBS7
+.param rate=400e6 vcm=1.2 vid=0.1 order=0 prbs_t0=22u
+
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/enarep.sp
+
+* SUPPLY RAMPS, 10 US EACH, ORDER 0 RAISES VDD FIRST
+vvdd vdd 0 pwl(0 0 {1n+order*10u} 0 {10u+order*10u} {vdd})
+vvddl vddl 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl})
+ibias 0 ibias 20u
+
+* HOST HOLDS PD HIGH UNTIL 21 US, TRIM AT CODE 8
+vpd pd 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl} 21u {vddl} 21.001u 0)
+vtrim3 trim3 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl})
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* PRBS7 THROUGH 50 OHM PER SIDE
+.include $ROOT/build/stim/prbs2.inc
+rsrc_p prbs_p inp 50
+rsrc_n prbs_n inn 50
+
+xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+
+* LOADS
+rload_a oap oan 100
+cload_ap oap 0 10p
+cload_an oan 0 10p
+rload_b obp obn 100
+cload_bp obp 0 10p
+cload_bn obn 0 10p
+
+* The ramps need a maximum step, or ngspice holds the step near tstep for 20 us.
+.options method=gear reltol=1e-4
+.tran 1n {prbs_t0+254/rate+5n} 0 2n
+
+.control
+save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
+run
+let vin = v(inp) - v(inn)
+let voa = v(oap) - v(oan)
+let vob = v(obp) - v(obn)
+set wr_singlescale
+set wr_vecnames
+wrdata prbs.txt vin voa vob
+.endc
+.end

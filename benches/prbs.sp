@@ -1,0 +1,49 @@
+enarep PRBS7 repeat through both drivers
+.param rate=400e6 vcm=1.2 vid=0.1 prbs_t0=2n
+
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/enarep.sp
+
+* SUPPLIES AND HOST
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+ibias 0 ibias 20u
+vpd pd 0 0
+vtrim3 trim3 0 {vddl}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* PRBS7 THROUGH 50 OHM PER SIDE, NO TERMINATION
+.include $ROOT/build/stim/prbs2.inc
+rsrc_p prbs_p inp 50
+rsrc_n prbs_n inn 50
+
+xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+
+* LOADS
+rload_a oap oan 100
+cload_ap oap 0 10p
+cload_an oan 0 10p
+rload_b obp obn 100
+cload_bp obp 0 10p
+cload_bn obn 0 10p
+
+.options method=gear reltol=1e-4
+.tran 10p {prbs_t0+254/rate+5n}
+.meas tran ivdd avg i(vvdd) from={prbs_t0+127/rate} to={prbs_t0+254/rate}
+.meas tran ivddl avg i(vvddl) from={prbs_t0+127/rate} to={prbs_t0+254/rate}
+
+.control
+save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl)
+run
+let idd_ma = -1e3 * (ivdd + ivddl)
+echo "idd_ma = $&idd_ma"
+let vin = v(inp) - v(inn)
+let voa = v(oap) - v(oan)
+let vob = v(obp) - v(obn)
+set wr_singlescale
+set wr_vecnames
+wrdata prbs.txt vin voa vob
+.endc
+.end

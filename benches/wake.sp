@@ -1,0 +1,49 @@
+enarep wake-up from power-down with 200 MHz clock data
+.param vcm=1.2 vid=0.1 t_wake=300n
+
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/enarep.sp
+
+* SUPPLIES AND HOST
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+ibias 0 ibias 20u
+vpd pd 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
+vtrim3 trim3 0 {vddl}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* 200 MHZ CLOCK THROUGH 50 OHM PER SIDE
+vclk_p clk_p 0 pulse({vcm-vid/2} {vcm+vid/2} 1n 375p 375p 2.125n 5n)
+vclk_n clk_n 0 pulse({vcm+vid/2} {vcm-vid/2} 1n 375p 375p 2.125n 5n)
+rsrc_p clk_p inp 50
+rsrc_n clk_n inn 50
+
+xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+
+* LOADS
+rload_a oap oan 100
+cload_ap oap 0 10p
+cload_an oan 0 10p
+rload_b obp obn 100
+cload_bp obp 0 10p
+cload_bn obn 0 10p
+
+.options method=gear reltol=1e-4
+.tran 20p {t_wake+500n}
+
+.control
+save v(pd) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
+run
+let pd = v(pd)
+let vin = v(inp) - v(inn)
+let voa = v(oap) - v(oan)
+let cma = (v(oap) + v(oan)) / 2
+let vob = v(obp) - v(obn)
+let cmb = (v(obp) + v(obn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt pd vin voa cma vob cmb
+.endc
+.end

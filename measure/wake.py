@@ -1,0 +1,83 @@
+"""Wake-up time: from PD falling to the last invalid bit of either output."""
+
+import argparse
+import os
+import statistics
+import sys
+
+from measure.waveform import WaveformError, crossings, fit_grid, match_edges, read_table, value_at
+
+INPUT_HYSTERESIS = 0.02
+OUTPUT_HYSTERESIS = 0.05
+THRESHOLD = 0.1            # V, an LVDS receiver's input threshold
+SETTLED_BITS = 20
+VOD_TOLERANCE = 0.10
+VOCM_TARGET = 1.2
+VOCM_TOLERANCE = 0.06
+
+
+def wake_time(columns):
+    time = columns["time"]
+    pd_high = max(columns["pd"])
+    falls = [when for when, direction in crossings(time, columns["pd"], 0.1 * pd_high, pd_high / 2) if direction < 0]
+    if not falls:
+        raise WaveformError("PD never falls")
+    pd_fall = falls[0]
+
+    edges = crossings(time, columns["vin"], INPUT_HYSTERESIS)
+    if any(a[1] == b[1] for a, b in zip(edges, edges[1:])):
+        raise WaveformError("input edges do not alternate")
+    start, interval = fit_grid([when for when, _ in edges], list(range(len(edges))))
+    last_bit = int((time[-1] - start) / interval) - 2
+    first_bit = int((pd_fall - start) / interval) + 1
+    if last_bit - first_bit < 2 * SETTLED_BITS:
+        raise WaveformError("record too short after PD falls")
+    settle_from = start + (last_bit - SETTLED_BITS) * interval
+
+    samples = {}
+    for name in ("a", "b"):
+        vout, vcm = columns[f"vo{name}"], columns[f"cm{name}"]
+        pairs = match_edges([edge for edge in edges if edge[0] >= settle_from],
+                            crossings(time, vout, OUTPUT_HYSTERESIS))
+        if not pairs:
+            raise WaveformError(f"output {name} does not switch at the end of the record")
+        latency = statistics.median(out - inp for inp, out, _ in pairs)
+        centres = [start + (bit + 0.5) * interval for bit in range(first_bit, last_bit)]
+        levels = [value_at(time, vout, when + latency) for when in centres]
+        settled = statistics.median(abs(level) for level in levels[-SETTLED_BITS:])
+        valid = []
+        for when, level in zip(centres, levels):
+            wanted = value_at(time, columns["vin"], when)
+            right_sign = level * wanted > 0 and abs(level) >= THRESHOLD
+            right_size = abs(abs(level) - settled) <= VOD_TOLERANCE * settled
+            common = value_at(time, vcm, when + latency)
+            valid.append(right_sign and right_size and abs(common - VOCM_TARGET) <= VOCM_TOLERANCE)
+        samples[name] = [(when + latency, ok) for when, ok in zip(centres, valid)]
+
+    last_bad = pd_fall
+    for name, points in samples.items():
+        if not points[-1][1]:
+            raise WaveformError(f"output {name} is not valid at the end of the record")
+        bad = [when for when, ok in points if not ok]
+        if bad:
+            last_bad = max(last_bad, bad[-1])
+    ends = [next(when for when, ok in points if when > last_bad) for points in samples.values()]
+    return max(ends) - pd_fall
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"),
+                        help="wrdata file with time, pd, vin, voa, cma, vob and cmb")
+    args = parser.parse_args(argv)
+    try:
+        t_wake = wake_time(read_table(args.table, ["pd", "vin", "voa", "cma", "vob", "cmb"]))
+    except WaveformError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 2
+    print(f"t_ns = {1e9 * t_wake:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

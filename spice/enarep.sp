@@ -1,0 +1,23 @@
+.subckt enarep VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS PD TRIM3 TRIM2 TRIM1 TRIM0
+
+* CONTROL LEVEL SHIFTERS
+xls_pd PD pd_h pdb_h VDDL VDD VSS ls_up
+xls_trim3 TRIM3 trim_h3 trimb_h3 VDDL VDD VSS ls_up
+xls_trim2 TRIM2 trim_h2 trimb_h2 VDDL VDD VSS ls_up
+xls_trim1 TRIM1 trim_h1 trimb_h1 VDDL VDD VSS ls_up
+xls_trim0 TRIM0 trim_h0 trimb_h0 VDDL VDD VSS ls_up
+
+* BIAS AND COMMON-MODE REFERENCE
+xbias IBIAS pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b VDD VSS bias
+xcmref vref i_cmref pd_h pdb_h VDD VSS cmref
+
+* RECEIVER
+xrx INP INN rx_out rx_outb i_rx pd_h pdb_h VDD VSS rx_core
+
+* DRIVERS
+xdrv_a rx_out rx_outb OAP OAN trim_h3 trim_h2 trim_h1 trim_h0 trimb_h3 trimb_h2 trimb_h1 trimb_h0
++ vref i_dac_a i_cmfb_a pd_h pdb_h VDD VSS drv
+xdrv_b rx_out rx_outb OBP OBN trim_h3 trim_h2 trim_h1 trim_h0 trimb_h3 trimb_h2 trimb_h1 trimb_h0
++ vref i_dac_b i_cmfb_b pd_h pdb_h VDD VSS drv
+
+.ends enarep
