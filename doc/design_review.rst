@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. They worked concrete cases through it by hand and reported faults they could show. Nothing
+was simulated at review. The first table is the result of that review, the second holds the cases
+of a later reading of the plan, and the last column names the row or bench of this project that
+covers each case.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CMFB at 2 pF per output: crossover near 120 MHz with three further poles at three times it
+       leaves 41 degrees of phase margin, under the 50 degree limit.
+     - critical
+     - Extra phase at the highest crossover (code 15, 2 pF, ff_3v6_m40) held to 30 degrees. MIM
+       capacitors across the rppd sense legs cancel the sense pole, and the amplifier and sink
+       poles sit at four times the crossover or higher.
+     - cmfb_pm, cmfb bench at codes 0, 8 and 15 in both data states, 2 pF and 10 pF
+   * - 2
+     - Hysteresis spread: corner, common-mode and mismatch tolerances stacked to 12.7 to 46.7 mV
+       against 15 to 45 mV.
+     - major
+     - Centre 28 mV, corners within 20 % and common mode within 15 %. Stage-1 feedback devices
+       ratioed against the front-end loads from the same bias. P pair in a well at VDD.
+     - hysteresis row, hyst bench with 10 mismatch samples at each corner and common mode
+   * - 3
+     - Trim step: 135 uA units into 99.5 ohm give 13.4 mV, and branch error with PMOS output
+       conductance at 3.6 V pushes it over 14 mV at ff_3v6_85.
+     - major
+     - N = 19 base units of about 130 uA, 12.9 mV a step. DAC units cascoded top and bottom and
+       mirrored from one reference.
+     - trim_lsb, trim_span_up, trim_span_down at every corner
+   * - 4
+     - Output common mode: 6 % between top and bottom DACs leaves 211 uA for the CMFB, 70 mV of
+       error against 60 mV.
+     - major
+     - Top-to-bottom ratio within 1.5 % at code 15 from one reference, so the loop error stays
+       under 22 mV and the total under 42 mV.
+     - vocm row at the trimmed code, own rows vocm_code0 and vocm_code15
+   * - 5
+     - Wake-up at ss_3v0_m40: a 2.5 pF DAC gate line fed by 40 uA takes 75 ns, left out of the
+       sum, and the cmref fallback drew its bias from IBIAS, which is off in sleep.
+     - major
+     - Each line's C dV/I enters the budget. The bias runs 4 times boosted for 40 ns after wake.
+       Serial path 5 + 40 + 80 + 40 = 165 ns.
+     - wakeup row at every corner
+   * - 6
+     - VDD present and VDDL absent: the PD level shifter has both inputs off, leakage moves its
+       node by about 10 mV/us at 85 C, and the macro wakes half way.
+     - major
+     - A weak long-channel hv keeper holds every ls_up toward its sleep state.
+     - startup row in both supply orders, own rows vddl_off_idd and vddl_off_hiz (VDDL at 0 V
+       for 1 ms at ff_3v6_85)
+   * - 7
+     - A 100 ohm termination at the pins halves the 100 mV source behind 50 ohm per side.
+     - major
+     - Benches drive the pins through 50 ohm per side with no termination.
+     - prbs bench, which prints the pin amplitude it measured (vid_pin_mv)
+   * - 8
+     - The powerup bench held its step near tstep over a 10 us ramp, about 15 minutes a run,
+       and fault reruns were not counted in CI time.
+     - major
+     - Ramps run with a 2 ns maximum step, and faults sit on short rows.
+     - CI wall time, recorded in the README at every landing
+
+.. list-table:: Second reading of the plan
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The VOCM budget left out mirror mismatch. With the top DAC's reference 3 % high at code 15
+       the sink absorbs 133 uA and VOCM moves 44 mV, 64 mV with vref and offset.
+     - major
+     - Top and bottom DACs of each driver mirror one reference pin, so a bias branch error moves
+       both together. Mismatch inside the driver is run with fixed seeds.
+     - vocm_mismatch row (own), vocm bench with 10 samples
+   * - 10
+     - The trim bench searches again at every supply and temperature, so drift after a trim at
+       3.3 V and 27 C is never seen.
+     - major
+     - Search at 3.3 V and 27 C for each process, hold that code, and measure at the corner's
+       supply and temperature.
+     - still open, listed in signoff/pending
+   * - 11
+     - The code found in tester mode has no pin and is lost when the tester leaves that mode.
+     - major
+     - Output pins DONE and TRIM_OUT[3:0], and a trim procedure in which the host stores the code
+       and drives it on TRIM_IN.
+     - logic not built, listed in signoff/pending
+   * - 12
+     - A running 50 MHz CLK in sleep draws about 6.6 uA from VDDL, three times the power-down
+       limit, and the pd bench holds no logic.
+     - major
+     - CLK gated by TM ahead of the clock tree, and the logic's transistor-level current at
+       ff_3v6_85 with CLK running added to ipd.
+     - logic not built, listed in signoff/pending
