@@ -29,14 +29,16 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-.options method=gear reltol=1e-4
-.tran 10p {prbs_t0+254/rate+5n}
-.meas tran ivdd avg i(vvdd) from={prbs_t0+127/rate} to={prbs_t0+254/rate}
-.meas tran ivddl avg i(vvddl) from={prbs_t0+127/rate} to={prbs_t0+254/rate}
+.options method=gear
+.tran 100p {prbs_t0+254/rate+5n} 0 100p
+.csparam t_second={prbs_t0+127/rate}
+.csparam t_end={prbs_t0+254/rate}
 
 .control
 save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl)
 run
+meas tran ivdd avg i(vvdd) from=$&t_second to=$&t_end
+meas tran ivddl avg i(vvddl) from=$&t_second to=$&t_end
 let idd_ma = -1e3 * (ivdd + ivddl)
 echo "idd_ma = $&idd_ma"
 let vin = v(inp) - v(inn)
