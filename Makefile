@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs measure-test test clean
+.PHONY: all build netlist stimuli prbs trim-drift measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -32,6 +32,12 @@ build/stim/trim.inc: measure/trim.py
 # MAIN JOB
 prbs: build
 	signoff sim signoff/enarep.toml prbs --corner $(CORNER)
+
+# TRIM DRIFT
+# signoff voids a run whose temperature differs from its corner's, so the search at 3.3 V and
+# 27 C and the hold at each corner run here, outside it.
+trim-drift: build
+	python3 benches/trim_drift.py -j $(or $(JOBS),4)
 
 # CHECKS
 measure-test:

@@ -84,9 +84,13 @@ def search(levels_mv):
     return code
 
 
+def tester_levels(vod):
+    """What the tester compares: output A, mean of both data states."""
+    return [(vod["a", 1][code] + vod["a", 0][code]) / 2 for code in range(CODES)]
+
+
 def report(vod, vocm):
-    tester = [(vod["a", 1][code] + vod["a", 0][code]) / 2 for code in range(CODES)]
-    found = search(tester)
+    found = search(tester_levels(vod))
     print(f"code = {found}")
     for key in (("a", 1), ("a", 0), ("b", 1), ("b", 0)):
         levels = vod[key]
@@ -100,6 +104,19 @@ def report(vod, vocm):
         print(f"vocm15_v = {vocm[key][15]:.4f}")
 
 
+def report_held(search_vod, vod, vocm):
+    """Code found on one table, held and read on another."""
+    found = search(tester_levels(search_vod))
+    print(f"code = {found}")
+    for key in (("a", 1), ("a", 0), ("b", 1), ("b", 0)):
+        print(f"vod_mv = {vod[key][found]:.2f}")
+        print(f"vocm_v = {vocm[key][found]:.4f}")
+
+
+def read(path):
+    return table_from(read_table(path, ["voa", "cma", "vob", "cmb"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -107,17 +124,27 @@ def main(argv=None):
     write.add_argument("output")
     judge = commands.add_parser("search", help="read the table and print the figures")
     judge.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.txt"))
+    held = commands.add_parser("hold", help="search on one table, read the held code on another")
+    held.add_argument("search_table")
+    held.add_argument("hold_table")
     args = parser.parse_args(argv)
     if args.command == "stimulus":
         with open(args.output, "w") as handle:
             handle.write("\n".join(source_lines()) + "\n")
         return 0
     try:
-        vod, vocm = table_from(read_table(args.table, ["voa", "cma", "vob", "cmb"]))
+        if args.command == "hold":
+            search_vod, _ = read(args.search_table)
+            vod, vocm = read(args.hold_table)
+        else:
+            vod, vocm = read(args.table)
     except WaveformError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
-    report(vod, vocm)
+    if args.command == "hold":
+        report_held(search_vod, vod, vocm)
+    else:
+        report(vod, vocm)
     return 0
 
 

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Trim drift: search at 3.3 V and 27 C for each process, then hold that code at the process's corners."""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "enarep.limits.toml"
+DECK = ROOT / "benches" / "trim.sp"
+CELLS = ["bias", "cmref", "ls_up", "rx_core", "drv_predrv", "drv_core", "cmfb_amp"]
+SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP = 3.3, 1.2, 27
+VOD_MV = (300, 400)
+VOCM_V = (1.14, 1.26)
+
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
+
+
+def header(corner):
+    models = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    passive = {kind: corner.get(kind, "typ") for kind in ("res", "cap", "hbt")}
+    lines = [f"* trim drift run {corner['name']}",
+             f".lib {models}/cornerMOSlv.lib {MOS[corner['process']]}",
+             f".lib {models}/cornerMOShv.lib {MOS[corner['process']]}",
+             f".lib {models}/cornerRES.lib res_{passive['res']}",
+             f".lib {models}/cornerCAP.lib cap_{passive['cap']}",
+             f".lib {models}/cornerHBT.lib hbt_{passive['hbt']}",
+             f".lib {models}/cornerDIO.lib {DIODE[corner['process']]}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}",
+             f".param vddl={corner['params']['vddl']}"]
+    lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
+    return lines
+
+
+def conditions():
+    """Search conditions, one per process, and the corners that hold each one's code."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    searches, holds = {}, []
+    for corner in corners:
+        process = corner["process"]
+        searches.setdefault(process, dict(corner, name=f"{process}_search", vdd=SEARCH_VDD,
+                                          temp=SEARCH_TEMP, params={"vddl": SEARCH_VDDL}))
+        holds.append(corner)
+    return searches, holds
+
+
+def simulate(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    init = ["set num_threads=1", "set norefvalue"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    (folder / "run.sp").write_text("\n".join(body[:1] + header(corner) + body[1:]) + "\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    table = folder / "trim.txt"
+    if done.returncode or not table.exists():
+        raise RuntimeError(f"{corner['name']}: ngspice failed, see {folder / 'run.log'}")
+    return table
+
+
+def figures(search_table, hold_table):
+    done = subprocess.run([sys.executable, "-m", "measure.trim", "hold", str(search_table), str(hold_table)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(done.stderr.strip())
+    values = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "trim_drift"))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    searches, holds = conditions()
+    runs = list(searches.values()) + holds
+
+    # SIMULATIONS
+    tables, failed = {}, []
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        jobs = {pool.submit(simulate, corner, out / corner["name"]): corner["name"] for corner in runs}
+        for job in concurrent.futures.as_completed(jobs):
+            try:
+                tables[jobs[job]] = job.result()
+            except RuntimeError as error:
+                failed.append(str(error))
+    if failed:
+        print("\n".join(failed), file=sys.stderr)
+        return 1
+
+    # HELD CODE AT EACH CORNER
+    lines = ["| corner | code found at 3.3 V, 27 C | \\|VOD\\| (mV) | VOCM (V) | result |", "|---|---|---|---|---|"]
+    unmet = 0
+    for corner in holds:
+        try:
+            values = figures(tables[f"{corner['process']}_search"], tables[corner["name"]])
+        except RuntimeError as error:
+            print(error, file=sys.stderr)
+            return 1
+        vod, vocm = values["vod_mv"], values["vocm_v"]
+        met = (VOD_MV[0] <= min(vod) and max(vod) <= VOD_MV[1]
+               and VOCM_V[0] <= min(vocm) and max(vocm) <= VOCM_V[1])
+        unmet += not met
+        lines.append(f"| {corner['name']} | {int(values['code'][0])} | {min(vod):.1f} to {max(vod):.1f} | "
+                     f"{min(vocm):.4f} to {max(vocm):.4f} | {'met' if met else 'unmet'} |")
+    report = "\n".join(lines)
+    (out / "report.md").write_text(report + "\n")
+    print(report)
+    print(f"{unmet} of {len(holds)} corners unmet")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
