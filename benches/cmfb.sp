@@ -1,15 +1,20 @@
 * CMFB loop gain of one driver by Middlebrook's double injection at the sink control node
 
-* SUPPLIES AND BENCH BIAS
-* IDAC and ICMFB are bench 20 uA sinks and VREF a bench 1.2 V source until bias and cmref are joined
+* SUPPLY, HOST BIAS AND AWAKE CONTROLS
 .param cload=10p
 vdd vdd 0 {vdd}
 vss vss 0 0
+ibias 0 ibias 20u
 vpd pd_h 0 0
 vpdb pdb_h 0 {vdd}
-iidac idac 0 20u
-iicmfb icmfb 0 20u
-vref vref 0 1.2
+
+* BIAS AND REFERENCE
+* Bias outputs of the receiver and the other driver see the pin voltage of a PMOS diode.
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd vss bias
+xcmref vref i_cmref pd_h pdb_h vdd vss cmref
+rspare_rx vdd i_rx 50k
+rspare_dac vdd i_dac_b 50k
+rspare_cmfb vdd i_cmfb_b 50k
 
 * DATA AND TRIM
 .param data=1 code=8
@@ -31,8 +36,8 @@ vtb0 trimb0 0 {vdd*(1-bit0)}
 * DRIVER, LOOP BROKEN AT THE SINK GATE
 xpredrv in inb highp highn lowp lown pd_h pdb_h vdd vss drv_predrv
 xcore op on highp highn lowp lown trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0
-+ sense sink_gate idac pd_h pdb_h vdd vss drv_core
-xamp sense vref amp_out icmfb pd_h pdb_h vdd vss cmfb_amp
++ sense sink_gate i_dac pd_h pdb_h vdd vss drv_core
+xamp sense vref amp_out i_cmfb pd_h pdb_h vdd vss cmfb_amp
 
 * PROBE
 .param vinject=1 iinject=0
@@ -44,6 +49,7 @@ rload op on 100
 clp op 0 {cload}
 cln on 0 {cload}
 
+.options method=gear reltol=1e-4
 .save v(amp_out) v(sink_gate) i(vprobe)
 
 .control

@@ -31,14 +31,14 @@ cload_n on 0 10p
 
 .options method=gear reltol=1e-4
 .tran 100p 600n
-.meas tran vocm_0_1 avg par('(v(op)+v(on))/2') from=130n to=148n
-.meas tran vocm_0_0 avg par('(v(op)+v(on))/2') from=280n to=298n
-.meas tran vocm_15_1 avg par('(v(op)+v(on))/2') from=430n to=448n
-.meas tran vocm_15_0 avg par('(v(op)+v(on))/2') from=580n to=598n
-
 .control
 save v(op) v(on)
 run
+let vocm = (v(op) + v(on))/2
+meas tran vocm_0_1 avg vocm from=130n to=148n
+meas tran vocm_0_0 avg vocm from=280n to=298n
+meas tran vocm_15_1 avg vocm from=430n to=448n
+meas tran vocm_15_0 avg vocm from=580n to=598n
 echo "vocm_v = $&vocm_0_1"
 echo "vocm_v = $&vocm_0_0"
 echo "vocm_v = $&vocm_15_1"

@@ -1,5 +1,3 @@
-* drv: one LVDS output driver, predriver, bridge with trim DAC and CMFB amplifier
-
 .subckt drv IN INB OP ON TRIM3 TRIM2 TRIM1 TRIM0 TRIMB3 TRIMB2 TRIMB1 TRIMB0 VREF IDAC ICMFB
 + PD_H PDB_H VDD VSS
 xpredrv IN INB HIGHP HIGHN LOWP LOWN PD_H PDB_H VDD VSS drv_predrv

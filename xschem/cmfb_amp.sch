@@ -24,12 +24,13 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 lab=ICMFB}
 C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VDD}
 T {input pair and loads} -60 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPSENSE l=0.4u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pair area trades offset against phase: VREF comes from about 40 kOhm, and more gate capacitance lets VREF follow the tail near the crossover} -60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPSENSE l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=BALANCE}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=SENSE}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=MPVREF l=0.4u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=MPVREF l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 230 0 0 {name=l13 lab=SINK_GATE}
 C {lab_pin.sym} 220 200 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} 260 170 0 0 {name=l15 lab=TAIL}

@@ -25,7 +25,7 @@ C {ipin.sym} -800 -60 0 0 {name=p18 lab=PD_H}
 C {ipin.sym} -800 -30 0 0 {name=p19 lab=PDB_H}
 C {iopin.sym} -800 0 0 0 {name=p20 lab=VDD}
 C {iopin.sym} -800 30 0 0 {name=p21 lab=VSS}
-T {reference, self-biased cascode; IDAC sits a resistor drop below VBP and biases the top cascodes} -60 -90 0 0 0.3 0.3 {}
+T {reference, self-biased cascode; IDAC sits a resistor drop below VBP} -60 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPREF l=0.5u w=2.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=PREF_X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 20 370 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 400 0 0 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MPBASEC l=0.4u w=247u ng=247 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 430 0 0 {name=l41 lab=TOP}
-C {lab_pin.sym} 220 400 0 0 {name=l42 lab=IDAC}
+C {lab_pin.sym} 220 400 0 0 {name=l42 lab=PCASB}
 C {lab_pin.sym} 260 370 0 0 {name=l43 lab=PSRCBASE}
 C {lab_pin.sym} 260 400 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 400 0 0 {name=MNBASEC l=0.8u w=409.6u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 0 {name=l45 lab=BOTTOM}
-C {lab_pin.sym} 460 400 0 0 {name=l46 lab=VBNC}
+C {lab_pin.sym} 460 400 0 0 {name=l46 lab=NCASB}
 C {lab_pin.sym} 500 430 0 0 {name=l47 lab=NSRCBASE}
 C {lab_pin.sym} 500 400 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MNBASE l=1.5u w=576u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -179,7 +179,7 @@ T {trim: a unit group is switched by its cascode gate} -60 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPON8 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l117 lab=PCAS8}
 C {lab_pin.sym} -20 1000 0 0 {name=l118 lab=TRIMB3}
-C {lab_pin.sym} 20 970 0 0 {name=l119 lab=IDAC}
+C {lab_pin.sym} 20 970 0 0 {name=l119 lab=PCASB}
 C {lab_pin.sym} 20 1000 0 0 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MPOFF8 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1030 0 0 {name=l121 lab=PCAS8}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 260 1000 0 0 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MNON8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 970 0 0 {name=l125 lab=NCAS8}
 C {lab_pin.sym} 460 1000 0 0 {name=l126 lab=TRIM3}
-C {lab_pin.sym} 500 1030 0 0 {name=l127 lab=VBNC}
+C {lab_pin.sym} 500 1030 0 0 {name=l127 lab=NCASB}
 C {lab_pin.sym} 500 1000 0 0 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MNOFF8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 970 0 0 {name=l129 lab=NCAS8}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 740 1000 0 0 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MPON4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1030 0 0 {name=l133 lab=PCAS4}
 C {lab_pin.sym} 940 1000 0 0 {name=l134 lab=TRIMB2}
-C {lab_pin.sym} 980 970 0 0 {name=l135 lab=IDAC}
+C {lab_pin.sym} 980 970 0 0 {name=l135 lab=PCASB}
 C {lab_pin.sym} 980 1000 0 0 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPOFF4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 0 {name=l137 lab=PCAS4}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1220 1000 0 0 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MNON4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 0 {name=l141 lab=NCAS4}
 C {lab_pin.sym} 1420 1000 0 0 {name=l142 lab=TRIM2}
-C {lab_pin.sym} 1460 1030 0 0 {name=l143 lab=VBNC}
+C {lab_pin.sym} 1460 1030 0 0 {name=l143 lab=NCASB}
 C {lab_pin.sym} 1460 1000 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MNOFF4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 970 0 0 {name=l145 lab=NCAS4}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1700 1000 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPON2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l149 lab=PCAS2}
 C {lab_pin.sym} -20 1200 0 0 {name=l150 lab=TRIMB1}
-C {lab_pin.sym} 20 1170 0 0 {name=l151 lab=IDAC}
+C {lab_pin.sym} 20 1170 0 0 {name=l151 lab=PCASB}
 C {lab_pin.sym} 20 1200 0 0 {name=l152 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MPOFF2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1230 0 0 {name=l153 lab=PCAS2}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 260 1200 0 0 {name=l156 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=MNON2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l157 lab=NCAS2}
 C {lab_pin.sym} 460 1200 0 0 {name=l158 lab=TRIM1}
-C {lab_pin.sym} 500 1230 0 0 {name=l159 lab=VBNC}
+C {lab_pin.sym} 500 1230 0 0 {name=l159 lab=NCASB}
 C {lab_pin.sym} 500 1200 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MNOFF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 0 {name=l161 lab=NCAS2}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 740 1200 0 0 {name=l164 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MPON1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1230 0 0 {name=l165 lab=PCAS1}
 C {lab_pin.sym} 940 1200 0 0 {name=l166 lab=TRIMB0}
-C {lab_pin.sym} 980 1170 0 0 {name=l167 lab=IDAC}
+C {lab_pin.sym} 980 1170 0 0 {name=l167 lab=PCASB}
 C {lab_pin.sym} 980 1200 0 0 {name=l168 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MPOFF1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l169 lab=PCAS1}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l172 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=MNON1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 0 {name=l173 lab=NCAS1}
 C {lab_pin.sym} 1420 1200 0 0 {name=l174 lab=TRIM0}
-C {lab_pin.sym} 1460 1230 0 0 {name=l175 lab=VBNC}
+C {lab_pin.sym} 1460 1230 0 0 {name=l175 lab=NCASB}
 C {lab_pin.sym} 1460 1200 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=MNOFF1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1170 0 0 {name=l177 lab=NCAS1}
@@ -324,3 +324,58 @@ C {lab_pin.sym} 1680 1830 0 0 {name=l224 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l225 lab=SENSE}
 C {lab_pin.sym} 0 2030 0 0 {name=l226 lab=VSS}
+T {cascode buses of the DAC, one unit each; a switched cascode gate dumps its charge here and not on IDAC or VBNC, so the references stay put when the code changes} -60 2110 0 0 0.3 0.3 {}
+T {replica of the top reference at 6.5 times its current} -60 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2250 0 0 {name=MNPBUS l=1.5u w=36u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 0 {name=l300 lab=NPBUS_X}
+C {lab_pin.sym} -20 2250 0 0 {name=l301 lab=VBN}
+C {lab_pin.sym} 20 2280 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 20 2250 0 0 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 2250 0 0 {name=MNPBUSC l=0.8u w=25.6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 2220 0 0 {name=l304 lab=PCASB}
+C {lab_pin.sym} 220 2250 0 0 {name=l305 lab=VBNC}
+C {lab_pin.sym} 260 2280 0 0 {name=l306 lab=NPBUS_X}
+C {lab_pin.sym} 260 2250 0 0 {name=l307 lab=VSS}
+C {sg13g2_pr/rppd.sym} 480 2250 0 0 {name=R3 w=1e-6 l=18.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2220 0 0 {name=l308 lab=PBUS_D}
+C {lab_pin.sym} 480 2280 0 0 {name=l309 lab=PCASB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2250 0 0 {name=MPBUS l=0.5u w=16.25u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2220 0 0 {name=l310 lab=VDD}
+C {lab_pin.sym} 700 2250 0 0 {name=l311 lab=PBUS_D}
+C {lab_pin.sym} 740 2280 0 0 {name=l312 lab=PBUS_X}
+C {lab_pin.sym} 740 2250 0 0 {name=l313 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2250 0 0 {name=MPBUSC l=0.4u w=13u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2220 0 0 {name=l314 lab=PBUS_X}
+C {lab_pin.sym} 940 2250 0 0 {name=l315 lab=PCASB}
+C {lab_pin.sym} 980 2280 0 0 {name=l316 lab=PBUS_D}
+C {lab_pin.sym} 980 2250 0 0 {name=l317 lab=VDD}
+T {replica of the bottom reference} -60 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2450 0 0 {name=MPNBUS l=0.5u w=16.25u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2420 0 0 {name=l318 lab=VDD}
+C {lab_pin.sym} -20 2450 0 0 {name=l319 lab=VBP}
+C {lab_pin.sym} 20 2480 0 0 {name=l320 lab=PNBUS_X}
+C {lab_pin.sym} 20 2450 0 0 {name=l321 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2450 0 0 {name=MPNBUSC l=0.4u w=13u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 2420 0 0 {name=l322 lab=PNBUS_X}
+C {lab_pin.sym} 220 2450 0 0 {name=l323 lab=IDAC}
+C {lab_pin.sym} 260 2480 0 0 {name=l324 lab=NCASB}
+C {lab_pin.sym} 260 2450 0 0 {name=l325 lab=VDD}
+C {sg13g2_pr/rppd.sym} 480 2450 0 0 {name=R4 w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2420 0 0 {name=l326 lab=NCASB}
+C {lab_pin.sym} 480 2480 0 0 {name=l327 lab=NBUS_D}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2450 0 0 {name=MNNBUSC l=0.8u w=25.6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2420 0 0 {name=l328 lab=NBUS_D}
+C {lab_pin.sym} 700 2450 0 0 {name=l329 lab=NCASB}
+C {lab_pin.sym} 740 2480 0 0 {name=l330 lab=NBUS_X}
+C {lab_pin.sym} 740 2450 0 0 {name=l331 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2450 0 0 {name=MNNBUS l=1.5u w=36u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2420 0 0 {name=l332 lab=NBUS_X}
+C {lab_pin.sym} 940 2450 0 0 {name=l333 lab=NBUS_D}
+C {lab_pin.sym} 980 2480 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 980 2450 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2450 0 0 {name=C10 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1200 2420 0 0 {name=l336 lab=PCASB}
+C {lab_pin.sym} 1200 2480 0 0 {name=l337 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 2450 0 0 {name=C11 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1440 2420 0 0 {name=l338 lab=NCASB}
+C {lab_pin.sym} 1440 2480 0 0 {name=l339 lab=VSS}
