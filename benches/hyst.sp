@@ -1,34 +1,40 @@
-* rx_core hysteresis, VID triangle at 0.1 mV/ns
+rx_core hysteresis, VID triangle at 0.1 mV/ns
+.param vcm=1.2
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vss vss 0 0
-vpd pd_h 0 0
-vpdb pdb_h 0 {vdd}
+* SUPPLIES AND HOST BIAS
+vvdd vdd 0 {vdd}
+ibias 0 ibias 20u
+vpd_h pd_h 0 0
+vpdb_h pdb_h 0 {vdd}
 
-* REFERENCE
-* A bench sink stands in for the bias cell's 20 uA output until the blocks are joined.
-iref iref 0 20u
+* BIAS
+* Outputs that feed other blocks in the macro see a resistor to VDD, as a mirror's drain would.
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd 0 bias
+rspare_cmref vdd i_cmref 50k
+rspare_dac_a vdd i_dac_a 50k
+rspare_cmfb_a vdd i_cmfb_a 50k
+rspare_dac_b vdd i_dac_b 50k
+rspare_cmfb_b vdd i_cmfb_b 50k
 
 * INPUT
-* VID runs -100 mV to +100 mV and back, each pin through 50 ohm.
-vsp sp 0 pwl(0 {vcm-0.05} 2u {vcm+0.05} 4u {vcm-0.05})
-vsn sn 0 pwl(0 {vcm+0.05} 2u {vcm-0.05} 4u {vcm+0.05})
+* VID runs -100 mV to +100 mV and back, each pin through 50 ohm with no termination.
+vsp sp 0 pwl(0 {vcm-0.05} 0.2u {vcm-0.05} 2.2u {vcm+0.05} 4.2u {vcm-0.05})
+vsn sn 0 pwl(0 {vcm+0.05} 0.2u {vcm+0.05} 2.2u {vcm-0.05} 4.2u {vcm+0.05})
 rsp sp inp 50
 rsn sn inn 50
 
-x1 inp inn out outb iref pd_h pdb_h vdd vss rx_core
+xrx inp inn out outb i_rx pd_h pdb_h vdd 0 rx_core
 
 * LOAD
-* 0.1 pF per output stands in for two predriver inputs until drv exists.
-cout out 0 0.1p
-coutb outb 0 0.1p
+* Both predrivers hang on the receiver outputs as in the macro.
+xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vdd 0 drv_predrv
+xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vdd 0 drv_predrv
 
-.option method=gear reltol=1e-4
-.tran 1n 4u 0 1n
-.save v(inp) v(inn) v(out) v(vdd)
+.options method=gear reltol=1e-4
+.tran 1n 4.2u 0 1n
 
 .control
+save v(inp) v(inn) v(out) v(vdd)
 run
 let vid = v(inp) - v(inn)
 let half = v(vdd)[0]/2

@@ -65,12 +65,12 @@ C {lab_pin.sym} 280 190 2 0 {name=l37 lab=dn2}
 C {lab_pin.sym} 280 250 2 0 {name=l38 lab=tn}
 C {lab_pin.sym} 240 220 0 0 {name=l39 lab=INN}
 C {lab_pin.sym} 280 220 2 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=MLP1 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=MLP1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 2 0 {name=l41 lab=dn1}
 C {lab_pin.sym} 540 190 2 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 500 220 0 0 {name=l43 lab=dn1}
 C {lab_pin.sym} 540 220 2 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=MLP2 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=MLP2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 250 2 0 {name=l45 lab=dn2}
 C {lab_pin.sym} 800 190 2 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 760 220 0 0 {name=l47 lab=dn2}
@@ -132,23 +132,23 @@ C {lab_pin.sym} 1580 470 2 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1540 440 0 0 {name=l91 lab=PDB_H}
 C {lab_pin.sym} 1580 440 2 0 {name=l92 lab=VSS}
 T {shared source switch keeps sink mirrors matched} 1520 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 440 0 0 {name=MXA1 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 440 0 0 {name=MXA1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 470 2 0 {name=l93 lab=ydp}
 C {lab_pin.sym} 1840 410 2 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l95 lab=dn1}
 C {lab_pin.sym} 1840 440 2 0 {name=l96 lab=VDD}
-T {max-current selector, four equal PMOS} 1780 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MXA2 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {max-current selector, four equal PMOS, 8u to cut the dn load} 1780 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MXA2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 690 2 0 {name=l97 lab=bp}
 C {lab_pin.sym} 20 630 2 0 {name=l98 lab=VDD}
 C {lab_pin.sym} -20 660 0 0 {name=l99 lab=dn1}
 C {lab_pin.sym} 20 660 2 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 660 0 0 {name=MXA3 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 660 0 0 {name=MXA3 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 690 2 0 {name=l101 lab=bp}
 C {lab_pin.sym} 280 630 2 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 240 660 0 0 {name=l103 lab=bp}
 C {lab_pin.sym} 280 660 2 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 660 0 0 {name=MXA4 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 660 0 0 {name=MXA4 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 690 2 0 {name=l105 lab=ydp}
 C {lab_pin.sym} 540 630 2 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 500 660 0 0 {name=l107 lab=bp}
@@ -169,22 +169,22 @@ C {lab_pin.sym} 1320 690 2 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1280 660 0 0 {name=l119 lab=ydp}
 C {lab_pin.sym} 1320 660 2 0 {name=l120 lab=VSS}
 T {small diode sets front-end gain near 3} 1260 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 660 0 0 {name=MXB1 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 660 0 0 {name=MXB1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 690 2 0 {name=l121 lab=ydn}
 C {lab_pin.sym} 1580 630 2 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 1540 660 0 0 {name=l123 lab=dn2}
 C {lab_pin.sym} 1580 660 2 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 660 0 0 {name=MXB2 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 660 0 0 {name=MXB2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 690 2 0 {name=l125 lab=bn}
 C {lab_pin.sym} 1840 630 2 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 1800 660 0 0 {name=l127 lab=dn2}
 C {lab_pin.sym} 1840 660 2 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MXB3 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MXB3 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 2 0 {name=l129 lab=bn}
 C {lab_pin.sym} 20 850 2 0 {name=l130 lab=VDD}
 C {lab_pin.sym} -20 880 0 0 {name=l131 lab=bn}
 C {lab_pin.sym} 20 880 2 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 880 0 0 {name=MXB4 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 880 0 0 {name=MXB4 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 910 2 0 {name=l133 lab=ydn}
 C {lab_pin.sym} 280 850 2 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 240 880 0 0 {name=l135 lab=bn}
@@ -224,24 +224,24 @@ C {lab_pin.sym} 20 1130 2 0 {name=l161 lab=s1b}
 C {lab_pin.sym} 20 1070 2 0 {name=l162 lab=tc}
 C {lab_pin.sym} -20 1100 0 0 {name=l163 lab=ydn}
 C {lab_pin.sym} 20 1100 2 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MD1 l=0.9u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MD1 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 2 0 {name=l165 lab=s1a}
 C {lab_pin.sym} 280 1130 2 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 240 1100 0 0 {name=l167 lab=s1a}
 C {lab_pin.sym} 280 1100 2 0 {name=l168 lab=VSS}
-T {long L holds the latch onset steady over corners} 220 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1100 0 0 {name=MD2 l=0.9u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {same L as the front-end diodes, so hysteresis tracks gain} 220 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1100 0 0 {name=MD2 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 2 0 {name=l169 lab=s1b}
 C {lab_pin.sym} 540 1130 2 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 500 1100 0 0 {name=l171 lab=s1b}
 C {lab_pin.sym} 540 1100 2 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MF1 l=0.9u w=5.1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MF1 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1070 2 0 {name=l173 lab=s1a}
 C {lab_pin.sym} 800 1130 2 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 760 1100 0 0 {name=l175 lab=s1b}
 C {lab_pin.sym} 800 1100 2 0 {name=l176 lab=VSS}
-T {cross pair 1.27 x diode sets hysteresis} 740 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MF2 l=0.9u w=5.1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross pair 1.31 x diode sets hysteresis} 740 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MF2 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1070 2 0 {name=l177 lab=s1b}
 C {lab_pin.sym} 1060 1130 2 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 1020 1100 0 0 {name=l179 lab=s1a}

@@ -1,4 +1,5 @@
-* rx_core delay, supply current and sleep current
+rx_core delay, supply current and sleep current
+.param vcm=1.2
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -6,9 +7,14 @@ vss vss 0 0
 vpd pd_h 0 pwl(0 0 120n 0 120.2n {vdd})
 vpdb pdb_h 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 
-* REFERENCE
-* A bench sink stands in for the bias cell's 20 uA output, and stops in sleep as the bias cell does.
-iref iref 0 pwl(0 20u 120n 20u 120.2n 0)
+* HOST BIAS AND BIAS CELL
+ibias 0 ibias 20u
+xbias ibias pd_h pdb_h iref i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+rspare_cmref vdd i_cmref 50k
+rspare_dac_a vdd i_dac_a 50k
+rspare_cmfb_a vdd i_cmfb_a 50k
+rspare_dac_b vdd i_dac_b 50k
+rspare_cmfb_b vdd i_cmfb_b 50k
 
 * INPUT
 * 400 Mb/s, 1010 then runs of eight, 300 ps edges (10 to 90 %), 100 mV at the pins through 50 ohm
@@ -17,21 +23,23 @@ vsn sn 0 pwl(0n {vcm+0.05} 10n {vcm+0.05} 10.375n {vcm-0.05} 12.5n {vcm-0.05} 12
 rsp sp inp 50
 rsn sn inn 50
 
-x1 inp inn out outb iref pd_h pdb_h vdd vss rx_core
+* The receiver has its own supply branch, so its current is read apart from bias and loads.
+vrxdd vdd vdd_rx 0
+x1 inp inn out outb iref pd_h pdb_h vdd_rx vss rx_core
 
 * LOAD
-* 0.1 pF per output stands in for two predriver inputs until drv exists.
-cout out 0 0.1p
-coutb outb 0 0.1p
+xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vdd vss drv_predrv
+xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vdd vss drv_predrv
 
 .option method=gear reltol=1e-4
 .tran 5p 620n 0 20p
-.save v(inp) v(inn) v(out) v(outb) v(vdd) i(vdd)
+
 
 .control
+save v(inp) v(inn) v(out) v(outb) v(vdd) i(vdd) i(vrxdd)
 run
 let vid = v(inp) - v(inn)
-let idd = -i(vdd)
+let idd = i(vrxdd)
 let half = v(vdd)[0]/2
 
 * DELAY
