@@ -5,7 +5,9 @@ enarep power-down current
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
-vvdd vdd 0 {vdd}
+* VDD ramps up with the macro asleep, because a DC solution of the sleep state
+* does not converge with the drivers' outputs and tails floating.
+vvdd vdd 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
 vpd pd 0 {vddl}
@@ -27,14 +29,15 @@ cload_bp obp 0 10p
 cload_bn obn 0 10p
 
 * Sleep current is read from a settled transient, not .op, so latches start from a real state.
+* The keepers in the level shifters settle over several microseconds, so the mean starts at 40 us.
 .options method=gear reltol=1e-4
-.tran 1n 5u
-.meas tran ivdd avg i(vvdd) from=4u to=5u
-.meas tran ivddl avg i(vvddl) from=4u to=5u
+.tran 10n 50u
 
 .control
 save i(vvdd) i(vvddl)
 run
+meas tran ivdd avg i(vvdd) from=40u to=50u
+meas tran ivddl avg i(vvddl) from=40u to=50u
 let ipd_ua = 1e6 * (abs(ivdd) + abs(ivddl))
 echo "ipd_ua = $&ipd_ua"
 .endc

@@ -1,54 +1,71 @@
 enarep with VDD on and VDDL absent for 1 ms
-.param vcm=1.2
+.param vcm=1.2 t_loss=30u
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
-vvdd vdd 0 {vdd}
-vvddl vddl 0 0
-ibias 0 ibias 20u
+* Copy late starts with VDDL absent. Copy lost starts awake and loses VDDL at t_loss,
+* together with the host's TRIM drive.
+vvdd_late vdd_late 0 {vdd}
+vvdd_lost vdd_lost 0 {vdd}
+vvddl_lost vddl_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
+vtrim_lost trim_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
+ibias_late 0 ibias_late 20u
+ibias_lost 0 ibias_lost 20u
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias 0 0 0 0 0 enarep
+xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late 0 0 0 0 0 enarep
+xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost 0 trim_lost 0 0 0 enarep
 
 * OUTPUTS HELD AT 1.2 V TO SHOW HIGH IMPEDANCE
-vhold_ap hold_ap 0 1.2
-vhold_an hold_an 0 1.2
-vhold_bp hold_bp 0 1.2
-vhold_bn hold_bn 0 1.2
-rhold_ap hold_ap oap 50
-rhold_an hold_an oan 50
-rhold_bp hold_bp obp 50
-rhold_bn hold_bn obn 50
+vlate_ap late_hold_ap 0 1.2
+vlate_an late_hold_an 0 1.2
+vlate_bp late_hold_bp 0 1.2
+vlate_bn late_hold_bn 0 1.2
+rlate_ap late_hold_ap late_ap 50
+rlate_an late_hold_an late_an 50
+rlate_bp late_hold_bp late_bp 50
+rlate_bn late_hold_bn late_bn 50
+vlost_ap lost_hold_ap 0 1.2
+vlost_an lost_hold_an 0 1.2
+vlost_bp lost_hold_bp 0 1.2
+vlost_bn lost_hold_bn 0 1.2
+rlost_ap lost_hold_ap lost_ap 50
+rlost_an lost_hold_an lost_an 50
+rlost_bp lost_hold_bp lost_bp 50
+rlost_bn lost_hold_bn lost_bn 50
 
 .options method=gear reltol=1e-4
-.tran 1u 1m
-.meas tran ivdd avg i(vvdd) from=0.9m to=1m
-.meas tran iap_hi max i(vhold_ap) from=0.9m to=1m
-.meas tran iap_lo min i(vhold_ap) from=0.9m to=1m
-.meas tran ian_hi max i(vhold_an) from=0.9m to=1m
-.meas tran ian_lo min i(vhold_an) from=0.9m to=1m
-.meas tran ibp_hi max i(vhold_bp) from=0.9m to=1m
-.meas tran ibp_lo min i(vhold_bp) from=0.9m to=1m
-.meas tran ibn_hi max i(vhold_bn) from=0.9m to=1m
-.meas tran ibn_lo min i(vhold_bn) from=0.9m to=1m
-.meas tran pd_h_v min v(xdut.pd_h) from=0.9m to=1m
+.tran 1u {t_loss+1m}
 
 .control
-save i(vvdd) i(vhold_ap) i(vhold_an) i(vhold_bp) i(vhold_bn) v(xdut.pd_h)
+save i(vvdd_late) i(vvdd_lost) i(vvddl_lost) i(vlate_ap) i(vlate_an) i(vlate_bp) i(vlate_bn)
++ i(vlost_ap) i(vlost_an) i(vlost_bp) i(vlost_bn) v(xlate.pd_h) v(xlost.pd_h)
 run
-let idd_ua = 1e6 * abs(ivdd)
+let t_end = time[length(time)-1]
+let t_start = t_end - 100u
+meas tran idd_late avg i(vvdd_late) from=$&t_start to=$&t_end
+meas tran idd_lost avg i(vvdd_lost) from=$&t_start to=$&t_end
+meas tran iddl_lost avg i(vvddl_lost) from=$&t_start to=$&t_end
+meas tran pd_h_late min v(xlate.pd_h) from=$&t_start to=$&t_end
+meas tran pd_h_lost min v(xlost.pd_h) from=$&t_start to=$&t_end
+meas tran pd_h_awake max v(xlost.pd_h) from=1u to=29u
+let idd_ua = 1e6 * abs(idd_late)
 echo "idd_ua = $&idd_ua"
-let iout_ua = 0.5e6 * (abs(iap_hi) + abs(iap_lo) + abs(abs(iap_hi) - abs(iap_lo)))
-echo "iout_ua = $&iout_ua"
-let iout_ua = 0.5e6 * (abs(ian_hi) + abs(ian_lo) + abs(abs(ian_hi) - abs(ian_lo)))
-echo "iout_ua = $&iout_ua"
-let iout_ua = 0.5e6 * (abs(ibp_hi) + abs(ibp_lo) + abs(abs(ibp_hi) - abs(ibp_lo)))
-echo "iout_ua = $&iout_ua"
-let iout_ua = 0.5e6 * (abs(ibn_hi) + abs(ibn_lo) + abs(abs(ibn_hi) - abs(ibn_lo)))
-echo "iout_ua = $&iout_ua"
-echo "pd_h_v = $&pd_h_v"
+let idd_ua = 1e6 * (abs(idd_lost) + abs(iddl_lost))
+echo "idd_ua = $&idd_ua"
+echo "pd_h_v = $&pd_h_late"
+echo "pd_h_v = $&pd_h_lost"
+echo "pd_h_before_loss_v = $&pd_h_awake"
+
+* HELD OUTPUTS
+foreach source vlate_ap vlate_an vlate_bp vlate_bn vlost_ap vlost_an vlost_bp vlost_bn
+  meas tran iout_max max i($source) from=$&t_start to=$&t_end
+  meas tran iout_min min i($source) from=$&t_start to=$&t_end
+  let iout_ua = 0.5e6 * (abs(iout_max) + abs(iout_min) + abs(abs(iout_max) - abs(iout_min)))
+  echo "iout_ua = $&iout_ua"
+end
 .endc
 .end

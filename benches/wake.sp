@@ -5,7 +5,9 @@ enarep wake-up from power-down with 200 MHz clock data
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
-vvdd vdd 0 {vdd}
+* VDD ramps up with the macro asleep, because a DC solution of the sleep state
+* does not converge with the drivers' outputs and tails floating.
+vvdd vdd 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
 vpd pd 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
@@ -31,7 +33,7 @@ cload_bp obp 0 10p
 cload_bn obn 0 10p
 
 .options method=gear reltol=1e-4
-.tran 20p {t_wake+500n}
+.tran 50p {t_wake+500n}
 
 .control
 save v(pd) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)

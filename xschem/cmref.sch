@@ -178,3 +178,25 @@ C {lab_pin.sym} 1300 1130 0 0 {name=l124 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 1320 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 0 {name=l125 lab=PG}
 C {lab_pin.sym} 0 1350 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=MSLA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1290 0 0 {name=l127 lab=VA}
+C {lab_pin.sym} 240 1320 0 0 {name=l128 lab=PD_H}
+C {lab_pin.sym} 280 1350 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 280 1320 0 0 {name=l130 lab=VSS}
+T {emitters and pair inputs rest at VSS in sleep, otherwise only junctions hold them} 220 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=MSLB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1290 0 0 {name=l131 lab=VB}
+C {lab_pin.sym} 500 1320 0 0 {name=l132 lab=PD_H}
+C {lab_pin.sym} 540 1350 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 540 1320 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1320 0 0 {name=MSLT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1290 0 0 {name=l135 lab=TAIL}
+C {lab_pin.sym} 760 1320 0 0 {name=l136 lab=PD_H}
+C {lab_pin.sym} 800 1350 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 800 1320 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1320 0 0 {name=MSLU l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1290 0 0 {name=l139 lab=SUS}
+C {lab_pin.sym} 1020 1320 0 0 {name=l140 lab=PD_H}
+C {lab_pin.sym} 1060 1350 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 1060 1320 0 0 {name=l142 lab=VSS}
+T {start-up stack midpoint, left floating it stalls the sleep operating point} 1000 1250 0 0 0.2 0.2 {}
