@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs trim-drift measure-test test clean
+.PHONY: all build netlist stimuli prbs trim-drift dev measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -32,6 +32,19 @@ build/stim/trim.inc: measure/trim.py
 # MAIN JOB
 prbs: build
 	signoff sim signoff/enarep.toml prbs --corner $(CORNER)
+
+# BLOCK BENCHES
+# Decks in benches/dev are run one at a time while designing, for example
+# make dev BENCH=rx_tran CORNER=ss_3v0_85
+build/dev.toml: $(wildcard benches/dev/*.sp) signoff/enarep.toml
+	@mkdir -p $(@D)
+	@{ echo 'include = "signoff/enarep.toml"'; \
+	  for deck in $(sort $(wildcard benches/dev/*.sp)); do \
+	    printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$(basename $$deck .sp) $$deck; \
+	  done; } > $@
+
+dev: build build/dev.toml
+	signoff sim build/dev.toml $(BENCH) --corner $(CORNER) -j 1
 
 # TRIM DRIFT
 # signoff voids a run whose temperature differs from its corner's, so the search at 3.3 V and

@@ -1,0 +1,32 @@
+* cmref and bias power up asleep, then wake, with the PD shifter
+
+* SUPPLIES
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddl vddl 0 {vddl}
+vss vss 0 0
+ibias 0 ibias 20u
+vpd pd 0 pwl(0 {vddl} 15u {vddl} 15.001u 0)
+
+xls pd pd_h pdb_h vddl vdd vss ls_up
+xbias ibias pd_h pdb_h irx icmref idaca icmfba idacb icmfbb vdd vss bias
+xcmref vref icmref pd_h pdb_h vdd vss cmref
+cload vref 0 0.1p
+vl1 vdd irx 1
+vl3 vdd idaca 1
+vl4 vdd icmfba 1
+vl5 vdd idacb 1
+vl6 vdd icmfbb 1
+
+.option method=gear reltol=1e-4
+.tran 1n 16u 0 20n
+.save v(vref) v(pd_h) v(xcmref.pg) v(xcmref.va) v(xcmref.vb) v(icmref)
+
+.control
+run
+meas tran vref_v find v(vref) at=16u
+let error = abs(v(vref) - vref_v)
+meas tran wake_end when error=3m cross=last from=15u to=16u
+let settle_ns = (wake_end - 15u)*1e9
+print vref_v settle_ns
+.endc
+.end

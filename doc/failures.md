@@ -1,0 +1,70 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Runs are named by bench and corner.
+
+## Driver
+
+- **Trim steps settled slowly.** At ss_3v0_m40 the switched cascode gates hung on IDAC (about
+  40 kΩ) and VBNC, and each code step lifted IDAC by 0.36 V. |VOD| needed over 60 ns to settle,
+  which left code 8 in data state 1 13 to 15 mV low and trim_span_down at 26.1 %. The cascode gates
+  now run from two buses, each from a one-unit replica of its reference (about 6 kΩ). After a code
+  step from 7 to 8, |VOD| is within 1 mV in 40 ns (benches/dev/drv_trim_step.sp, ss_3v0_m40).
+- **CMFB phase margin fell with the real cmref.** VREF has about 40 kΩ of output resistance, and
+  through the gate capacitance of the 160 µm input pair it followed the amplifier's tail near the
+  crossover. cmfb_pm fell from 79.7° with a bench source to 59.5° with cmref at tt_3v3_27 and
+  10 pF. The pair is now 80 µm wide, and cmfb_pm is at least 60.3° at every corner (cmfb bench,
+  worst at ff_3v6_85 and 2 pF).
+- **Predriver current over its budget.** The predriver takes 0.59 mA at tt_3v3_27 and 0.70 mA at
+  ff_3v6_85 against 0.5 mA, almost all of it the gate charge of the bridge switches. The switches
+  set the headroom, so they keep their size. The supply row has room for it.
+
+## Receiver
+
+- **rx_core too slow at ss_3v0_85.** The first cut took 1.83 ns from the pins to OUT at vcm 0.2
+  against 1.8 ns. The stage-1 loads at L = 0.9 µm regenerated slowly, and 16 µm PMOS mirrors loaded
+  the front-end nodes. The loads are now at L = 0.5 µm and the mirrors 8 µm wide, which gives
+  1.56 ns at ss_3v0_85 and 1.26 ns at tt_3v3_27 (benches/dev/rx_tran.sp).
+- **Hysteresis is steep in the cross-pair ratio.** At L = 0.5 µm a ratio of 1.29 gives 27 mV,
+  1.33 gives 33 mV and 1.42 gives 46 mV (tt_3v3_27, vcm 1.2). The ratio was set to 1.31 for about
+  30 mV. Any change to the stage-1 loads or cross pair needs the whole hyst sweep again.
+- **Input offset larger than planned.** The trip-point midpoint has a sigma of 7 to 17 mV over the
+  hyst bench's mismatch samples, against the ±3 mV the plan assumed, worst at vcm 0.2 where only
+  the P pair conducts. The hysteresis row and a 100 mV input are not affected. The likely sources
+  are the small front-end diodes and the NMOS mirrors, which need more gate area. This is open.
+
+## Bias and reference
+
+- **No operating point in sleep.** cmref left the emitters of its PNPs, its amplifier inputs, its
+  tail and the midpoint of its start-up stack floating in sleep, and the wake bench stopped at the
+  operating point with NaN on every node ("trouble with xcmref.xq1", tt_3v3_27). NMOS pull-downs
+  gated by PD_H now hold those nodes in sleep.
+- **The macro's sleep operating point still did not converge.** The outputs and tails are high
+  impedance in sleep by design, and together they left ngspice without a DC solution. The wake and
+  pd benches now reach sleep by ramping VDD in 100 ns with PD high, as a real power-up does.
+- **The PD shifter stayed awake when VDDL was lost while awake.** Both NMOS of the shifter turned
+  off and nothing pulled its hold node up, so the macro stayed awake at 10.2 mA and drove 3.5 mA
+  into each output held at 1.2 V (vddl_off bench, ff_3v6_85). An always-on weak hv PMOS pull-up
+  with its gates on VDDL (two devices of 0.3/50 µm in series) now takes the shifter to sleep within
+  10 µs of losing VDDL (benches/dev/ls_vddl_loss.sp).
+- **The pull-up costs static current.** It draws 60 to 170 nA in each shifter whose input is 0
+  with VDDL present, against the shifters' budget of no static current. ipd is 0.385 µA at
+  ff_3v6_85 with code 8, most of it from three trim shifters. A keeper that draws current only
+  without VDDL is open.
+- **Long keeper devices stopped ngspice.** A single 50 or 100 µm device, or stacks of many short
+  devices, gave "timestep too small" at the fast corners, with one internal node of an eight-device
+  stack at -5 V. Two 50 µm devices in series pass every run.
+- **The vddl_off bench could not ramp VDD.** A 10 µs VDD ramp with the pull-up in place gave
+  "timestep too small". Both copies of the macro in the bench now start at full VDD, one with VDDL
+  absent throughout and one that loses VDDL while awake.
+
+## Benches
+
+- **The prbs bench took over 20 minutes.** With no maximum step given, ngspice held the step at the
+  10 ps print step over 640 ns. The bench now prints every 100 ps with a 100 ps maximum step, and a
+  run takes 80 s at tt_3v3_27. The delay moved by 8 ps against a 50 ps step.
+- **Supply current not printed.** Results of `.meas` lines are not vectors in the control block,
+  so `idd_ma` was never printed. The prbs bench measures the supply current inside the control
+  block.
+- **The vocm bench could not run.** A `.meas` on `par()` is not kept when the deck has an explicit
+  `save`, so every sample failed on a missing vector. The common mode is now a vector computed in the
+  control block.
