@@ -52,6 +52,8 @@ def conditions():
 
 def simulate(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "trim.txt"
+    table.unlink(missing_ok=True)
     osdi = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     init = ["set num_threads=1", "set norefvalue"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
@@ -59,7 +61,6 @@ def simulate(corner, folder):
     (folder / "run.sp").write_text("\n".join(body[:1] + header(corner) + body[1:]) + "\n")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    table = folder / "trim.txt"
     if done.returncode or not table.exists():
         raise RuntimeError(f"{corner['name']}: ngspice failed, see {folder / 'run.log'}")
     return table
