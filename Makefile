@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs trim-drift dev measure-test test clean
+.PHONY: all build netlist stimuli prbs trim-drift plots dev measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -51,6 +51,11 @@ dev: build build/dev.toml
 # 27 C and the hold at each corner run here, outside it.
 trim-drift: build
 	python3 benches/trim_drift.py -j $(or $(JOBS),4)
+
+# DATASHEET PLOTS
+# Needs matplotlib, and the tables of make trim-drift.
+plots:
+	python3 doc/plot_trim.py
 
 # CHECKS
 measure-test:
