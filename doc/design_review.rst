@@ -84,16 +84,18 @@ covers each case.
      - The VOCM budget left out mirror mismatch. With the top DAC's reference 3 % high at code 15
        the sink absorbs 133 uA and VOCM moves 44 mV, 64 mV with vref and offset.
      - major
-     - Top and bottom DACs of each driver mirror one reference pin, so a bias branch error moves
-       both together. Mismatch inside the driver is run with fixed seeds.
-     - vocm_mismatch row (own), vocm bench with 10 samples
+     - Top and bottom DACs of each driver mirror one reference pin, and their cascode gates run
+       from one-unit replicas of that reference, so a bias branch error moves both together.
+       Mismatch in bias, cmref and driver is run with fixed seeds.
+     - vocm_mismatch row (own), vocm bench with 10 samples at tt_3v3_27, ss_3v0_m40 and ff_3v6_85
    * - 10
      - The trim bench searches again at every supply and temperature, so drift after a trim at
        3.3 V and 27 C is never seen.
      - major
      - Search at 3.3 V and 27 C for each process, hold that code, and measure at the corner's
        supply and temperature.
-     - still open, listed in signoff/pending
+     - make trim-drift, outside signoff, which voids a run at another temperature than its
+       corner's; listed as trim_hold in signoff/pending
    * - 11
      - The code found in tester mode has no pin and is lost when the tester leaves that mode.
      - major

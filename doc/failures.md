@@ -50,6 +50,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   with VDDL present, against the shifters' budget of no static current. ipd is 0.385 µA at
   ff_3v6_85 with code 8, most of it from three trim shifters. A keeper that draws current only
   without VDDL is open.
+- **VREF mismatch larger than planned.** Over the vocm bench's mismatch samples VREF alone spreads
+  from 1.152 to 1.244 V (sigma 27 mV) at tt_3v3_27, against the 15 mV the VOCM budget gives cmref.
+  The amplifier's input pair and loads see a gain of R2/R1, about 7.3, to VREF. vocm_mismatch is
+  met over its 10 samples, but with little margin (benches/dev/drv_vocm_diag.sp). More area in
+  those four devices, or a lower R2/R1, is open.
 - **Long keeper devices stopped ngspice.** A single 50 or 100 µm device, or stacks of many short
   devices, gave "timestep too small" at the fast corners, with one internal node of an eight-device
   stack at -5 V. Two 50 µm devices in series pass every run.
