@@ -53,9 +53,11 @@ trim-drift: build
 	python3 benches/trim_drift.py -j $(or $(JOBS),4)
 
 # DATASHEET PLOTS
-# Needs matplotlib, and the tables of make trim-drift.
+# Needs matplotlib, the tables of make trim-drift and the runs of make.
+PRBS_RUN := build/signoff/enarep.sim.prbs/spec/prbs/tt_3v3_27_vcm_1.2
 plots:
 	python3 doc/plot_trim.py
+	python3 doc/plot_prbs.py $(PRBS_RUN) --title "prbs bench, tt_3v3_27, 400 Mb/s, vcm 1.2 V"
 
 # CHECKS
 measure-test:
