@@ -1,0 +1,187 @@
+# enarep
+
+enarep is an LVDS one-to-two repeater macro on IHP SG13G2. One receiver takes 400 Mb/s LVDS at
+0.2 to 2.4 V common mode and feeds two current-steering H-bridge drivers, each trimmed by a 4-bit
+code and held at 1.2 V common mode by its own CMFB loop. The analog part runs on sg13_hv devices
+from VDD = 3.0 to 3.6 V and -40 to 85 C. A 1.2 V supply (VDDL) feeds the control inputs, and the
+macro sleeps between bursts.
+
+The receiver has complementary NMOS and PMOS input pairs. Their branch currents pass through two
+max-current selection cells into diode loads, so the gain stays even where both pairs conduct and
+where only one does. A two-stage comparator with cross-coupled positive feedback in its first stage
+follows ("A New High Speed LVDS Repeater", sections B and C).
+
+```
+ VDDL                          VDD
+ PD ───────► ls_up ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
+ TRIM[3:0] ► ls_up ×4 ── trim_h[3:0] ─────────────► DACs of drv A and drv B
+                   IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
+ INP/INN ─► rx_core ─┬─ N pair ─┐
+                     └─ P pair ─┴► max-current selectors ► diode loads
+                                   ► hysteresis comparator ► rx_out, rx_outb
+                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
+                                        │          cmfb_amp ◄── rppd sense, vref
+                                        └─► drv B (same) ► OBP/OBN
+ cmref ── vref 1.20 V ──► cmfb_amp of each driver
+```
+
+## Results
+
+Every row below comes from one run of `make test` (`signoff run signoff/enarep.toml`) in a fresh
+clone of commit ebbe0dc, started at 01:08 UTC on 2026-12-25. Every figure is on the schematic, since
+no block is drawn yet. "Worst" is the figure nearest its limit over every corner, common mode, load
+and mismatch sample that the row runs, and "where" is the run that gave it. The verdict is
+SIGNOFF OPEN, with the rows and parts that are not built yet in `signoff/pending`.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | met |
+| prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | met |
+| prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | met |
+| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.23 ns | ss_3v0_85, vcm 0.2 | met on the schematic; the row asks for the extracted rx_core |
+| idd_400: supply current, tt | ≤ 20 mA | 10.8 mA | tt_3v3_27 | met |
+| vod_trimmed: \|VOD\| after trim | 300 to 400 mV | 338.9 mV | tt_3v3_27 | met |
+| vocm: common mode at the trimmed code | 1.14 to 1.26 V | 1.194 V | ss_3v0_85 | met |
+| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | met |
+| trim_span_up | ≥ 25 % | 25.69 % | ff_3v6_85 | met |
+| trim_span_down | ≥ 25 % | 29.17 % | ss_3v0_m40 | met |
+| vod_code8: untrimmed \|VOD\| at code 8 | none | 346.9 to 355.8 mV | all corners | measured |
+| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 60.3° | ff_3v6_85, 2 pF | met |
+| wakeup | ≤ 200 ns | 154.5 ns | ss_3v0_85 | met |
+| ipd: power-down current | ≤ 2 µA | 0.385 µA | ff_3v6_85 | met |
+| startup: either supply order | 0 errors | 0 | all 10 runs | met |
+| hysteresis, 10 mismatch samples | 15 to 45 mV | 19.4 mV | ff_3v6_85, vcm 2.4, sample 9 | met on the schematic; the row asks for the extracted rx_core |
+| model_tpd | ≤ 15 % | | | pending: no model yet |
+| logic_bench, logic_reset | 0 | | | pending: no logic yet |
+| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | pending: no logic yet |
+| vocm_code0 (own) | 1.14 to 1.26 V | 1.194 V | ff_3v6_85 | met |
+| vocm_code15 (own) | 1.14 to 1.26 V | 1.196 V | ff_3v6_85 | met |
+| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.150 V | ff_3v6_85, sample 2 | met |
+| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.019 µA | ff_3v6_85 | met |
+| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | met |
+
+That CI run took 28.5 minutes of wall time on 8 cores. The longest single runs were the wake bench
+at ss_3v0_m40 (19 minutes) and the powerup bench at ss_3v0_m40 (15.5 minutes). One prbs run at
+tt_3v3_27 takes 80 s alone and took 107 s in CI.
+
+The trim is held after a search at 3.3 V and 27 C by `make trim-drift`, which runs outside signoff.
+Its run at 01:08 UTC on 2026-12-25 found code 7 for every process and held |VOD| between 335.0 and
+342.5 mV and VOCM between 1.1948 and 1.2009 V at the five corners.
+
+![Eye of both outputs](doc/eye.png)
+
+The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run named above
+(written by `doc/plot_prbs.py`). The curve below is output A at each corner from the
+`make trim-drift` run named above (written by `doc/plot_trim.py`).
+
+![|VOD| and VOCM against trim code](doc/trim.png)
+
+## Known weaknesses
+
+These do not fail a row today, and each is described with its cause in doc/failures.md.
+
+- The receiver's input offset has a sigma of 7 to 17 mV over the hyst bench's mismatch samples,
+  against the ±3 mV the plan assumed.
+- VREF from cmref spreads with a sigma of about 27 mV under mismatch, which leaves vocm_mismatch
+  only 10 mV of margin.
+- The pull-up that takes the PD shifter to sleep without VDDL draws 60 to 170 nA in every shifter
+  whose input is low.
+- The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget.
+
+## Ports
+
+| pin | direction | levels | notes |
+|---|---|---|---|
+| VDD, VDDL, VSS | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | one ground, tied to the substrate |
+| INP, INN | input | VCM 0.2 to 2.4 V, \|VID\| at least 100 mV | gates only, no on-chip termination |
+| OAP, OAN, OBP, OBN | output | \|VOD\| 300 to 400 mV into 100 Ω, VOCM 1.2 V ± 60 mV | high impedance in sleep |
+| IBIAS | input | 20 µA into the pin | shunted to VSS in sleep |
+| PD | input | VDDL logic | 1 = sleep; the macro also sleeps whenever VDDL is absent |
+| TRIM[3:0] | input | VDDL logic | driver current code, 8 is mid-scale |
+
+## Cells
+
+Leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`.
+The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) and `spice/enarep.sp`
+(the macro).
+
+| cell | contents |
+|---|---|
+| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls |
+| cmref | bandgap-referenced 1.20 V common-mode target with its amplifier and start-up path |
+| ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter with a weak keeper toward sleep |
+| rx_core | complementary pairs, max-current selectors, hysteresis comparator, output inverters |
+| drv_predrv | gate drives of the four bridge switches, every switch off in sleep |
+| drv_core | H-bridge, cascoded top PMOS and bottom NMOS trim DACs from one reference, CMFB sink, rppd sense legs with MIM capacitors |
+| cmfb_amp | error amplifier between the sense midpoint and vref, driving the CMFB sink |
+
+The trim DAC adds equal units, so |VOD| = I_u·(19 + code)·(100 Ω ∥ 20 kΩ) with I_u about 130 µA.
+Code 8 gives about 350 mV and the code range covers 350 mV ± 25 %.
+
+## Trim procedure
+
+TRIM[3:0] is a plain input today. The production trim runs on the tester:
+
+1. Hold the macro awake with static data and code 1000.
+2. For each bit from the MSB down, set the bit, let the output settle, compare the mean |VOD| of
+   output A with 350 mV, and clear the bit if |VOD| is above it.
+3. After the fourth step the code is final. The host stores it and drives it on TRIM[3:0].
+
+The trim bench runs exactly this search on a stepped table (`measure/trim.py`).
+
+## Control logic (not built yet)
+
+The control logic, enarep_ctrl in SystemVerilog on VDDL, will drive PD and TRIM itself. It adds the
+inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the outputs DONE and TRIM_OUT[3:0].
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | tester clock, 50 MHz |
+| RST_N | input | asynchronous reset, active low |
+| TM | input | tester mode |
+| CMP | input | 1 when \|VOD\| is above 350 mV, from the tester |
+| TRIM_IN[3:0] | input | code stored by the host, used in normal mode |
+| SLEEP | input | sleep request in normal mode |
+| DONE | output | the search has ended and TRIM_OUT holds its code |
+| TRIM_OUT[3:0] | output | the code that drives the DACs |
+
+In normal mode the logic passes TRIM_IN and SLEEP through. In tester mode it keeps the macro awake
+and runs the four-step search above, sampling CMP through a two-flop synchroniser after a settle
+count of CLK. It then holds the code and raises DONE. The tester reads TRIM_OUT after DONE, and the
+host stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
+
+CLK is gated by TM ahead of the clock tree, so the flops do not toggle in normal mode and a host
+clock left running in sleep draws no dynamic current. The power-down row will count the logic's
+transistor-level current at ff_3v6_85 with CLK running.
+
+## Building and checking
+
+The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest
+and the `signoff` command. `signoff` is the project's sign-off: only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list in `signoff/pending`.
+
+```
+make          # netlists, stimuli, then the prbs bench at tt_3v3_27 (errors, supply current, delay)
+make test     # everything from source, the measurement tests, then signoff run on each configuration
+```
+
+`.ci/run` installs what it uses and calls `make test`. Three more targets are run by hand, and
+their results are recorded above:
+
+```
+make trim-drift                          # search at 3.3 V and 27 C, code held at every corner
+make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
+make plots                               # doc/trim.png and doc/eye.png (needs matplotlib)
+```
+
+| folder | contents |
+|---|---|
+| xschem | leaf cells |
+| spice | driver and macro levels |
+| benches | ngspice decks, one for each bench of the specification's rows |
+| benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
+| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches |
+| tests | tests of `measure`, with their inputs in tests/cases |
+| signoff | configuration, the locked limits, the pending list |
+| doc | design review and failures |
