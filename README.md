@@ -28,7 +28,7 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 ## Results
 
 Every row below comes from one run of `make test` (`signoff run signoff/enarep.toml`) in a fresh
-clone of commit ebbe0dc, started at 01:08 UTC on 2026-12-25. Every figure is on the schematic, since
+clone of commit 0ab148c, started at 01:41 UTC on 2026-12-25. Every figure is on the schematic, since
 no block is drawn yet. "Worst" is the figure nearest its limit over every corner, common mode, load
 and mismatch sample that the row runs, and "where" is the run that gave it. The verdict is
 SIGNOFF OPEN, with the rows and parts that are not built yet in `signoff/pending`.
@@ -60,9 +60,9 @@ SIGNOFF OPEN, with the rows and parts that are not built yet in `signoff/pending
 | vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.019 µA | ff_3v6_85 | met |
 | vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | met |
 
-That CI run took 28.5 minutes of wall time on 8 cores. The longest single runs were the wake bench
+That CI run took 30.9 minutes of wall time on 8 cores. The longest single runs were the wake bench
 at ss_3v0_m40 (19 minutes) and the powerup bench at ss_3v0_m40 (15.5 minutes). One prbs run at
-tt_3v3_27 takes 80 s alone and took 107 s in CI.
+tt_3v3_27 takes 80 s alone and took 124 s in CI.
 
 The trim is held after a search at 3.3 V and 27 C by `make trim-drift`, which runs outside signoff.
 Its run at 01:08 UTC on 2026-12-25 found code 7 for every process and held |VOD| between 335.0 and
