@@ -10,12 +10,14 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "enarep.limits.toml"
+sys.path.insert(0, str(ROOT))
+from measure import trim  # noqa: E402
+from measure.waveform import WaveformError  # noqa: E402
+
+LIMITS = tomllib.loads((ROOT / "signoff" / "enarep.limits.toml").read_text())
+CELLS = tomllib.loads((ROOT / "signoff" / "enarep.toml").read_text())["library"]["cells"]
 DECK = ROOT / "benches" / "trim.sp"
-CELLS = ["bias", "cmref", "ls_up", "rx_core", "drv_predrv", "drv_core", "cmfb_amp"]
 SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP = 3.3, 1.2, 27
-VOD_MV = (300, 400)
-VOCM_V = (1.14, 1.26)
 
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
@@ -38,11 +40,15 @@ def header(corner):
     return lines
 
 
+def bounds(row):
+    spec = next(spec for spec in LIMITS["spec"] if spec["name"] == row)
+    return spec["min"], spec["max"]
+
+
 def conditions():
     """Search conditions, one per process, and the corners that hold each one's code."""
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
     searches, holds = {}, []
-    for corner in corners:
+    for corner in LIMITS["corner"]:
         process = corner["process"]
         searches.setdefault(process, dict(corner, name=f"{process}_search", vdd=SEARCH_VDD,
                                           temp=SEARCH_TEMP, params={"vddl": SEARCH_VDDL}))
@@ -66,16 +72,12 @@ def simulate(corner, folder):
     return table
 
 
-def figures(search_table, hold_table):
-    done = subprocess.run([sys.executable, "-m", "measure.trim", "hold", str(search_table), str(hold_table)],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise RuntimeError(done.stderr.strip())
-    values = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        values.setdefault(name, []).append(float(value))
-    return values
+def held(search_table, hold_table):
+    """Code found on the search table, and |VOD| and VOCM of every output and state at that code."""
+    search_vod, _ = trim.read(search_table)
+    vod, vocm = trim.read(hold_table)
+    code = trim.search(trim.tester_levels(search_vod))
+    return code, [levels[code] for levels in vod.values()], [levels[code] for levels in vocm.values()]
 
 
 def main(argv=None):
@@ -101,19 +103,19 @@ def main(argv=None):
         return 1
 
     # HELD CODE AT EACH CORNER
+    vod_mv, vocm_v = bounds("vod_trimmed"), bounds("vocm")
     lines = ["| corner | code found at 3.3 V, 27 C | \\|VOD\\| (mV) | VOCM (V) | result |", "|---|---|---|---|---|"]
     unmet = 0
     for corner in holds:
         try:
-            values = figures(tables[f"{corner['process']}_search"], tables[corner["name"]])
-        except RuntimeError as error:
-            print(error, file=sys.stderr)
+            code, vod, vocm = held(tables[f"{corner['process']}_search"], tables[corner["name"]])
+        except WaveformError as error:
+            print(f"trim_drift: {error}", file=sys.stderr)
             return 1
-        vod, vocm = values["vod_mv"], values["vocm_v"]
-        met = (VOD_MV[0] <= min(vod) and max(vod) <= VOD_MV[1]
-               and VOCM_V[0] <= min(vocm) and max(vocm) <= VOCM_V[1])
+        met = (vod_mv[0] <= min(vod) and max(vod) <= vod_mv[1]
+               and vocm_v[0] <= min(vocm) and max(vocm) <= vocm_v[1])
         unmet += not met
-        lines.append(f"| {corner['name']} | {int(values['code'][0])} | {min(vod):.1f} to {max(vod):.1f} | "
+        lines.append(f"| {corner['name']} | {code} | {min(vod):.1f} to {max(vod):.1f} | "
                      f"{min(vocm):.4f} to {max(vocm):.4f} | {'met' if met else 'unmet'} |")
     report = "\n".join(lines)
     (out / "report.md").write_text(report + "\n")

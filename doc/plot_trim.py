@@ -26,7 +26,7 @@ def main():
         except WaveformError as error:
             print(f"plot_trim: {error}; run make trim-drift first", file=sys.stderr)
             return 1
-        top.plot(codes, [(vod["a", 1][c] + vod["a", 0][c]) / 2 for c in codes], marker=".", label=corner)
+        top.plot(codes, trim.tester_levels(vod), marker=".", label=corner)
         bottom.plot(codes, [(vocm["a", 1][c] + vocm["a", 0][c]) / 2 for c in codes], marker=".", label=corner)
 
     # LIMITS

@@ -25,8 +25,8 @@ def trim_record(path, law_a, law_b, vocm_a=lambda code: 1.2, vocm_b=lambda code:
                 stop, step=1e-9)
 
 
-def figures(capsys, path):
-    code = trim.main(["search", str(path)])
+def figures(capsys, *arguments):
+    code = trim.main(["search" if len(arguments) == 1 else "hold", *map(str, arguments)])
     out = capsys.readouterr().out
     values = {}
     for line in out.splitlines():
@@ -89,21 +89,12 @@ def test_stimulus_steps_every_code(tmp_path):
     assert f"{rise - trim.EDGE_LOGIC / 2:.6g}" in msb and msb.count("{vddl}") == 1
 
 
-def held_figures(capsys, search_path, hold_path):
-    code = trim.main(["hold", str(search_path), str(hold_path)])
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        values.setdefault(name, []).append(float(value))
-    return code, values
-
-
 def test_held_code_is_read_on_the_hold_table(tmp_path, capsys):
     search_path, hold_path = tmp_path / "search.txt", tmp_path / "hold.txt"
     trim_record(search_path, lambda code: 246 + 12.9 * code, lambda code: 246 + 12.9 * code)
     trim_record(hold_path, lambda code: 0.85 * (246 + 12.9 * code), lambda code: 200 + 10 * code,
                 vocm_a=lambda code: 1.15 + 0.002 * code)
-    code, values = held_figures(capsys, search_path, hold_path)
+    code, values = figures(capsys, search_path, hold_path)
     assert code == 0
     assert values["code"] == [8]
     assert values["vod_mv"] == pytest.approx([296.8, 296.8, 280.0, 280.0], abs=0.05)
@@ -114,10 +105,10 @@ def test_held_tables_in_both_orders(tmp_path, capsys):
     low, high = tmp_path / "low.txt", tmp_path / "high.txt"
     trim_record(low, lambda code: 195 + 10 * code, lambda code: 195 + 10 * code)
     trim_record(high, lambda code: 330 + 10 * code, lambda code: 330 + 10 * code)
-    _, values = held_figures(capsys, low, high)
+    _, values = figures(capsys, low, high)
     assert values["code"] == [15]
     assert values["vod_mv"][0] == pytest.approx(480.0, abs=0.05)
-    _, values = held_figures(capsys, high, low)
+    _, values = figures(capsys, high, low)
     assert values["code"] == [2]
     assert values["vod_mv"][0] == pytest.approx(215.0, abs=0.05)
 
