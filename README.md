@@ -62,7 +62,8 @@ SIGNOFF OPEN, with the rows and parts that are not built yet in `signoff/pending
 
 That CI run took 30.9 minutes of wall time on 8 cores. The longest single runs were the wake bench
 at ss_3v0_m40 (19 minutes) and the powerup bench at ss_3v0_m40 (15.5 minutes). One prbs run at
-tt_3v3_27 takes 80 s alone and took 124 s in CI.
+tt_3v3_27 took 124 s in CI, and 80 s alone in a `signoff sim` run at 23:15 UTC on 2026-12-24,
+before the receiver's final sizes.
 
 The trim is held after a search at 3.3 V and 27 C by `make trim-drift`, which runs outside signoff.
 Its run at 01:08 UTC on 2026-12-25 found code 7 for every process and held |VOD| between 335.0 and
@@ -80,13 +81,14 @@ The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run na
 
 These do not fail a row today, and each is described with its cause in doc/failures.md.
 
-- The receiver's input offset has a sigma of 7 to 17 mV over the hyst bench's mismatch samples,
+- The receiver's input offset has a sigma of 7 to 17 mV over the hyst bench's 10 mismatch samples
+  at each corner and common mode (trip-point midpoints of the design runs before the CI run),
   against the ±3 mV the plan assumed.
-- VREF from cmref spreads with a sigma of about 27 mV under mismatch, which leaves vocm_mismatch
-  only 10 mV of margin.
+- VREF from cmref spreads with a sigma of about 27 mV under mismatch (benches/dev/drv_vocm_diag.sp,
+  10 samples at tt_3v3_27), which leaves vocm_mismatch 10 mV of margin in the CI run.
 - The pull-up that takes the PD shifter to sleep without VDDL draws 60 to 170 nA in every shifter
-  whose input is low.
-- The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget.
+  whose input is low (benches/dev/ls_keeper.sp over the five corners).
+- The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget (benches/dev/drv_predrv.sp).
 
 ## Ports
 

@@ -73,3 +73,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - **The vocm bench could not run.** A `.meas` on `par()` is not kept when the deck has an explicit
   `save`, so every sample failed on a missing vector. The common mode is now a vector computed in the
   control block.
+- **The drift sweep could read a stale table.** `benches/trim_drift.py` reused its run folders, so
+  a run that wrote no table would have been judged on the last one. Each run now deletes its table
+  before ngspice starts.
+- **A pending row covered nothing.** The hysteresis row is judged on the schematic until rx_core is
+  drawn, and it is met there, so its pending row failed the CI run on commit ebbe0dc. The row was
+  removed, and the layout stays listed as rx_core_layout.
