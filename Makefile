@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs trim-drift plots dev measure-test test clean
+.PHONY: all build netlist stimuli prbs plots dev measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -46,17 +46,12 @@ build/dev.toml: $(wildcard benches/dev/*.sp) signoff/enarep.toml
 dev: build build/dev.toml
 	signoff sim build/dev.toml $(BENCH) --corner $(CORNER) -j 1
 
-# TRIM DRIFT
-# signoff voids a run whose temperature differs from its corner's, so the search at 3.3 V and
-# 27 C and the hold at each corner run here, outside it.
-trim-drift: build
-	python3 benches/trim_drift.py -j $(or $(JOBS),4)
-
 # DATASHEET PLOTS
-# Needs matplotlib, the tables of make trim-drift and the runs of make.
+# Needs matplotlib, and the runs of make test (trim) and make (prbs).
 PRBS_RUN := build/signoff/enarep.sim.prbs/spec/prbs/tt_3v3_27_vcm_1.2
+TRIM_RUNS := build/signoff/enarep/spec/trim
 plots:
-	python3 doc/plot_trim.py
+	python3 doc/plot_trim.py $(TRIM_RUNS) --title "trim bench: dotted, tester table at 3.3 V and 27 C; star, held code at the corner"
 	python3 doc/plot_prbs.py $(PRBS_RUN) --title "prbs bench, tt_3v3_27, 400 Mb/s, vcm 1.2 V"
 
 # CHECKS

@@ -1,24 +1,28 @@
-"""Trim table from a stepped static run, and the tester's four-step search on it."""
+"""Production trim: the tester's four-step search on a stepped table, and the code held at the corner."""
 
 import argparse
 import os
+import pathlib
 import sys
 
 from measure.waveform import WaveformError, mean_between, read_table
 
 CODES = 16
-START = 100e-9      # s, first code held while the macro settles
+CORNER_CODES = (0, 8, 15)  # read at the corner after the held code
+SETTLE_WINDOWS = 1  # windows each code settles at the corner before the one that is read
+START = 100e-9      # s, first window held while the macro settles
 WINDOW = 160e-9     # s per code: data 1 in the first half, data 0 in the second
 AVERAGE = 20e-9     # s averaged near the end of each half
 GUARD = 2e-9        # s left out before the data edge that ends the half
 EDGE_LOGIC = 1e-9
 EDGE_DATA = 375e-12
 TARGET_MV = 350.0
+KEYS = (("a", 1), ("a", 0), ("b", 1), ("b", 0))
 
 
-def half_end(code, state):
-    """End of the half window of code in data state 1 (first half) or 0 (second half)."""
-    begin = START + code * WINDOW
+def half_end(window, state):
+    """End of the half of a window in data state 1 (first half) or 0 (second half)."""
+    begin = START + window * WINDOW
     return begin + (WINDOW / 2 if state else WINDOW)
 
 
@@ -32,43 +36,66 @@ def step_points(levels, edge):
     return points
 
 
+def corner_windows():
+    """Windows of the corner's record that are read: the held code's, then those of CORNER_CODES."""
+    return [(1 + SETTLE_WINDOWS) * index + SETTLE_WINDOWS for index in range(1 + len(CORNER_CODES))]
+
+
+def trim_level(bit, window):
+    """Window w holds code w in the table; with hold=1 the windows hold the held code, then CORNER_CODES."""
+    def level(code):
+        return "vlog" if code >> bit & 1 else "0"
+    index = window // (1 + SETTLE_WINDOWS)
+    if index == 0:
+        corner = f"hold{bit}*vlog"
+    elif index <= len(CORNER_CODES):
+        corner = level(CORNER_CODES[index - 1])
+    else:
+        corner = level(window)
+    return f"{{hold ? {corner} : {level(window)}}}"
+
+
 def source_lines():
-    lines = ["* Trim table stimulus: TRIM stepping 0 to 15, both data states at each code.",
-             "* Written by measure/trim.py; needs the parameters vddl, vcm and vid."]
+    lines = ["* Trim stimulus: TRIM stepping 0 to 15, or with hold=1 the held code and then codes "
+             + ", ".join(map(str, CORNER_CODES)) + ", both data states at each.",
+             "* Written by measure/trim.py; needs the parameters vlog, vcm, vid, hold and hold0 to hold3."]
     for bit in range(4):
-        levels = [(START + code * WINDOW if code else 0.0, "{vddl}" if code >> bit & 1 else "0")
-                  for code in range(CODES)]
+        levels = [(START + window * WINDOW if window else 0.0, trim_level(bit, window)) for window in range(CODES)]
         lines.append(f"vtrim{bit} trim{bit}_src 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
         lines.append("+ )")
     for name, sign in (("p", 1), ("n", -1)):
         high, low = ("{vcm+vid/2}", "{vcm-vid/2}") if sign > 0 else ("{vcm-vid/2}", "{vcm+vid/2}")
         levels = [(0.0, high)]
-        for code in range(CODES):
-            begin = START + code * WINDOW
-            if code:
+        for window in range(CODES):
+            begin = START + window * WINDOW
+            if window:
                 levels.append((begin, high))
             levels.append((begin + WINDOW / 2, low))
         lines.append(f"vdata_{name} data_{name} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
         lines.append("+ )")
-    lines.append(f".param trim_stop={START + CODES * WINDOW:.6g}")
+    for name, value in (("trim_stop", START + CODES * WINDOW),
+                        ("trim_corner_stop", START + (corner_windows()[-1] + 1) * WINDOW),
+                        ("trim_start", START), ("trim_window", WINDOW), ("trim_guard", GUARD),
+                        ("trim_average", AVERAGE)):
+        lines.append(f".csparam {name}={value:.6g}")
     return lines
 
 
-def table_from(columns):
-    """{(output, state): [|VOD| mV by code]} and the same for VOCM in V."""
+def table_from(columns, windows=range(CODES)):
+    """{(output, state): [|VOD| mV by window]} and the same for VOCM in V."""
     time = columns["time"]
     vod, vocm = {}, {}
     for output in ("a", "b"):
         for state in (1, 0):
             vod[output, state], vocm[output, state] = [], []
-            for code in range(CODES):
-                stop = half_end(code, state) - GUARD
+            for window in windows:
+                stop = half_end(window, state) - GUARD
                 diff = mean_between(time, columns[f"vo{output}"], stop - AVERAGE, stop)
                 common = mean_between(time, columns[f"cm{output}"], stop - AVERAGE, stop)
                 if (diff > 0) != bool(state):
-                    raise WaveformError(f"output {output} has the wrong sign at code {code}, data {state}")
+                    raise WaveformError(f"output {output} has the wrong sign in window {window}, data {state}")
                 vod[output, state].append(abs(diff) * 1e3)
                 vocm[output, state].append(common)
     return vod, vocm
@@ -89,32 +116,39 @@ def tester_levels(vod):
     return [(vod["a", 1][code] + vod["a", 0][code]) / 2 for code in range(CODES)]
 
 
-def report(vod, vocm):
-    found = search(tester_levels(vod))
-    print(f"code = {found}")
-    for key in (("a", 1), ("a", 0), ("b", 1), ("b", 0)):
-        levels = vod[key]
-        print(f"vod_mv = {levels[found]:.2f}")
-        print(f"vocm_v = {vocm[key][found]:.4f}")
-        print(f"lsb_mv = {(levels[15] - levels[0]) / 15:.3f}")
-        print(f"span_up_pct = {100 * (levels[15] / levels[8] - 1):.2f}")
-        print(f"span_down_pct = {100 * (1 - levels[0] / levels[8]):.2f}")
-        print(f"vod_code8_mv = {levels[8]:.2f}")
-        print(f"vocm0_v = {vocm[key][0]:.4f}")
-        print(f"vocm15_v = {vocm[key][15]:.4f}")
+def report(code, vod, vocm):
+    """Held code read at the corner, then codes 0, 8 and 15."""
+    print(f"code = {code}")
+    for key in KEYS:
+        print(f"vod_mv = {vod[key][0]:.2f}")
+        print(f"vocm_v = {vocm[key][0]:.4f}")
+    for key in KEYS:
+        low, middle, high = vod[key][1:]
+        print(f"lsb_mv = {(high - low) / 15:.3f}")
+        print(f"span_up_pct = {100 * (high / middle - 1):.2f}")
+        print(f"span_down_pct = {100 * (1 - low / middle):.2f}")
+        print(f"vod_code8_mv = {middle:.2f}")
+        print(f"vocm0_v = {vocm[key][1]:.4f}")
+        print(f"vocm15_v = {vocm[key][3]:.4f}")
 
 
-def report_held(search_vod, vod, vocm):
-    """Code found on one table, held and read on another."""
-    found = search(tester_levels(search_vod))
-    print(f"code = {found}")
-    for key in (("a", 1), ("a", 0), ("b", 1), ("b", 0)):
-        print(f"vod_mv = {vod[key][found]:.2f}")
-        print(f"vocm_v = {vocm[key][found]:.4f}")
+def read(path, windows=range(CODES)):
+    return table_from(read_table(path, ["voa", "cma", "vob", "cmb"]), windows)
 
 
-def read(path):
-    return table_from(read_table(path, ["voa", "cma", "vob", "cmb"]))
+def read_code(path):
+    try:
+        with open(path) as handle:
+            text = handle.read().strip()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}")
+    try:
+        code = float(text)
+    except ValueError:
+        raise WaveformError(f"{path} holds no code")
+    if code != int(code) or not 0 <= code < CODES:
+        raise WaveformError(f"{path}: {text} is no trim code")
+    return int(code)
 
 
 def main(argv=None):
@@ -122,29 +156,25 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("stimulus", help="write the PWL sources")
     write.add_argument("output")
-    judge = commands.add_parser("search", help="read the table and print the figures")
-    judge.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.txt"))
-    held = commands.add_parser("hold", help="search on one table, read the held code on another")
-    held.add_argument("search_table")
-    held.add_argument("hold_table")
+    judge = commands.add_parser("judge", help="repeat the search, check the held code and print the figures")
+    judge.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     if args.command == "stimulus":
         with open(args.output, "w") as handle:
             handle.write("\n".join(source_lines()) + "\n")
         return 0
+    folder = pathlib.Path(args.folder)
     try:
-        if args.command == "hold":
-            search_vod, _ = read(args.search_table)
-            vod, vocm = read(args.hold_table)
-        else:
-            vod, vocm = read(args.table)
+        search_vod, _ = read(folder / "trim_search.txt")
+        code = search(tester_levels(search_vod))
+        held = read_code(folder / "held_code.txt")
+        if held != code:
+            raise WaveformError(f"the deck held code {held}, the search table gives {code}")
+        vod, vocm = read(folder / "trim.txt", windows=corner_windows())
     except WaveformError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
-    if args.command == "hold":
-        report_held(search_vod, vod, vocm)
-    else:
-        report(vod, vocm)
+    report(code, vod, vocm)
     return 0
 
 
