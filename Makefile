@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs plots dev measure-test test clean
+.PHONY: all build netlist stimuli prbs plots dev crossings measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -66,3 +66,14 @@ test: build measure-test
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI: block benches at the crossings of the ranges, then prbs and trim at the two worst.
+CROSS_WORST ?= ss_3v0_m40_bcs fs_3v0_85
+CROSS_BLOCKS := bias_tran cmref_wake ls_tran rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair
+crossings: build
+	signoff sim crossings/crossings.toml $(CROSS_BLOCKS) --out build/crossings/blocks -j $(or $(JOBS),4)
+	for corner in $(CROSS_WORST); do \
+	  signoff sim crossings/crossings.toml prbs trim --corner $$corner --at vcm=0.2,2.4 \
+	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
+	done

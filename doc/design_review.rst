@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it by hand and reported faults they could show. Nothing
 was simulated at review. The first table is the result of that review, the second holds the cases
-of a later reading of the plan, and the last column names the row or bench of this project that
-covers each case.
+of a later reading of the plan, the third the repairs found in a reading of the first landed
+circuit, and the last column names the row or bench of this project that covers each case.
 
 .. list-table:: First review
    :header-rows: 1
@@ -94,8 +94,7 @@ covers each case.
      - major
      - Search at 3.3 V and 27 C for each process, hold that code, and measure at the corner's
        supply and temperature.
-     - make trim-drift, outside signoff, which voids a run at another temperature than its
-       corner's; listed as trim_hold in signoff/pending
+     - trim bench: vod_trimmed and vocm on the held code at every corner (see case 13)
    * - 11
      - The code found in tester mode has no pin and is lost when the tester leaves that mode.
      - major
@@ -109,3 +108,50 @@ covers each case.
      - CLK gated by TM ahead of the clock tree, and the logic's transistor-level current at
        ff_3v6_85 with CLK running added to ipd.
      - logic not built, listed in signoff/pending
+
+.. list-table:: Reading of the first circuit
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The trim search and hold ran outside sign-off, on the belief that signoff voids any run
+       with an analysis at a second temperature. It voids only a run whose analyses all sit at
+       one temperature other than the corner's.
+     - major
+     - The trim bench steps the code table at 3.3 V and 27 C on the corner's process, runs the
+       four-step search in the deck, then holds the found code at the corner's supplies and
+       temperature and reads codes 0, 8 and 15 there. The outside sweep is gone.
+     - vod_trimmed and vocm on the held code, trim_lsb, trim_span_up, trim_span_down and own rows
+       vocm_code0 and vocm_code15 at every corner
+   * - 14
+     - cmref's VREF has a sigma near 27 mV, so its 3 sigma alone is wider than the 60 mV VOCM
+       window, and 10 draws passed by chance.
+     - major
+     - Gate area in cmref's amplifier and mirrors for a VREF sigma of 8 mV or less.
+     - own row vocm_3sigma (30 samples, 3 sigma about the mean, tt_3v3_27) and vocm_mismatch
+   * - 15
+     - Receiver offset sigma of 7 to 17 mV against 3 mV planned. Hysteresis draws span 19.4 to
+       38.1 mV, so 3 sigma leaves the 15 to 45 mV window at ff_3v6_85.
+     - major
+     - Gate area in the front-end diodes, selector mirrors and stage-1 devices, keeping delay, and
+       the hysteresis centred over the corners.
+     - own rows offset_3sigma and hyst_3sigma (30 samples), hysteresis row with 10 samples
+   * - 16
+     - CI at 29 to 31 minutes with single runs of 19 (wake) and 15.5 minutes (powerup), before
+       the model, logic and flow exist.
+     - major
+     - Wake starts from a converging sleep state and stops soon after the output is valid,
+       powerup ramps are sized for CI with the long ramp as a make target, and the trim bench
+       reads only codes 0, 8 and 15 at the corner.
+     - CI wall time, CPU sum and longest run in the README
+   * - 17
+     - Every ls_up keeper is on while VDDL is up and fights a low input with 60 to 170 nA, up
+       to about 0.7 uA in sleep at ff_3v6_85.
+     - minor
+     - A keeper only on the PD shifter, off while VDDL is present.
+     - ipd row, own rows vddl_off_idd and vddl_off_hiz, startup row
