@@ -5,10 +5,10 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs trim-drift plots dev measure-test test clean
+.PHONY: all build netlist stimuli layout prbs trim-drift plots dev measure-test test clean
 all: prbs
 
-build: netlist stimuli
+build: netlist stimuli layout
 netlist: $(NETLISTS)
 stimuli: $(STIMULI)
 
@@ -19,6 +19,12 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) -N $*.spice $*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: build/layout/rx_core.gds
+
+build/layout/rx_core.gds: layout/rx_core.py build/netlist/rx_core.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3) layout/rx_core.py
 
 # BENCH STIMULI
 build/stim/prbs2.inc: measure/prbs.py

@@ -338,33 +338,3 @@ C {lab_pin.sym} 1580 1570 2 0 {name=l249 lab=OUTB}
 C {lab_pin.sym} 1580 1510 2 0 {name=l250 lab=VDD}
 C {lab_pin.sym} 1540 1540 0 0 {name=l251 lab=y3}
 C {lab_pin.sym} 1580 1540 2 0 {name=l252 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1820 1540 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1820 1510 2 0 {name=l253 lab=IREF}
-C {lab_pin.sym} 1820 1570 2 0 {name=l254 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1730 2 0 {name=l255 lab=vbn}
-C {lab_pin.sym} 0 1790 2 0 {name=l256 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 260 1760 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1730 2 0 {name=l257 lab=ydp}
-C {lab_pin.sym} 260 1790 2 0 {name=l258 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 1760 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1730 2 0 {name=l259 lab=ydn}
-C {lab_pin.sym} 520 1790 2 0 {name=l260 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 1760 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1730 2 0 {name=l261 lab=s1a}
-C {lab_pin.sym} 780 1790 2 0 {name=l262 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 1760 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1730 2 0 {name=l263 lab=s1b}
-C {lab_pin.sym} 1040 1790 2 0 {name=l264 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 1760 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 1730 2 0 {name=l265 lab=x}
-C {lab_pin.sym} 1300 1790 2 0 {name=l266 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 1760 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1730 2 0 {name=l267 lab=xb}
-C {lab_pin.sym} 1560 1790 2 0 {name=l268 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 1760 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1820 1730 2 0 {name=l269 lab=OUT}
-C {lab_pin.sym} 1820 1790 2 0 {name=l270 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1950 2 0 {name=l271 lab=OUTB}
-C {lab_pin.sym} 0 2010 2 0 {name=l272 lab=VSS}

@@ -1,0 +1,333 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+NETLIST = "build/netlist/rx_core.spice"
+GDS = "build/layout/rx_core.gds"
+PORTS = ["INP", "INN", "OUT", "OUTB", "IREF", "PD_H", "PDB_H", "VDD", "VSS"]
+
+# Matched groups, each placed alone in its row segment with a dummy at either end
+MATCHED = [
+    ["MP1", "MP2"],
+    ["MLP1", "MLP2"],
+    ["MXA1", "MXA2", "MXA3", "MXA4"],
+    ["MXB1", "MXB2", "MXB3", "MXB4"],
+    ["MC1", "MC2"],
+    ["MN1", "MN2"],
+    ["MLN1", "MLN2"],
+    ["MXAN", "MXBN"],
+    ["MD1", "MD2", "MF1", "MF2"],
+]
+
+# Other devices in placement order, large ones cut into chunks of at most CHUNK fingers
+OTHERS = [
+    "MB1", "MB2", "MB2S", "MBP", "MUP1", "MUP2", "MUA", "MUB", "MPTS", "MPT",
+    "MCTS", "MCT", "MSSA", "MSTA", "MSSB", "MSTB", "MUX", "MI1P", "MI2P", "MI3P", "MI4P",
+    "MB3", "MBN", "MNTS", "MNT", "MDN1", "MDN2", "MFT", "MYP", "MYN", "MDC1", "MDC2",
+    "MSNA", "MSNB", "MDX", "MI1N", "MI2N", "MI3N", "MI4N",
+]
+CHUNK = 10
+ROW_WIDTH = 62.0
+
+# LAYERS
+L = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
+}
+
+# Spacings in um. UNIT_GAP leaves room for the gate's Metal2 between neighbouring devices.
+UNIT_GAP = 0.8
+GATE_X = 0.4
+TAP_H = 1.0
+TAP_GAP = {"N": 0.6, "P": 0.8}
+TRACK_W, RAIL_W, TRACK_GAP = 0.3, 0.6, 0.3
+M2_W, VIA = 0.26, 0.19
+SPINE_W, SPINE_PITCH, RAIL_SPINE_W = 0.3, 0.8, 1.0
+
+
+def value(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_devices(path):
+    text = open(path).read().replace("\n+", " ")
+    devices = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        name = fields[0][1:]
+        drain, gate, source, body, model = fields[1:6]
+        params = dict(f.split("=") for f in fields[6:])
+        kind = {"sg13_hv_nmos": "N", "sg13_hv_pmos": "P"}[model]
+        assert body == ("VSS" if kind == "N" else "VDD"), f"{name}: body on {body}"
+        assert params.get("m", "1") == "1", f"{name}: m={params['m']}"
+        ng = int(params["ng"])
+        finger = value(params["w"]) / ng
+        assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"{name}: finger {finger} um"
+        devices[name] = dict(name=name, kind=kind, d=drain, g=gate, s=source,
+                             l=value(params["l"]), ng=ng, wf=round(finger, 3))
+    return devices
+
+
+# PCELLS
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("rx_core")
+layer = {k: layout.layer(*v) for k, v in L.items()}
+variants = {}
+
+
+def um(x):
+    return int(round(x * 1000))
+
+
+def box(name, x1, y1, x2, y2, cell=None):
+    (cell or top).shapes(layer[name]).insert(
+        db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        assert cell is not None, f"no PCell {name}"
+        variants[key] = cell
+    return variants[key]
+
+
+def mos(kind, wf, l, nf):
+    cell = pcell("nmosHV" if kind == "N" else "pmosHV",
+                 w=f"{wf * nf:.3f}u", l=f"{l:.3f}u", ng=str(nf))
+    activ = db.Region(cell.begin_shapes_rec(layer["activ"])).bbox()
+    stripes = sorted(p.bbox().center().x for p in
+                     db.Region(cell.begin_shapes_rec(layer["m1"])).merged().each())
+    polys = sorted((p.bbox().left, p.bbox().right) for p in
+                   db.Region(cell.begin_shapes_rec(layer["poly"])).merged().each())
+    assert len(stripes) == nf + 1 and len(polys) == nf, f"broken PCell {kind} {wf} {l} {nf}"
+    return cell, activ, stripes, polys
+
+
+# UNITS
+def units_matched(devices, names):
+    """Fingers of a group in mirrored rounds (ABBA, ABCDDCBA), one single-finger unit each."""
+    left = {n: devices[n]["ng"] for n in names}
+    order, forward = [], True
+    while any(left.values()):
+        for n in (names if forward else names[::-1]):
+            if left[n]:
+                order.append(n)
+                left[n] -= 1
+        forward = not forward
+    units = [dict(devices[n], nf=1) for n in order]
+    rail = "VSS" if units[0]["kind"] == "N" else "VDD"
+    first = dict(units[0], name="dummy", d=rail, g=rail, s=rail)
+    last = dict(units[-1], name="dummy", d=rail, g=rail, s=rail)
+    return [first] + units + [last]
+
+
+def units_plain(device):
+    count = -(-device["ng"] // CHUNK)
+    sizes = [device["ng"] // count + (i < device["ng"] % count) for i in range(count)]
+    return [dict(device, nf=n) for n in sizes]
+
+
+def unit_width(unit):
+    return (unit["l"] + 0.38) * unit["nf"] + 0.30 + UNIT_GAP
+
+
+def make_rows(devices):
+    """Pack segments into rows of about ROW_WIDTH. A matched group is one segment, a chunk another."""
+    segments = {"N": [], "P": []}
+    for names in MATCHED:
+        segments[devices[names[0]]["kind"]].append(units_matched(devices, names))
+    for name in OTHERS:
+        segments[devices[name]["kind"]] += [[unit] for unit in units_plain(devices[name])]
+    placed = {u["name"] for kind in segments.values() for seg in kind for u in seg}
+    missing = set(devices) - placed
+    assert not missing, f"devices without a place: {sorted(missing)}"
+
+    rows = []
+    for kind in ("N", "P"):
+        row, width = [], 0.0
+        for seg in segments[kind]:
+            seg_width = sum(unit_width(u) for u in seg)
+            if row and width + seg_width > ROW_WIDTH:
+                rows.append((kind, row))
+                row, width = [], 0.0
+            row += seg
+            width += seg_width
+        rows.append((kind, row))
+    return rows
+
+
+# ROWS
+def draw_row(kind, units, y0, x0):
+    """Place a row with its tap at y0. Returns terminals (net, x, y), the row's x span and top."""
+    tap_y = y0
+    y_act = tap_y + TAP_H + TAP_GAP[kind]
+    x = x0
+    terminals, top_y = [], y_act
+    for unit in units:
+        cell, activ, stripes, polys = mos(kind, unit["wf"], unit["l"], unit["nf"])
+        dx, dy = um(x) - activ.left, um(y_act) - activ.bottom
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        wf = unit["wf"]
+        nets = [unit["s"], unit["d"]]
+
+        # Source and drain up on Metal2
+        for k, sx in enumerate(stripes):
+            xs = (sx + dx) / 1000
+            yv = y_act + wf - 0.25
+            box("m1", xs - 0.125, yv - 0.155, xs + 0.125, yv + 0.155)
+            square("via1", xs, yv, VIA)
+            terminals.append((nets[k % 2], xs, yv))
+
+        # Gate bar above the fingers, contacted at every finger
+        p1, p2 = (polys[0][0] + dx) / 1000, (polys[-1][1] + dx) / 1000
+        yb = y_act + wf
+        box("poly", p1, yb + 0.16, p2, yb + 0.56)
+        for a, b in polys:
+            square("cont", ((a + b) / 2 + dx) / 1000, yb + 0.36, 0.16)
+        xg = x - GATE_X
+        box("m1", xg - 0.15, yb + 0.23, p2, yb + 0.49)
+        square("via1", xg, yb + 0.36, VIA)
+        terminals.append((unit["g"], xg, yb + 0.36))
+
+        top_y = max(top_y, yb + 0.56)
+        x += activ.width() / 1000 + UNIT_GAP
+    x1 = x - UNIT_GAP
+
+    # Tap strip and wells
+    tap = pcell("ptap1" if kind == "N" else "ntap1", w=f"{x1 - x0 + 1.0:.3f}u", l=f"{TAP_H:.3f}u")
+    top.insert(db.CellInstArray(tap.cell_index(), db.Trans(um(x0 - 0.5), um(tap_y))))
+    box("tgo", x0 - 1.2, tap_y - 0.7, x1 + 1.2, top_y + 0.3)
+    if kind == "P":
+        box("nwell", x0 - 1.2, tap_y - 0.7, x1 + 1.2, top_y + 0.3)
+    return terminals, x0 - GATE_X - 0.4, x1 + 0.4, top_y, tap_y
+
+
+def channel_tracks(terminals, y_base):
+    order = []
+    for net, _, _ in sorted(terminals, key=lambda t: t[1]):
+        if net not in order:
+            order.append(net)
+    tracks, y = {}, y_base
+    for net in order:
+        width = RAIL_W if net in ("VDD", "VSS") else TRACK_W
+        tracks[net] = (y + width / 2, width)
+        y += width + TRACK_GAP
+    return tracks, y
+
+
+def via_stack(x, y, nets_layers=("via1", "via2", "via3")):
+    for via in nets_layers:
+        square(via, x, y, VIA)
+    for metal in ("m2", "m3"):
+        square(metal, x, y, 0.5)
+
+
+def main():
+    devices = read_devices(NETLIST)
+    rows = make_rows(devices)
+
+    # Rows bottom to top, each with its own routing channel above it
+    x0, y = 0.0, 0.0
+    channels = []
+    for kind, units in rows:
+        terminals, xa, xb, top_y, tap_y = draw_row(kind, units, y, x0)
+        tracks, y_end = channel_tracks(terminals, top_y + 0.8)
+        channels.append(dict(kind=kind, terminals=terminals, tracks=tracks, x=(xa, xb), tap=tap_y))
+        y = max(y_end, top_y + 2.8) + 1.2
+    height = y - 1.2
+    left = min(c["x"][0] for c in channels)
+    right = max(c["x"][1] for c in channels)
+    rail_x = {"VSS": left - 1.5, "VDD": right + 1.5}
+
+    # Spines on Metal4: rails at the sides, every other shared net on its own slot
+    uses = {}
+    for c in channels:
+        for net in c["tracks"]:
+            uses.setdefault(net, []).append(c)
+    slots = [left + 0.5 + k * SPINE_PITCH for k in range(int((right - left - 1.0) / SPINE_PITCH))]
+    spine_x = dict(rail_x)
+    for net in sorted(uses, key=lambda n: -len(uses[n])):
+        if net in spine_x or (len(uses[net]) < 2 and net not in PORTS):
+            continue
+        xs = sorted(t[1] for c in uses[net] for t in c["terminals"] if t[0] == net)
+        want = xs[len(xs) // 2]
+        slot = min(slots, key=lambda s: abs(s - want))
+        slots.remove(slot)
+        spine_x[net] = slot
+
+    # Channel tracks on Metal3, with Metal2 drops from every terminal
+    spans = {}
+    for c in channels:
+        for net, (yt, width) in c["tracks"].items():
+            xs = [t[1] for t in c["terminals"] if t[0] == net]
+            if net in spine_x:
+                xs.append(spine_x[net])
+            reach = 0.6 if net in rail_x else 0.3
+            xa, xb = min(xs) - reach, max(xs) + reach
+            if xb - xa < 1.0:
+                xa, xb = (xa + xb) / 2 - 0.5, (xa + xb) / 2 + 0.5
+            box("m3", xa, yt - width / 2, xb, yt + width / 2)
+            if net in spine_x:
+                vias = 2 if net in rail_x else 1
+                for k in range(vias):
+                    square("via3", spine_x[net] + (k - (vias - 1) / 2) * 0.42, yt, VIA)
+                spans.setdefault(net, []).append(yt)
+        for net, xt, yt in c["terminals"]:
+            ytrack = c["tracks"][net][0]
+            box("m2", xt - M2_W / 2, yt - 0.145, xt + M2_W / 2, ytrack + 0.145)
+            square("via2", xt, ytrack, VIA)
+
+        # Tap to its rail through a via stack at the rail spine
+        rail = "VSS" if c["kind"] == "N" else "VDD"
+        yt = c["tap"] + TAP_H / 2
+        xr = rail_x[rail]
+        box("m1", xr - 0.5 if rail == "VSS" else xr + 0.5, yt - 0.4, c["x"][0] + 1.0 if rail == "VSS" else c["x"][1] - 1.0, yt + 0.4)
+        for k in (-1, 1):
+            via_stack(xr + k * 0.21, yt)
+        spans.setdefault(rail, []).append(yt)
+
+    for net, ys in spans.items():
+        width = RAIL_SPINE_W if net in rail_x else SPINE_W
+        xs = spine_x[net]
+        y1, y2 = min(ys) - 0.4, max(ys) + 0.4
+        if net in rail_x:
+            y1, y2 = -0.5, height
+        box("m4", xs - width / 2, y1, xs + width / 2, y2)
+        if net in PORTS:
+            box("m4pin", xs - width / 2, y2 - 1.0, xs + width / 2, y2)
+            top.shapes(layer["m4text"]).insert(db.Text(net, db.Trans(um(xs), um(y2 - 0.5))))
+    missing = [p for p in PORTS if p not in spans]
+    assert not missing, f"ports without a spine: {missing}"
+
+    # Flat, and no text but the ports, so that PCell labels name no net
+    top.flatten(True)
+    for index in layout.layer_indexes():
+        if index != layer["m4text"]:
+            for shape in [s for s in top.shapes(index).each() if s.is_text()]:
+                top.shapes(index).erase(shape)
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    bbox = top.dbbox()
+    print(f"rx_core: {bbox.width():.2f} x {bbox.height():.2f} um, {len(rows)} rows, "
+          f"{sum(len(u) for _, u in rows)} units")
+
+
+main()
