@@ -33,7 +33,7 @@ OTHERS = [
     "MSNA", "MSNB", "MDX", "MI1N", "MI2N", "MI3N", "MI4N",
 ]
 CHUNK = 10
-ROW_WIDTH = 62.0
+ROW_WIDTH = 90.0
 
 # LAYERS
 L = {
@@ -162,10 +162,12 @@ def make_rows(devices):
 
     rows = []
     for kind in ("N", "P"):
+        total = sum(unit_width(u) for seg in segments[kind] for u in seg)
+        target = total / -(-total // ROW_WIDTH)
         row, width = [], 0.0
         for seg in segments[kind]:
             seg_width = sum(unit_width(u) for u in seg)
-            if row and width + seg_width > ROW_WIDTH:
+            if row and width + seg_width / 2 > target:
                 rows.append((kind, row))
                 row, width = [], 0.0
             row += seg
