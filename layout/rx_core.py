@@ -331,5 +331,15 @@ def main():
     print(f"rx_core: {bbox.width():.2f} x {bbox.height():.2f} um, {len(rows)} rows, "
           f"{sum(len(u) for _, u in rows)} units")
 
+    # Picture for the documents: rx_core.py --png doc/rx_core.png
+    if "--png" in sys.argv:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(GDS, True)
+        view.load_layer_props(KIT + "/tech/sg13g2.lyp")
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(sys.argv[sys.argv.index("--png") + 1], 640, 720)
+
 
 main()
