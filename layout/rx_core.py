@@ -33,7 +33,7 @@ OTHERS = [
     "MSNA", "MSNB", "MDX", "MI1N", "MI2N", "MI3N", "MI4N",
 ]
 CHUNK = 10
-ROW_WIDTH = 90.0
+ROW_PITCH = 20.0  # typical row with its channel, to aim at a square block
 
 # LAYERS
 L = {
@@ -150,7 +150,7 @@ def unit_width(unit):
 
 
 def make_rows(devices):
-    """Pack segments into rows of about ROW_WIDTH. A matched group is one segment, a chunk another."""
+    """Pack segments into rows of equal length. A matched group is one segment, a chunk another."""
     segments = {"N": [], "P": []}
     for names in MATCHED:
         segments[devices[names[0]]["kind"]].append(units_matched(devices, names))
@@ -160,10 +160,12 @@ def make_rows(devices):
     missing = set(devices) - placed
     assert not missing, f"devices without a place: {sorted(missing)}"
 
+    length = sum(unit_width(u) for kind in segments.values() for seg in kind for u in seg)
+    row_width = max(40.0, (length * ROW_PITCH) ** 0.5)
     rows = []
     for kind in ("N", "P"):
         total = sum(unit_width(u) for seg in segments[kind] for u in seg)
-        target = total / -(-total // ROW_WIDTH)
+        target = total / -(-total // row_width)
         row, width = [], 0.0
         for seg in segments[kind]:
             seg_width = sum(unit_width(u) for u in seg)

@@ -32,6 +32,28 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   the P pair conducts. The hysteresis row and a 100 mV input are not affected. The likely sources
   are the small front-end diodes and the NMOS mirrors, which need more gate area. This is open.
 
+## Receiver layout
+
+- **Well ties too close to the well edge.** The first drawing of rx_core had 21 NW.e1 errors,
+  because an ntap1 inside ThickGateOx needs 0.62 µm of NWell around it and the row's well gave
+  0.5 µm (`signoff run signoff/rx_core.toml --only drc,lvs`, 05:24 UTC). The same run had 10 V1.c1
+  and 10 V3.c1 errors at the rail spines, where the tap's Metal1 and the rail tracks on Metal3
+  ended flush with the via pair. The well and ThickGateOx now reach 1.2 µm past the tap, and the
+  Metal1 and Metal3 ends run 0.5 µm past the outer via.
+- **hyst on rx_core alone stopped at ff_3v6_m40.** With the trapezoidal method at reltol 1e-3 the
+  run at vcm 0.2 gave "timestep too small" on IREF, which the 20 µA bench source drives into the
+  large gate capacitance of the tail mirrors (`signoff sim signoff/rx_core.toml hyst`, 05:27 UTC).
+  Gear at reltol 1e-4 passes but took 14.4 CPU-s at tt_3v3_27, so the bench now damps the
+  trapezoidal method (xmu 0.4), and every corner and common mode passes.
+- **The predriver load hid the extraction.** With drv_predrv listed as a cell without layout,
+  signoff judged hysteresis_alone as met only on the schematic and failed the row
+  (`signoff run signoff/rx_core.toml`, 05:38 UTC). The predriver schematic now comes in through
+  the configuration's SPICE include, and the row runs on the extracted rx_core.
+- **Extracted rx_core is slow to simulate.** Magic extracts every finger as its own transistor,
+  so the netlist has 305 devices against 63 in the schematic. The macro's hyst bench took
+  311 CPU-s for 10 mismatch samples at tt_3v3_27 and vcm 1.2 on the extracted rx_core, against
+  102 CPU-s on the schematic (`signoff sim signoff/enarep.toml hyst`, 05:30 UTC). This is open.
+
 ## Bias and reference
 
 - **No operating point in sleep.** cmref left the emitters of its PNPs, its amplifier inputs, its
