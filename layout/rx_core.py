@@ -37,7 +37,7 @@ ROW_PITCH = 20.0  # typical row with its channel, to aim at a square block
 
 # LAYERS
 L = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
     "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
 }
@@ -91,8 +91,8 @@ def um(x):
     return int(round(x * 1000))
 
 
-def box(name, x1, y1, x2, y2, cell=None):
-    (cell or top).shapes(layer[name]).insert(
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(
         db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
@@ -237,8 +237,8 @@ def channel_tracks(terminals, y_base):
     return tracks, y
 
 
-def via_stack(x, y, nets_layers=("via1", "via2", "via3")):
-    for via in nets_layers:
+def via_stack(x, y):
+    for via in ("via1", "via2", "via3"):
         square(via, x, y, VIA)
     for metal in ("m2", "m3"):
         square(metal, x, y, 0.5)
@@ -273,6 +273,7 @@ def main():
             continue
         xs = sorted(t[1] for c in uses[net] for t in c["terminals"] if t[0] == net)
         want = xs[len(xs) // 2]
+        assert slots, "no Metal4 slot left for " + net
         slot = min(slots, key=lambda s: abs(s - want))
         slots.remove(slot)
         spine_x[net] = slot
@@ -303,7 +304,10 @@ def main():
         rail = "VSS" if c["kind"] == "N" else "VDD"
         yt = c["tap"] + TAP_H / 2
         xr = rail_x[rail]
-        box("m1", xr - 0.5 if rail == "VSS" else xr + 0.5, yt - 0.4, c["x"][0] + 1.0 if rail == "VSS" else c["x"][1] - 1.0, yt + 0.4)
+        if rail == "VSS":
+            box("m1", xr - 0.5, yt - 0.4, c["x"][0] + 1.0, yt + 0.4)
+        else:
+            box("m1", c["x"][1] - 1.0, yt - 0.4, xr + 0.5, yt + 0.4)
         for k in (-1, 1):
             via_stack(xr + k * 0.21, yt)
         spans.setdefault(rail, []).append(yt)
@@ -321,7 +325,7 @@ def main():
     missing = [p for p in PORTS if p not in spans]
     assert not missing, f"ports without a spine: {missing}"
 
-    # Flat, and no text but the ports, so that PCell labels name no net
+    # Flat, with no text but the ports, so that no PCell label names a net
     top.flatten(True)
     for index in layout.layer_indexes():
         if index != layer["m4text"]:
