@@ -21,10 +21,13 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LAYOUT
+# The script runs in a Python that has the klayout module, or else in KLayout itself.
+KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
+
 layout: build/layout/rx_core.gds
 
 build/layout/rx_core.gds: layout/rx_core.py build/netlist/rx_core.spice
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3) layout/rx_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/rx_core.py
 
 # BENCH STIMULI
 build/stim/prbs2.inc: measure/prbs.py
