@@ -12,25 +12,18 @@ NETLIST = "build/netlist/rx_core.spice"
 GDS = "build/layout/rx_core.gds"
 PORTS = ["INP", "INN", "OUT", "OUTB", "IREF", "PD_H", "PDB_H", "VDD", "VSS"]
 
-# Matched groups, each placed alone in its row segment with a dummy at either end
-MATCHED = [
-    ["MP1", "MP2"],
-    ["MLP1", "MLP2"],
-    ["MXA1", "MXA2", "MXA3", "MXA4"],
-    ["MXB1", "MXB2", "MXB3", "MXB4"],
-    ["MC1", "MC2"],
-    ["MN1", "MN2"],
-    ["MLN1", "MLN2"],
-    ["MXAN", "MXBN"],
-    ["MD1", "MD2", "MF1", "MF2"],
-]
-
-# Other devices in placement order, large ones cut into chunks of at most CHUNK fingers
-OTHERS = [
-    "MB1", "MB2", "MB2S", "MBP", "MUP1", "MUP2", "MUA", "MUB", "MPTS", "MPT",
-    "MCTS", "MCT", "MSSA", "MSTA", "MSSB", "MSTB", "MUX", "MI1P", "MI2P", "MI3P", "MI4P",
-    "MB3", "MBN", "MNTS", "MNT", "MDN1", "MDN2", "MFT", "MYP", "MYN", "MDC1", "MDC2",
-    "MSNA", "MSNB", "MDX", "MI1N", "MI2N", "MI3N", "MI4N",
+# Bands of rows from the bottom up. The signal path sits in the two middle bands, so that its
+# nets stay short. A list is a matched group, placed alone with a dummy at either end. Other
+# devices are cut into chunks of at most CHUNK fingers.
+BANDS = [
+    ("N", ["MNT", "MNTS", "MFT", "MB3", "MBN"]),
+    ("N", [["MN1", "MN2"], ["MLN1", "MLN2"], ["MXAN", "MXBN"], ["MD1", "MD2", "MF1", "MF2"],
+           "MYP", "MYN", "MDN1", "MDN2", "MDC1", "MDC2", "MSNA", "MSNB", "MDX",
+           "MI1N", "MI2N", "MI3N", "MI4N"]),
+    ("P", [["MP1", "MP2"], ["MLP1", "MLP2"], ["MXA1", "MXA2", "MXA3", "MXA4"],
+           ["MXB1", "MXB2", "MXB3", "MXB4"], ["MC1", "MC2"],
+           "MUP1", "MUP2", "MUA", "MUB", "MSSA", "MSSB", "MUX", "MI1P", "MI2P", "MI3P", "MI4P"]),
+    ("P", ["MPTS", "MPT", "MCTS", "MCT", "MSTA", "MSTB", "MB1", "MB2", "MB2S", "MBP"]),
 ]
 CHUNK = 10
 ROW_PITCH = 20.0  # typical row with its channel, to aim at a square block
@@ -123,8 +116,10 @@ def mos(kind, wf, l, nf):
 
 # UNITS
 def units_matched(devices, names):
-    """Fingers of a group in mirrored rounds (ABBA, ABCDDCBA), one single-finger unit each."""
-    left = {n: devices[n]["ng"] for n in names}
+    """Units of a group in mirrored rounds (ABBA, ABCDDCBA). A unit is two fingers with the
+    drain shared where every device has four or more, else one finger."""
+    fingers = 2 if all(devices[n]["ng"] % 2 == 0 and devices[n]["ng"] >= 4 for n in names) else 1
+    left = {n: devices[n]["ng"] // fingers for n in names}
     order, forward = [], True
     while any(left.values()):
         for n in (names if forward else names[::-1]):
@@ -132,10 +127,10 @@ def units_matched(devices, names):
                 order.append(n)
                 left[n] -= 1
         forward = not forward
-    units = [dict(devices[n], nf=1) for n in order]
+    units = [dict(devices[n], nf=fingers) for n in order]
     rail = "VSS" if units[0]["kind"] == "N" else "VDD"
-    first = dict(units[0], name="dummy", d=rail, g=rail, s=rail)
-    last = dict(units[-1], name="dummy", d=rail, g=rail, s=rail)
+    first = dict(units[0], name="dummy", nf=1, d=rail, g=rail, s=rail)
+    last = dict(units[-1], name="dummy", nf=1, d=rail, g=rail, s=rail)
     return [first] + units + [last]
 
 
@@ -150,24 +145,29 @@ def unit_width(unit):
 
 
 def make_rows(devices):
-    """Pack segments into rows of equal length. A matched group is one segment, a chunk another."""
-    segments = {"N": [], "P": []}
-    for names in MATCHED:
-        segments[devices[names[0]]["kind"]].append(units_matched(devices, names))
-    for name in OTHERS:
-        segments[devices[name]["kind"]] += [[unit] for unit in units_plain(devices[name])]
-    placed = {u["name"] for kind in segments.values() for seg in kind for u in seg}
+    """Pack each band into rows of one common length."""
+    bands = []
+    for kind, entries in BANDS:
+        segments = []
+        for entry in entries:
+            if isinstance(entry, list):
+                segments.append(units_matched(devices, entry))
+            else:
+                segments += [[unit] for unit in units_plain(devices[entry])]
+        assert all(u["kind"] == kind for seg in segments for u in seg), f"mixed band {entries}"
+        bands.append((kind, segments))
+    placed = {u["name"] for _, segments in bands for seg in segments for u in seg}
     missing = set(devices) - placed
     assert not missing, f"devices without a place: {sorted(missing)}"
 
-    length = sum(unit_width(u) for kind in segments.values() for seg in kind for u in seg)
+    length = sum(unit_width(u) for _, segments in bands for seg in segments for u in seg)
     row_width = max(40.0, (length * ROW_PITCH) ** 0.5)
     rows = []
-    for kind in ("N", "P"):
-        total = sum(unit_width(u) for seg in segments[kind] for u in seg)
+    for kind, segments in bands:
+        total = sum(unit_width(u) for seg in segments for u in seg)
         target = total / -(-total // row_width)
         row, width = [], 0.0
-        for seg in segments[kind]:
+        for seg in segments:
             seg_width = sum(unit_width(u) for u in seg)
             if row and width + seg_width / 2 > target:
                 rows.append((kind, row))
@@ -225,10 +225,11 @@ def draw_row(kind, units, y0, x0):
 
 
 def channel_tracks(terminals, y_base):
-    order = []
-    for net, _, _ in sorted(terminals, key=lambda t: t[1]):
-        if net not in order:
-            order.append(net)
+    """Nets with the most drops take the tracks nearest the devices."""
+    count = {}
+    for net, _, _ in terminals:
+        count[net] = count.get(net, 0) + 1
+    order = sorted(count, key=lambda n: (-count[n], n))
     tracks, y = {}, y_base
     for net in order:
         width = RAIL_W if net in ("VDD", "VSS") else TRACK_W
@@ -261,7 +262,8 @@ def main():
     right = max(c["x"][1] for c in channels)
     rail_x = {"VSS": left - 1.5, "VDD": right + 1.5}
 
-    # Spines on Metal4: rails at the sides, every other shared net on its own slot
+    # Spines on Metal4: rails at the sides, every other shared net on its own slot with a free
+    # slot beside it where one is left, to keep coupling between spines low
     uses = {}
     for c in channels:
         for net in c["tracks"]:
@@ -274,7 +276,8 @@ def main():
         xs = sorted(t[1] for c in uses[net] for t in c["terminals"] if t[0] == net)
         want = xs[len(xs) // 2]
         assert slots, "no Metal4 slot left for " + net
-        slot = min(slots, key=lambda s: abs(s - want))
+        lonely = [s for s in slots if all(abs(s - x) > 1.5 * SPINE_PITCH for x in spine_x.values())]
+        slot = min(lonely or slots, key=lambda s: abs(s - want))
         slots.remove(slot)
         spine_x[net] = slot
 
