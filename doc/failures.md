@@ -41,14 +41,23 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   ended flush with the via pair. The well and ThickGateOx now reach 1.2 µm past the tap, and the
   Metal1 and Metal3 ends run 0.5 µm past the outer via.
 - **hyst on rx_core alone stopped at ff_3v6_m40.** With the trapezoidal method at reltol 1e-3 the
-  run at vcm 0.2 gave "timestep too small" on IREF, which the 20 µA bench source drives into the
-  large gate capacitance of the tail mirrors (`signoff sim signoff/rx_core.toml hyst`, 05:27 UTC).
-  Gear at reltol 1e-4 passes but took 14.4 CPU-s at tt_3v3_27, so the bench now damps the
-  trapezoidal method (xmu 0.4), and every corner and common mode passes.
+  runs at vcm 0.2 and 2.4 gave "timestep too small" on IREF as the output switched
+  (`signoff sim signoff/rx_core.toml hyst`, 05:27 and 05:55 UTC). Damping the trapezoidal method
+  (xmu 0.4) and gear at reltol 1e-3 each passed one placement and failed the next (06:01 UTC), so
+  the bench now runs gear at reltol 1e-4, as the macro's benches do. All 15 runs pass (06:05 UTC)
+  at about 12 CPU-s each.
 - **The predriver load hid the extraction.** With drv_predrv listed as a cell without layout,
   signoff judged hysteresis_alone as met only on the schematic and failed the row
   (`signoff run signoff/rx_core.toml`, 05:38 UTC). The predriver schematic now comes in through
   the configuration's SPICE include, and the row runs on the extracted rx_core.
+- **Wiring slowed the receiver.** The first placement spread the signal path over every row, and
+  its nodes carried 40 to 50 fF of wiring against the 5 fF estimates of the schematic. The prbs
+  bench at tt_3v3_27 and vcm 1.2 gave tpd 2.40 ns on the extracted rx_core against 1.59 ns on the
+  schematic (`signoff sim signoff/enarep.toml prbs`, 05:46 UTC). The signal path now sits in the
+  two middle bands of rows, the larger matched groups use two-finger units that share a drain,
+  and Metal4 spines keep a free slot between them. The signal nodes carry 12 to 36 fF, and the
+  same bench at ss_3v0_85 and vcm 0.2 gives tpd 2.90 ns (05:56 UTC), with no bit errors,
+  against 2.23 ns on the schematic in the CI run that the README names.
 - **Extracted rx_core is slow to simulate.** Magic extracts every finger as its own transistor,
   so the netlist has 305 devices against 63 in the schematic. The macro's hyst bench took
   311 CPU-s for 10 mismatch samples at tt_3v3_27 and vcm 1.2 on the extracted rx_core, against
