@@ -3,7 +3,7 @@ rx_core alone, hysteresis with a VID triangle at 0.1 mV/ns
 
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
-iref iref 0 20u
+ibench iref 0 20u
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 
