@@ -60,8 +60,12 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   against 2.23 ns on the schematic in the CI run that the README names.
 - **Extracted rx_core is slow to simulate.** Magic extracts every finger as its own transistor,
   so the netlist has 305 devices against 63 in the schematic. The macro's hyst bench took
-  311 CPU-s for 10 mismatch samples at tt_3v3_27 and vcm 1.2 on the extracted rx_core, against
-  102 CPU-s on the schematic (`signoff sim signoff/enarep.toml hyst`, 05:30 UTC). This is open.
+  279 CPU-s for 10 mismatch samples at tt_3v3_27 and vcm 1.2 on the extracted rx_core, against
+  102 CPU-s on the schematic (`signoff sim signoff/enarep.toml hyst`, 06:12 and 05:30 UTC), and
+  hyst on rx_core alone takes 8 to 10 CPU-s a run (06:24 UTC). The same extracted netlist with
+  its parallel fingers merged into 70 devices ran one sample at ff_3v6_m40 and vcm 2.4 in
+  8.3 CPU-s against 23.5 CPU-s, with 30.7 mV of hysteresis against 29.9 mV (06:27 UTC, run by
+  hand outside signoff). This is open.
 
 ## Bias and reference
 
