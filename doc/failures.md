@@ -64,7 +64,7 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   102 CPU-s on the schematic (`signoff sim signoff/enarep.toml hyst`, 06:12 and 05:30 UTC), and
   hyst on rx_core alone takes 8 to 10 CPU-s a run (06:24 UTC). The same extracted netlist with
   its parallel fingers merged into 70 devices ran one sample at ff_3v6_m40 and vcm 2.4 in
-  8.3 CPU-s against 23.5 CPU-s, with 30.7 mV of hysteresis against 29.9 mV (06:27 UTC, a copy of
+  8.3 CPU-s against 23.5 CPU-s, with 30.7 mV of hysteresis against 29.9 mV (06:22 UTC, a copy of
   the run's deck outside signoff). This is open.
 
 ## Bias and reference
