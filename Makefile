@@ -5,10 +5,10 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli layout prbs trim-drift plots dev measure-test test clean
+.PHONY: all build netlist stimuli layout extracted prbs trim-drift plots dev measure-test test clean
 all: prbs
 
-build: netlist stimuli layout
+build: netlist stimuli layout extracted
 netlist: $(NETLISTS)
 stimuli: $(STIMULI)
 
@@ -28,6 +28,22 @@ layout: build/layout/rx_core.gds
 
 build/layout/rx_core.gds: layout/rx_core.py build/netlist/rx_core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/rx_core.py
+
+# EXTRACTED NETLIST
+# Sign-off simulates rx_core with its parallel fingers merged, since Magic writes every finger as
+# a device of its own. Magic's netlist comes through a configuration that drops the merged one.
+MAGIC := build/magic
+
+extracted: build/layout/rx_core_merged.spice
+
+$(MAGIC)/magic.toml: signoff/rx_core.toml
+	@mkdir -p $(@D)
+	printf 'include = "signoff/rx_core.toml"\n\n[[cell]]\nname = "rx_core"\nextracted = ""\n' > $@
+
+build/layout/rx_core_merged.spice: build/layout/rx_core.gds layout/merge_fingers.py $(MAGIC)/magic.toml
+	rm -f $(MAGIC)/rx_core.spice
+	signoff extract $(MAGIC)/magic.toml rx_core --to $(MAGIC) --out $(MAGIC)/log
+	python3 layout/merge_fingers.py $(MAGIC)/rx_core.spice $@
 
 # BENCH STIMULI
 build/stim/prbs2.inc: measure/prbs.py
