@@ -168,6 +168,13 @@ make          # netlists, stimuli, then the prbs bench at tt_3v3_27 (errors, sup
 make test     # everything from source, the measurement tests, then signoff run on each configuration
 ```
 
+rx_core is drawn by `layout/rx_core.py`. Magic writes every finger of its layout as a transistor
+of its own, so `make build` extracts it with `signoff extract` and merges the parallel fingers
+with `layout/merge_fingers.py` (305 transistors into 69). Every bench that holds rx_core
+simulates that netlist, `build/layout/rx_core_merged.spice`, through the `extracted` key of both
+configurations. DRC and LVS still run on the GDS, and signoff matches the merged netlist against
+the schematic as well.
+
 `.ci/run` installs what it uses and calls `make test`. Three more targets are run by hand, and
 their results are recorded above:
 
@@ -184,6 +191,7 @@ make plots                               # doc/trim.png and doc/eye.png (needs m
 | benches | ngspice decks, one for each bench of the specification's rows |
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
 | measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches |
-| tests | tests of `measure`, with their inputs in tests/cases |
+| layout | rx_core drawing script and the finger merge of its extraction |
+| tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |
 | doc | design review and failures |

@@ -65,7 +65,24 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   hyst on rx_core alone takes 8 to 10 CPU-s a run (06:24 UTC). The same extracted netlist with
   its parallel fingers merged into 70 devices ran one sample at ff_3v6_m40 and vcm 2.4 in
   8.3 CPU-s against 23.5 CPU-s, with 30.7 mV of hysteresis against 29.9 mV (06:22 UTC, a copy of
-  the run's deck outside signoff). This is open.
+  the run's deck outside signoff). `make build` now runs Magic's extraction and
+  `layout/merge_fingers.py`, which merges fingers of the same model, gate, bulk, length and
+  drain-source pair into one device with ng fingers. The 305 transistors become 69, and both
+  configurations sign off on that netlist through their `extracted` key, while DRC and LVS still
+  run on the GDS. The macro's hyst bench at tt_3v3_27 and vcm 1.2 with 4 mismatch samples took
+  32.8 CPU-s against 93.4 CPU-s unmerged (`signoff sim signoff/enarep.toml hyst`, 06:31:33 and
+  06:31:59 UTC). Without mismatch it gives 30.339 mV against 30.335 mV (06:33 UTC). With
+  mismatch each merged device takes one draw in place of one for each finger, so the spread is the
+  same but single samples differ (26.0 to 32.4 mV merged, 28.5 to 32.9 mV unmerged). One run
+  costs 9.7 to 10.6 CPU-s over the five corners (06:38 UTC). The prbs bench at tt_3v3_27 and
+  vcm 1.2 runs in 84 CPU-s with no bit errors and tpd 2.13 ns (06:34 UTC), where the unmerged
+  netlist found no operating point (trouble with cmref's PNP, 06:34 UTC).
+- **hyst on rx_core alone stopped again with the merged netlist.** At ff_3v6_m40 and vcm 0.2 and
+  1.2 both runs gave "timestep too small" on IREF as the output fell
+  (`signoff run signoff/rx_core.toml`, 06:29 UTC). The same deck passed when any few devices were
+  changed, so it is the integration and not the circuit. The bench now runs gear with trtol=1,
+  and all 15 runs pass (06:30:51 UTC) at about 4 CPU-s each (06:39 UTC, ss_3v0_m40 and
+  ff_3v6_m40).
 
 ## Bias and reference
 
