@@ -41,7 +41,7 @@ $(MAGIC)/magic.toml: signoff/rx_core.toml
 	printf 'include = "signoff/rx_core.toml"\n\n[[cell]]\nname = "rx_core"\nextracted = ""\n' > $@
 
 build/layout/rx_core_merged.spice: build/layout/rx_core.gds layout/merge_fingers.py $(MAGIC)/magic.toml
-	rm -f $(MAGIC)/rx_core.spice
+	rm -f $@ $(MAGIC)/rx_core.spice
 	signoff extract $(MAGIC)/magic.toml rx_core --to $(MAGIC) --out $(MAGIC)/log
 	python3 layout/merge_fingers.py $(MAGIC)/rx_core.spice $@
 
