@@ -32,6 +32,58 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   the P pair conducts. The hysteresis row and a 100 mV input are not affected. The likely sources
   are the small front-end diodes and the NMOS mirrors, which need more gate area. This is open.
 
+## Receiver layout
+
+- **Well ties too close to the well edge.** The first drawing of rx_core had 21 NW.e1 errors,
+  because an ntap1 inside ThickGateOx needs 0.62 µm of NWell around it and the row's well gave
+  0.5 µm (`signoff run signoff/rx_core.toml --only drc,lvs`, 05:24 UTC). The same run had 10 V1.c1
+  and 10 V3.c1 errors at the rail spines, where the tap's Metal1 and the rail tracks on Metal3
+  ended flush with the via pair. The well and ThickGateOx now reach 1.2 µm past the tap, and the
+  Metal1 and Metal3 ends run 0.5 µm past the outer via.
+- **hyst on rx_core alone stopped at ff_3v6_m40.** With the trapezoidal method at reltol 1e-3 the
+  runs at vcm 0.2 and 2.4 gave "timestep too small" on IREF as the output switched
+  (`signoff sim signoff/rx_core.toml hyst`, 05:27 and 05:55 UTC). Damping the trapezoidal method
+  (xmu 0.4) and gear at reltol 1e-3 each passed one placement and failed the next (06:01 UTC), so
+  the bench now runs gear at reltol 1e-4, as the macro's benches do. All 15 runs pass (06:05 UTC)
+  at about 12 CPU-s each.
+- **The predriver load hid the extraction.** With drv_predrv listed as a cell without layout,
+  signoff judged hysteresis_alone as met only on the schematic and failed the row
+  (`signoff run signoff/rx_core.toml`, 05:38 UTC). The predriver schematic now comes in through
+  the configuration's SPICE include, and the row runs on the extracted rx_core.
+- **Wiring slowed the receiver.** The first placement spread the signal path over every row, and
+  its nodes carried 40 to 50 fF of wiring against the 5 fF estimates of the schematic. The prbs
+  bench at tt_3v3_27 and vcm 1.2 gave tpd 2.40 ns on the extracted rx_core against 1.59 ns on the
+  schematic (`signoff sim signoff/enarep.toml prbs`, 05:46 UTC). The signal path now sits in the
+  two middle bands of rows, the larger matched groups use two-finger units that share a drain,
+  and Metal4 spines keep a free slot between them. The signal nodes carry 12 to 36 fF, and the
+  same bench at ss_3v0_85 and vcm 0.2 gives tpd 2.90 ns (05:56 UTC), with no bit errors,
+  against 2.23 ns on the schematic in the CI run that the README names.
+- **Extracted rx_core is slow to simulate.** Magic extracts every finger as its own transistor,
+  so the netlist has 305 devices against 63 in the schematic. The macro's hyst bench took
+  279 CPU-s for 10 mismatch samples at tt_3v3_27 and vcm 1.2 on the extracted rx_core, against
+  102 CPU-s on the schematic (`signoff sim signoff/enarep.toml hyst`, 06:12 and 05:30 UTC), and
+  hyst on rx_core alone takes 8 to 10 CPU-s a run (06:24 UTC). The same extracted netlist with
+  its parallel fingers merged into 70 devices ran one sample at ff_3v6_m40 and vcm 2.4 in
+  8.3 CPU-s against 23.5 CPU-s, with 30.7 mV of hysteresis against 29.9 mV (06:22 UTC, a copy of
+  the run's deck outside signoff). `make build` now runs Magic's extraction and
+  `layout/merge_fingers.py`, which merges fingers of the same model, gate, bulk, length and
+  drain-source pair into one device with ng fingers. The 305 transistors become 69, and both
+  configurations sign off on that netlist through their `extracted` key, while DRC and LVS still
+  run on the GDS. The macro's hyst bench at tt_3v3_27 and vcm 1.2 with 4 mismatch samples took
+  32.8 CPU-s against 93.4 CPU-s unmerged (`signoff sim signoff/enarep.toml hyst`, 06:31:33 and
+  06:31:59 UTC). Without mismatch it gives 30.339 mV against 30.335 mV (06:33 UTC). With
+  mismatch each merged device takes one draw in place of one for each finger, so the spread is the
+  same but single samples differ (26.0 to 32.4 mV merged, 28.5 to 32.9 mV unmerged). One run
+  costs 9.7 to 10.6 CPU-s over the five corners (06:38 UTC). The prbs bench at tt_3v3_27 and
+  vcm 1.2 runs in 84 CPU-s with no bit errors and tpd 2.13 ns (06:34 UTC), where the unmerged
+  netlist found no operating point (trouble with cmref's PNP, 06:34 UTC).
+- **hyst on rx_core alone stopped again with the merged netlist.** At ff_3v6_m40 and vcm 0.2 and
+  1.2 both runs gave "timestep too small" on IREF as the output fell
+  (`signoff run signoff/rx_core.toml`, 06:29 UTC). The same deck passed when any few devices were
+  changed, so it is the integration and not the circuit. The bench now runs gear with trtol=1,
+  and all 15 runs pass (06:30:51 UTC) at about 4 CPU-s each (06:39 UTC, ss_3v0_m40 and
+  ff_3v6_m40).
+
 ## Bias and reference
 
 - **No operating point in sleep.** cmref left the emitters of its PNPs, its amplifier inputs, its
