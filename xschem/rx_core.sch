@@ -54,13 +54,13 @@ C {lab_pin.sym} 1840 -30 2 0 {name=l29 lab=tn}
 C {lab_pin.sym} 1840 30 2 0 {name=l30 lab=tn0}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=PDB_H}
 C {lab_pin.sym} 1840 0 2 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN1 l=0.45u w=14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN1 l=0.55u w=14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 2 0 {name=l33 lab=dn1}
 C {lab_pin.sym} 20 250 2 0 {name=l34 lab=tn}
 C {lab_pin.sym} -20 220 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} 20 220 2 0 {name=l36 lab=VSS}
-T {N pair, gm matched to the P pair} -40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 220 0 0 {name=MN2 l=0.45u w=14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {N pair, W/L trimmed so hysteresis at 2.4 V matches 0.2 V, L 0.55 for length mismatch} -40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 220 0 0 {name=MN2 l=0.55u w=14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 2 0 {name=l37 lab=dn2}
 C {lab_pin.sym} 280 250 2 0 {name=l38 lab=tn}
 C {lab_pin.sym} 240 220 0 0 {name=l39 lab=INN}
@@ -95,23 +95,24 @@ C {lab_pin.sym} 1840 250 2 0 {name=l61 lab=tp}
 C {lab_pin.sym} 1840 190 2 0 {name=l62 lab=tp0}
 C {lab_pin.sym} 1800 220 0 0 {name=l63 lab=PD_H}
 C {lab_pin.sym} 1840 220 2 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MP1 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MP1 l=0.55u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 2 0 {name=l65 lab=dp1}
 C {lab_pin.sym} 20 410 2 0 {name=l66 lab=tp}
 C {lab_pin.sym} -20 440 0 0 {name=l67 lab=INP}
 C {lab_pin.sym} 20 440 2 0 {name=l68 lab=VDD}
-T {P pair, well at VDD for drain room at 0.2 V} -40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MP2 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {P pair, well at VDD for drain room at 0.2 V, L 0.55 for length mismatch} -40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MP2 l=0.55u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 470 2 0 {name=l69 lab=dp2}
 C {lab_pin.sym} 280 410 2 0 {name=l70 lab=tp}
 C {lab_pin.sym} 240 440 0 0 {name=l71 lab=INN}
 C {lab_pin.sym} 280 440 2 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=MLN1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {P-side mirrors at L 0.8, half the offset of L 0.5 for little delay} 480 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=MLN1 l=0.8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 2 0 {name=l73 lab=dp1}
 C {lab_pin.sym} 540 470 2 0 {name=l74 lab=vsw}
 C {lab_pin.sym} 500 440 0 0 {name=l75 lab=dp1}
 C {lab_pin.sym} 540 440 2 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MLN2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MLN2 l=0.8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 410 2 0 {name=l77 lab=dp2}
 C {lab_pin.sym} 800 470 2 0 {name=l78 lab=vsw}
 C {lab_pin.sym} 760 440 0 0 {name=l79 lab=dp2}
@@ -153,7 +154,7 @@ C {lab_pin.sym} 540 690 2 0 {name=l105 lab=ydp}
 C {lab_pin.sym} 540 630 2 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 500 660 0 0 {name=l107 lab=bp}
 C {lab_pin.sym} 540 660 2 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=MXAN l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=MXAN l=0.8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 630 2 0 {name=l109 lab=bp}
 C {lab_pin.sym} 800 690 2 0 {name=l110 lab=vsw}
 C {lab_pin.sym} 760 660 0 0 {name=l111 lab=dp2}
@@ -163,12 +164,12 @@ C {lab_pin.sym} 1060 690 2 0 {name=l113 lab=bp}
 C {lab_pin.sym} 1060 630 2 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 1020 660 0 0 {name=l115 lab=PDB_H}
 C {lab_pin.sym} 1060 660 2 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=MYP l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=MYP l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 630 2 0 {name=l117 lab=ydp}
 C {lab_pin.sym} 1320 690 2 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1280 660 0 0 {name=l119 lab=ydp}
 C {lab_pin.sym} 1320 660 2 0 {name=l120 lab=VSS}
-T {small diode sets front-end gain near 3} 1260 580 0 0 0.2 0.2 {}
+T {4u/1u diode sets front-end gain near 3, area for offset} 1260 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 660 0 0 {name=MXB1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 690 2 0 {name=l121 lab=ydn}
 C {lab_pin.sym} 1580 630 2 0 {name=l122 lab=VDD}
@@ -189,7 +190,7 @@ C {lab_pin.sym} 280 910 2 0 {name=l133 lab=ydn}
 C {lab_pin.sym} 280 850 2 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 240 880 0 0 {name=l135 lab=bn}
 C {lab_pin.sym} 280 880 2 0 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 880 0 0 {name=MXBN l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 880 0 0 {name=MXBN l=0.8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 850 2 0 {name=l137 lab=bn}
 C {lab_pin.sym} 540 910 2 0 {name=l138 lab=vsw}
 C {lab_pin.sym} 500 880 0 0 {name=l139 lab=dp1}
@@ -199,7 +200,7 @@ C {lab_pin.sym} 800 910 2 0 {name=l141 lab=bn}
 C {lab_pin.sym} 800 850 2 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 760 880 0 0 {name=l143 lab=PDB_H}
 C {lab_pin.sym} 800 880 2 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MYN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MYN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 850 2 0 {name=l145 lab=ydn}
 C {lab_pin.sym} 1060 910 2 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1020 880 0 0 {name=l147 lab=ydn}
@@ -224,24 +225,24 @@ C {lab_pin.sym} 20 1130 2 0 {name=l161 lab=s1b}
 C {lab_pin.sym} 20 1070 2 0 {name=l162 lab=tc}
 C {lab_pin.sym} -20 1100 0 0 {name=l163 lab=ydn}
 C {lab_pin.sym} 20 1100 2 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MD1 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MD1 l=0.5u w=2.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 2 0 {name=l165 lab=s1a}
 C {lab_pin.sym} 280 1130 2 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 240 1100 0 0 {name=l167 lab=s1a}
 C {lab_pin.sym} 280 1100 2 0 {name=l168 lab=VSS}
-T {same L as the front-end diodes, so hysteresis tracks gain} 220 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1100 0 0 {name=MD2 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two fingers each for the common-centroid layout} 220 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1100 0 0 {name=MD2 l=0.5u w=2.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 2 0 {name=l169 lab=s1b}
 C {lab_pin.sym} 540 1130 2 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 500 1100 0 0 {name=l171 lab=s1b}
 C {lab_pin.sym} 540 1100 2 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MF1 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MF1 l=0.45u w=2.76u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1070 2 0 {name=l173 lab=s1a}
 C {lab_pin.sym} 800 1130 2 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 760 1100 0 0 {name=l175 lab=s1b}
 C {lab_pin.sym} 800 1100 2 0 {name=l176 lab=VSS}
-T {cross pair 1.31 x diode sets hysteresis} 740 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MF2 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross pair sets hysteresis. At L 0.45 it holds hysteresis flat over temperature, which two-finger devices at L 0.5 lose when cold} 740 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1100 0 0 {name=MF2 l=0.45u w=2.76u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1070 2 0 {name=l177 lab=s1b}
 C {lab_pin.sym} 1060 1130 2 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 1020 1100 0 0 {name=l179 lab=s1a}
