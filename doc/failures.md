@@ -26,11 +26,33 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   1.56 ns at ss_3v0_85 and 1.26 ns at tt_3v3_27 (benches/dev/rx_tran.sp).
 - **Hysteresis is steep in the cross-pair ratio.** At L = 0.5 µm a ratio of 1.29 gives 27 mV,
   1.33 gives 33 mV and 1.42 gives 46 mV (tt_3v3_27, vcm 1.2). The ratio was set to 1.31 for about
-  30 mV. Any change to the stage-1 loads or cross pair needs the whole hyst sweep again.
-- **Input offset larger than planned.** The trip-point midpoint has a sigma of 7 to 17 mV over the
-  hyst bench's mismatch samples, against the ±3 mV the plan assumed, worst at vcm 0.2 where only
-  the P pair conducts. The hysteresis row and a 100 mV input are not affected. The likely sources
-  are the small front-end diodes and the NMOS mirrors, which need more gate area. This is open.
+  30 mV. Any change to the stage-1 loads or cross pair needs the whole hyst sweep again. With the
+  two-finger devices below, 20 nm of MF width moves the hysteresis by about 1.8 mV (hyst bench,
+  tt_3v3_27, vcm 0.2, MF from 2.70 to 2.80 µm, 06:25 UTC).
+- **Input offset larger than planned.** The trip-point midpoint had a sigma of 14.0 mV at vcm 0.2
+  and 6.5 mV at vcm 2.4 over 30 mismatch samples (hyst bench, tt_3v3_27, 05:45 UTC), against the
+  ±3 mV the plan assumed. We stepped the threshold and the channel length of each matched device
+  alone (hyst bench on a scratch netlist, tt_3v3_27, 05:48 UTC), and those steps predict the 30
+  samples within 1.4 mV. Two causes stood out. The kit draws a 3 nm length mismatch whatever the
+  area, which at minimum L made the P pair and the stage-1 pair large terms. Threshold mismatch in
+  the 8/0.5 µm NMOS mirrors and the 2/0.5 µm diodes MYP and MYN came next. Both input pairs now run
+  at L = 0.55 µm, the P-side mirrors at 0.8 µm and the diodes at 4/1 µm, which gives a sigma of
+  8.3 mV at vcm 0.2 (30 samples, tt_3v3_27, 06:29 UTC).
+- **Longer channels everywhere cost too much delay.** A first set (P pair 80/0.8 µm, N pair
+  28/0.9 µm, mirrors 12/1 µm, stage-1 pair 24/0.6 µm, selector PMOS 10/0.8 µm) took 2.47 ns at
+  ss_3v0_85 and vcm 0.2 (rx_tran deck cut to 100 ns, 05:56 UTC). Each group was then tried alone.
+  The stage-1 pair and the selector PMOS cost the most, so they keep their sizes.
+- **Even fingers on the stage-1 loads raised the cold hysteresis.** Splitting MD and MF into two
+  fingers, with nothing else changed, took the hysteresis at ss_3v0_m40 and vcm 0.2 from 31.1 to
+  43.7 mV, while ff_3v6_85 stayed near 26 mV (hyst bench, about 06:22 UTC). The narrower fingers
+  seem to change how the MF/MD current ratio moves with temperature. MF at L = 0.45 µm and 2.76 µm
+  against MD at 2.4/0.5 µm flattens it again, to 24.8 to 35.4 mV over the five corners (nominal,
+  06:39 UTC).
+- **The hyst bench stopped at the trip with a 4 ns step.** ngspice gave "timestep too small" with
+  trouble at node ibias just as stage 1 started to regenerate (hyst bench, ff_3v6_m40, vcm 0.2,
+  05:23 UTC, and 11 of 102 sensitivity runs at tt_3v3_27). More Newton iterations did not help, and
+  backward Euler passed at 11 s a run. trtol = 1 with abstol = 10 pA passed all 102 runs at
+  ff_3v6_m40 and the 11 failed cases. The trip points move by less than 0.03 mV against a 1 ns step.
 
 ## Bias and reference
 
