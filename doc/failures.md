@@ -27,7 +27,7 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - **Hysteresis is steep in the cross-pair ratio.** At L = 0.5 µm a ratio of 1.29 gives 27 mV,
   1.33 gives 33 mV and 1.42 gives 46 mV (tt_3v3_27, vcm 1.2). The ratio was set to 1.31 for about
   30 mV. Any change to the stage-1 loads or cross pair needs the whole hyst sweep again. With the
-  two-finger devices below, 20 nm of MF width moves the hysteresis by about 1.8 mV (hyst bench,
+  two-finger devices below, 20 nm of MF width moves the hysteresis by about 1.9 mV (hyst bench,
   tt_3v3_27, vcm 0.2, MF from 2.70 to 2.80 µm, 06:25 UTC).
 - **Input offset larger than planned.** The trip-point midpoint had a sigma of 14.0 mV at vcm 0.2
   and 6.5 mV at vcm 2.4 over 30 mismatch samples (hyst bench, tt_3v3_27, 05:45 UTC), against the
