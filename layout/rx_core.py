@@ -12,21 +12,24 @@ NETLIST = "build/netlist/rx_core.spice"
 GDS = "build/layout/rx_core.gds"
 PORTS = ["INP", "INN", "OUT", "OUTB", "IREF", "PD_H", "PDB_H", "VDD", "VSS"]
 
-# Bands of rows from the bottom up. The signal path sits in the two middle bands, so that its
-# nets stay short. A list is a matched group, placed alone with a dummy at either end. Other
-# devices are cut into chunks of at most CHUNK fingers.
+# Bands of rows from the bottom up. The signal path is one N row and one P row whose routing
+# channels face each other, with the P row drawn mirrored. Devices that share a signal net sit in
+# the same columns of both rows. A list is a matched group, placed alone with a dummy at either
+# end. A name after ">" pads the row so that the next device starts under or over that device
+# of the other signal row. Bias devices are cut into chunks of at most CHUNK fingers.
 BANDS = [
-    ("N", ["MNT", "MNTS", "MFT", "MB3", "MBN"]),
-    ("N", [["MN1", "MN2"], ["MLN1", "MLN2"], ["MXAN", "MXBN"], ["MD1", "MD2", "MF1", "MF2"],
-           "MYP", "MYN", "MDN1", "MDN2", "MDC1", "MDC2", "MSNA", "MSNB", "MDX",
-           "MI1N", "MI2N", "MI3N", "MI4N"]),
-    ("P", [["MP1", "MP2"], ["MLP1", "MLP2"], ["MXA1", "MXA2", "MXA3", "MXA4"],
-           ["MXB1", "MXB2", "MXB3", "MXB4"], ["MC1", "MC2"],
-           "MUP1", "MUP2", "MUA", "MUB", "MSSA", "MSSB", "MUX", "MI1P", "MI2P", "MI3P", "MI4P"]),
-    ("P", ["MPTS", "MPT", "MCTS", "MCT", "MSTA", "MSTB", "MB1", "MB2", "MB2S", "MBP"]),
+    ("N", False, ["MNT", "MNTS", "MFT", "MB3", "MBN"]),
+    ("N", False, [["MLN1", "MLN2"], "MDN1", "MDN2", ["MN1", "MN2"], ["MXAN", "MXBN"], "MYP",
+                  "MDC1", ["MD1", "MD2", "MF1", "MF2"], "MDC2", "MYN", "MSNA", "MSNB", "MDX",
+                  ">MI1P", "MI1N", "MI2N", "MI3N", "MI4N"]),
+    ("P", True, [["MP1", "MP2"], ["MLP1", "MLP2"], "MUP1", "MUP2",
+                 ["MXA1", "MXA2", "MXA3", "MXA4"], "MUA", ["MC1", "MC2"],
+                 ["MXB1", "MXB2", "MXB3", "MXB4"], "MUB", "MSSA", "MSSB", "MUX",
+                 "MI1P", "MI2P", "MI3P", "MI4P"]),
+    ("P", False, ["MPTS", "MPT", "MCTS", "MCT", "MSTA", "MSTB", "MB1", "MB2", "MB2S", "MBP"]),
 ]
+SIGNAL_BANDS = (1, 2)
 CHUNK = 10
-ROW_PITCH = 20.0  # typical row with its channel, to aim at a square block
 
 # LAYERS
 L = {
@@ -40,7 +43,7 @@ UNIT_GAP = 0.8
 GATE_X = 0.4
 TAP_H = 1.0
 TAP_GAP = {"N": 0.6, "P": 0.8}
-TRACK_W, RAIL_W, TRACK_GAP = 0.3, 0.6, 0.3
+TRACK_W, RAIL_W, TRACK_GAP, TRACK_END = 0.3, 0.6, 0.5, 0.8
 M2_W, VIA = 0.26, 0.19
 SPINE_W, SPINE_PITCH, RAIL_SPINE_W = 0.3, 0.8, 1.0
 
@@ -76,6 +79,7 @@ def read_devices(path):
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("rx_core")
+canvas = top
 layer = {k: layout.layer(*v) for k, v in L.items()}
 variants = {}
 
@@ -85,7 +89,7 @@ def um(x):
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(
+    canvas.shapes(layer[name]).insert(
         db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
@@ -145,57 +149,90 @@ def unit_width(unit):
 
 
 def make_rows(devices):
-    """Pack each band into rows of one common length."""
+    """One row for each signal band. The bias bands are packed into rows about as long."""
     bands = []
-    for kind, entries in BANDS:
+    for kind, flip, entries in BANDS:
         segments = []
         for entry in entries:
             if isinstance(entry, list):
                 segments.append(units_matched(devices, entry))
+            elif entry.startswith(">"):
+                segments.append([dict(name=entry, kind=kind, pad=0.0)])
             else:
                 segments += [[unit] for unit in units_plain(devices[entry])]
         assert all(u["kind"] == kind for seg in segments for u in seg), f"mixed band {entries}"
-        bands.append((kind, segments))
-    placed = {u["name"] for _, segments in bands for seg in segments for u in seg}
+        bands.append((kind, flip, segments))
+    placed = {u["name"] for _, _, segments in bands for seg in segments for u in seg}
     missing = set(devices) - placed
     assert not missing, f"devices without a place: {sorted(missing)}"
 
-    length = sum(unit_width(u) for _, segments in bands for seg in segments for u in seg)
-    row_width = max(40.0, (length * ROW_PITCH) ** 0.5)
+    # Pads that line a device up with the same column of the other signal row
+    start = {}
+    for index in SIGNAL_BANDS:
+        x = 0.0
+        for seg in bands[index][2]:
+            for unit in seg:
+                start.setdefault(unit["name"], x)
+                x += unit_width(unit) if "pad" not in unit else 0.0
+    for index in SIGNAL_BANDS:
+        x = 0.0
+        for seg in bands[index][2]:
+            for unit in seg:
+                if "pad" in unit:
+                    unit["pad"] = max(0.0, start[unit["name"][1:]] - x)
+                    x += unit["pad"]
+                else:
+                    x += unit_width(unit)
+
+    row_width = max(sum(unit_width(u) if "pad" not in u else u["pad"]
+                        for seg in bands[i][2] for u in seg) for i in SIGNAL_BANDS)
     rows = []
-    for kind, segments in bands:
+    for index, (kind, flip, segments) in enumerate(bands):
+        if index in SIGNAL_BANDS:
+            rows.append((kind, flip, [u for seg in segments for u in seg]))
+            continue
         total = sum(unit_width(u) for seg in segments for u in seg)
         target = total / -(-total // row_width)
         row, width = [], 0.0
         for seg in segments:
             seg_width = sum(unit_width(u) for u in seg)
             if row and width + seg_width / 2 > target:
-                rows.append((kind, row))
+                rows.append((kind, flip, row))
                 row, width = [], 0.0
             row += seg
             width += seg_width
-        rows.append((kind, row))
+        rows.append((kind, flip, row))
     return rows
 
 
 # ROWS
-def draw_row(kind, units, y0, x0):
-    """Place a row with its tap at y0. Returns terminals (net, x, y), the row's x span and top."""
-    tap_y = y0
-    y_act = tap_y + TAP_H + TAP_GAP[kind]
+def draw_row(kind, units, x0):
+    """Draw a row into a cell of its own with its tap at y = 0. Returns the cell, terminals
+    (net, x, y), the row's x span and the top of its gate bars."""
+    global canvas
+    cell_row = layout.create_cell("row")
+    canvas = cell_row
+    y_act = TAP_H + TAP_GAP[kind]
+    rail = "VSS" if kind == "N" else "VDD"
     x = x0
     terminals, top_y = [], y_act
     for unit in units:
+        if "pad" in unit:
+            x += unit["pad"]
+            continue
         cell, activ, stripes, polys = mos(kind, unit["wf"], unit["l"], unit["nf"])
         dx, dy = um(x) - activ.left, um(y_act) - activ.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        cell_row.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
         wf = unit["wf"]
         nets = [unit["s"], unit["d"]]
 
-        # Source and drain up on Metal2
+        # Source and drain up on Metal2, rail stripes down to the tap on Metal1
+        yv = y_act + wf - 0.25
         for k, sx in enumerate(stripes):
             xs = (sx + dx) / 1000
-            yv = y_act + wf - 0.25
+            if nets[k % 2] == rail:
+                box("m1", xs - 0.125, TAP_H / 2, xs + 0.125, y_act + 0.3)
+                continue
             box("m1", xs - 0.125, yv - 0.155, xs + 0.125, yv + 0.155)
             square("via1", xs, yv, VIA)
             terminals.append((nets[k % 2], xs, yv))
@@ -208,8 +245,12 @@ def draw_row(kind, units, y0, x0):
             square("cont", ((a + b) / 2 + dx) / 1000, yb + 0.36, 0.16)
         xg = x - GATE_X
         box("m1", xg - 0.15, yb + 0.23, p2, yb + 0.49)
-        square("via1", xg, yb + 0.36, VIA)
-        terminals.append((unit["g"], xg, yb + 0.36))
+        if unit["g"] == rail:
+            xs = (stripes[0] + dx) / 1000
+            box("m1", xs - 0.125, yv, xs + 0.125, yb + 0.49)
+        else:
+            square("via1", xg, yb + 0.36, VIA)
+            terminals.append((unit["g"], xg, yb + 0.36))
 
         top_y = max(top_y, yb + 0.56)
         x += activ.width() / 1000 + UNIT_GAP
@@ -217,25 +258,34 @@ def draw_row(kind, units, y0, x0):
 
     # Tap strip and wells
     tap = pcell("ptap1" if kind == "N" else "ntap1", w=f"{x1 - x0 + 1.0:.3f}u", l=f"{TAP_H:.3f}u")
-    top.insert(db.CellInstArray(tap.cell_index(), db.Trans(um(x0 - 0.5), um(tap_y))))
-    box("tgo", x0 - 1.2, tap_y - 0.7, x1 + 1.2, top_y + 0.3)
+    cell_row.insert(db.CellInstArray(tap.cell_index(), db.Trans(um(x0 - 0.5), 0)))
+    box("tgo", x0 - 1.2, -0.7, x1 + 1.2, top_y + 0.3)
     if kind == "P":
-        box("nwell", x0 - 1.2, tap_y - 0.7, x1 + 1.2, top_y + 0.3)
-    return terminals, x0 - GATE_X - 0.4, x1 + 0.4, top_y, tap_y
+        box("nwell", x0 - 1.2, -0.7, x1 + 1.2, top_y + 0.3)
+    canvas = top
+    return cell_row, terminals, x0 - GATE_X - 0.4, x1 + 0.4, top_y
 
 
-def channel_tracks(terminals, y_base):
-    """Nets with the most drops take the tracks nearest the devices."""
-    count = {}
-    for net, _, _ in terminals:
-        count[net] = count.get(net, 0) + 1
-    order = sorted(count, key=lambda n: (-count[n], n))
-    tracks, y = {}, y_base
+def pack_tracks(spans):
+    """Left-edge packing of the channel's tracks into lanes, the rails nearest the devices.
+    Returns each net's lane offset from the channel's device side and the channel height."""
+    order = sorted(spans, key=lambda n: (n not in ("VDD", "VSS"), spans[n][0], n))
+    lanes = []  # [(offset, width, end x of its last track)]
+    offset = {}
     for net in order:
+        xa, xb = spans[net]
         width = RAIL_W if net in ("VDD", "VSS") else TRACK_W
-        tracks[net] = (y + width / 2, width)
-        y += width + TRACK_GAP
-    return tracks, y
+        for k, (y, w, end) in enumerate(lanes):
+            if w == width and net not in ("VDD", "VSS") and end + TRACK_END <= xa:
+                lanes[k] = (y, w, xb)
+                offset[net] = y
+                break
+        else:
+            y = lanes[-1][0] + lanes[-1][1] / 2 + TRACK_GAP + width / 2 if lanes else width / 2
+            lanes.append((y, width, xb))
+            offset[net] = y
+    height = max(y + w / 2 for y, w, _ in lanes) if lanes else 0.0
+    return offset, height
 
 
 def via_stack(x, y):
@@ -249,15 +299,15 @@ def main():
     devices = read_devices(NETLIST)
     rows = make_rows(devices)
 
-    # Rows bottom to top, each with its own routing channel above it
-    x0, y = 0.0, 0.0
+    # Rows drawn apart, to be placed once their channels are known
     channels = []
-    for kind, units in rows:
-        terminals, xa, xb, top_y, tap_y = draw_row(kind, units, y, x0)
-        tracks, y_end = channel_tracks(terminals, top_y + 0.8)
-        channels.append(dict(kind=kind, terminals=terminals, tracks=tracks, x=(xa, xb), tap=tap_y))
-        y = max(y_end, top_y + 2.8) + 1.2
-    height = y - 1.2
+    for kind, flip, units in rows:
+        cell_row, terminals, xa, xb, top_y = draw_row(kind, units, 0.0)
+        nets = {}
+        for net, x, _ in terminals:
+            nets.setdefault(net, []).append(x)
+        channels.append(dict(kind=kind, flip=flip, cell=cell_row, local=terminals, nets=nets,
+                             x=(xa, xb), top=top_y))
     left = min(c["x"][0] for c in channels)
     right = max(c["x"][1] for c in channels)
     rail_x = {"VSS": left - 1.5, "VDD": right + 1.5}
@@ -266,14 +316,14 @@ def main():
     # slot beside it where one is left, to keep coupling between spines low
     uses = {}
     for c in channels:
-        for net in c["tracks"]:
+        for net in c["nets"]:
             uses.setdefault(net, []).append(c)
     slots = [left + 0.5 + k * SPINE_PITCH for k in range(int((right - left - 1.0) / SPINE_PITCH))]
     spine_x = dict(rail_x)
     for net in sorted(uses, key=lambda n: -len(uses[n])):
         if net in spine_x or (len(uses[net]) < 2 and net not in PORTS):
             continue
-        xs = sorted(t[1] for c in uses[net] for t in c["terminals"] if t[0] == net)
+        xs = sorted(x for c in uses[net] for x in c["nets"][net])
         want = xs[len(xs) // 2]
         assert slots, "no Metal4 slot left for " + net
         lonely = [s for s in slots if all(abs(s - x) > 1.5 * SPINE_PITCH for x in spine_x.values())]
@@ -281,17 +331,54 @@ def main():
         slots.remove(slot)
         spine_x[net] = slot
 
-    # Channel tracks on Metal3, with Metal2 drops from every terminal
-    spans = {}
+    # Track spans, packed into lanes
     for c in channels:
-        for net, (yt, width) in c["tracks"].items():
-            xs = [t[1] for t in c["terminals"] if t[0] == net]
-            if net in spine_x:
-                xs.append(spine_x[net])
+        spans = {}
+        for net, xs in c["nets"].items():
+            xs = xs + ([spine_x[net]] if net in spine_x else [])
             reach = 0.6 if net in rail_x else 0.3
             xa, xb = min(xs) - reach, max(xs) + reach
             if xb - xa < 1.0:
                 xa, xb = (xa + xb) / 2 - 0.5, (xa + xb) / 2 + 0.5
+            spans[net] = (xa, xb)
+        c["spans"] = spans
+        c["lane"], c["height"] = pack_tracks(spans)
+
+    # Rows bottom to top. A mirrored row has its channel below it, so that it faces the channel
+    # of the row beneath. The P row above a mirrored P row sits 1.5 um higher to keep the nBuLay
+    # of their taps apart, and a well fills the gap.
+    floor = 0.0
+    for index, c in enumerate(channels):
+        if not c["flip"]:
+            base = floor + 0.7
+            top.insert(db.CellInstArray(c["cell"].cell_index(), db.Trans(0, um(base))))
+            side = base + c["top"] + 0.8
+            c["track_y"] = {net: side + dy for net, dy in c["lane"].items()}
+            c["terminals"] = [(net, x, base + y) for net, x, y in c["local"]]
+            c["tap"] = base + TAP_H / 2
+            floor = max(side + c["height"], base + c["top"] + 2.0) + 0.8
+        else:
+            side = floor + c["height"]
+            base = side + 0.8 + c["top"]
+            top.insert(db.CellInstArray(c["cell"].cell_index(), db.Trans(0, True, 0, um(base))))
+            c["track_y"] = {net: side - dy for net, dy in c["lane"].items()}
+            c["terminals"] = [(net, x, base - y) for net, x, y in c["local"]]
+            c["tap"] = base - TAP_H / 2
+            after = channels[index + 1]["kind"] if index + 1 < len(channels) else None
+            assert after in (None, "P") and c["kind"] == "P", "a mirrored row is a P row under P"
+            floor = base + 1.5
+            if after:
+                reach = min(c["x"][1], channels[index + 1]["x"][1]) + 0.8
+                for name in ("nwell", "tgo"):
+                    box(name, -1.2, base, reach, floor + 0.1)
+    height = floor
+
+    # Channel tracks on Metal3, with Metal2 drops from every terminal
+    spans = {}
+    for c in channels:
+        for net, (xa, xb) in c["spans"].items():
+            yt = c["track_y"][net]
+            width = RAIL_W if net in rail_x else TRACK_W
             box("m3", xa, yt - width / 2, xb, yt + width / 2)
             if net in spine_x:
                 vias = 2 if net in rail_x else 1
@@ -299,13 +386,14 @@ def main():
                     square("via3", spine_x[net] + (k - (vias - 1) / 2) * 0.42, yt, VIA)
                 spans.setdefault(net, []).append(yt)
         for net, xt, yt in c["terminals"]:
-            ytrack = c["tracks"][net][0]
-            box("m2", xt - M2_W / 2, yt - 0.145, xt + M2_W / 2, ytrack + 0.145)
+            ytrack = c["track_y"][net]
+            low, high = min(yt, ytrack), max(yt, ytrack)
+            box("m2", xt - M2_W / 2, low - 0.145, xt + M2_W / 2, high + 0.145)
             square("via2", xt, ytrack, VIA)
 
         # Tap to its rail through a via stack at the rail spine
         rail = "VSS" if c["kind"] == "N" else "VDD"
-        yt = c["tap"] + TAP_H / 2
+        yt = c["tap"]
         xr = rail_x[rail]
         if rail == "VSS":
             box("m1", xr - 0.5, yt - 0.4, c["x"][0] + 1.0, yt + 0.4)
@@ -338,7 +426,7 @@ def main():
     layout.write(GDS)
     bbox = top.dbbox()
     print(f"rx_core: {bbox.width():.2f} x {bbox.height():.2f} um, {len(rows)} rows, "
-          f"{sum(len(u) for _, u in rows)} units")
+          f"{sum(1 for _, _, u in rows for unit in u if 'pad' not in unit)} units")
 
     # Picture for the documents: rx_core.py --png doc/rx_core.png
     if "--png" in sys.argv:
