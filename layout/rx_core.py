@@ -29,6 +29,7 @@ BANDS = [
     ("P", False, ["MPTS", "MPT", "MCTS", "MCT", "MSTA", "MSTB", "MB1", "MB2", "MB2S", "MBP"]),
 ]
 SIGNAL_BANDS = (1, 2)
+SIGNAL_ROWS = (1, 2)  # the N bias band fits in one row
 CHUNK = 10
 
 # LAYERS
@@ -43,7 +44,7 @@ UNIT_GAP = 0.8
 GATE_X = 0.4
 TAP_H = 1.0
 TAP_GAP = {"N": 0.6, "P": 0.8}
-TRACK_W, RAIL_W, TRACK_GAP, TRACK_END = 0.3, 0.6, 0.5, 0.8
+TRACK_W, RAIL_W, TRACK_GAP, TRACK_END = 0.3, 0.6, 0.8, 0.8
 M2_W, VIA = 0.26, 0.19
 SPINE_W, SPINE_PITCH, RAIL_SPINE_W = 0.3, 0.8, 1.0
 
@@ -308,6 +309,7 @@ def main():
             nets.setdefault(net, []).append(x)
         channels.append(dict(kind=kind, flip=flip, cell=cell_row, local=terminals, nets=nets,
                              x=(xa, xb), top=top_y))
+    assert [channels[i]["flip"] for i in SIGNAL_ROWS] == [False, True], "signal rows out of place"
     left = min(c["x"][0] for c in channels)
     right = max(c["x"][1] for c in channels)
     rail_x = {"VSS": left - 1.5, "VDD": right + 1.5}
@@ -323,7 +325,9 @@ def main():
     for net in sorted(uses, key=lambda n: -len(uses[n])):
         if net in spine_x or (len(uses[net]) < 2 and net not in PORTS):
             continue
-        xs = sorted(x for c in uses[net] for x in c["nets"][net])
+        # A bias net's spine lands by its signal devices, where its track is the costlier one
+        signal = [c for c in uses[net] if channels.index(c) in SIGNAL_ROWS]
+        xs = sorted(x for c in (signal or uses[net]) for x in c["nets"][net])
         want = xs[len(xs) // 2]
         assert slots, "no Metal4 slot left for " + net
         lonely = [s for s in slots if all(abs(s - x) > 1.5 * SPINE_PITCH for x in spine_x.values())]
