@@ -267,23 +267,25 @@ def draw_row(kind, units, x0):
     return cell_row, terminals, x0 - GATE_X - 0.4, x1 + 0.4, top_y
 
 
-def pack_tracks(spans):
-    """Left-edge packing of the channel's tracks into lanes, the rails nearest the devices.
-    Returns each net's lane offset from the channel's device side and the channel height."""
-    order = sorted(spans, key=lambda n: (n not in ("VDD", "VSS"), spans[n][0], n))
-    lanes = []  # [(offset, width, end x of its last track)]
+def pack_tracks(spans, drops):
+    """First-fit packing of the channel's tracks into lanes. Nets with the most drops take the
+    lanes nearest the devices, so that few drops cross other tracks. Returns each net's lane
+    offset from the channel's device side and the channel height."""
+    order = sorted(spans, key=lambda n: (n not in ("VDD", "VSS"), -drops[n], spans[n][0], n))
+    lanes = []  # [(offset, width, spans of its tracks)]
     offset = {}
     for net in order:
         xa, xb = spans[net]
         width = RAIL_W if net in ("VDD", "VSS") else TRACK_W
-        for k, (y, w, end) in enumerate(lanes):
-            if w == width and net not in ("VDD", "VSS") and end + TRACK_END <= xa:
-                lanes[k] = (y, w, xb)
+        for y, w, taken in lanes:
+            if w == width and net not in ("VDD", "VSS") and all(
+                    b + TRACK_END <= xa or xb + TRACK_END <= a for a, b in taken):
+                taken.append((xa, xb))
                 offset[net] = y
                 break
         else:
             y = lanes[-1][0] + lanes[-1][1] / 2 + TRACK_GAP + width / 2 if lanes else width / 2
-            lanes.append((y, width, xb))
+            lanes.append((y, width, [(xa, xb)]))
             offset[net] = y
     height = max(y + w / 2 for y, w, _ in lanes) if lanes else 0.0
     return offset, height
@@ -346,7 +348,7 @@ def main():
                 xa, xb = (xa + xb) / 2 - 0.5, (xa + xb) / 2 + 0.5
             spans[net] = (xa, xb)
         c["spans"] = spans
-        c["lane"], c["height"] = pack_tracks(spans)
+        c["lane"], c["height"] = pack_tracks(spans, {n: len(xs) for n, xs in c["nets"].items()})
 
     # Rows bottom to top. A mirrored row has its channel below it, so that it faces the channel
     # of the row beneath. The P row above a mirrored P row sits 1.5 um higher to keep the nBuLay
