@@ -442,7 +442,8 @@ def main():
         view.load_layer_props(KIT + "/tech/sg13g2.lyp")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(sys.argv[sys.argv.index("--png") + 1], 640, 720)
+        view.save_image(sys.argv[sys.argv.index("--png") + 1], 720,
+                        int(720 * bbox.height() / bbox.width()) + 60)
 
 
 main()

@@ -99,6 +99,22 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   costs 9.7 to 10.6 CPU-s over the five corners (06:38 UTC). The prbs bench at tt_3v3_27 and
   vcm 1.2 runs in 84 CPU-s with no bit errors and tpd 2.13 ns (06:34 UTC), where the unmerged
   netlist found no operating point (trouble with cmref's PNP, 06:34 UTC).
+- **Wiring still slowed the receiver.** With the two middle bands of rows, benches/dev/rx_tran.sp
+  on the extracted rx_core gave tpd 2.58 ns at ss_3v0_85 (07:04 UTC) against 1.8 ns budgeted.
+  Each signal net ran a channel track on one row, crossed a second row on a Metal4 spine and ran
+  again in that row's channel, every track had its own lane at 0.6 µm pitch, and every source
+  dropped to a rail track that the signal drops then crossed. The signal nets carried 21 to
+  43 fF (s1a 42.7, dp1 42.6, dn1 39.3, ydp 33.8, bp 31.7, x 21.8 fF). The signal path is now one
+  N row and one mirrored P row whose channels face each other, with devices that share a net in
+  the same columns, so a shared net crosses only the two channels. Tracks are packed into lanes
+  at 1.1 µm pitch with the nets of most drops nearest the devices, rail stripes go straight to
+  their tap on Metal1, and a bias net's spine lands by its signal devices. The signal nets now
+  carry 4 to 25 fF (s1a 18.2, dp1 24.8, dn1 22.1, ydp 20.9, bp 18.8, x 10.2 fF), and rx_tran
+  gives 1.85 ns at ss_3v0_85 (07:11 UTC).
+- **Taps of a mirrored P row too close to the next row.** Abutting the mirrored P row with the P
+  bias row above it put their ntap nBuLay 0.72 µm apart, and DRC gave two NBL.b errors
+  (`signoff run signoff/rx_core.toml --only drc,lvs`, 07:07 UTC). The next row now sits 1.5 µm
+  higher, and an NWell and ThickGateOx fill closes the gap between the two wells.
 - **hyst on rx_core alone stopped again with the merged netlist.** At ff_3v6_m40 and vcm 0.2 and
   1.2 both runs gave "timestep too small" on IREF as the output fell
   (`signoff run signoff/rx_core.toml`, 06:29 UTC). The same deck passed when any few devices were
