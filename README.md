@@ -170,7 +170,7 @@ make test     # everything from source, the measurement tests, then signoff run 
 
 rx_core is drawn by `layout/rx_core.py`. Magic writes every finger of its layout as a transistor
 of its own, so `make build` extracts it with `signoff extract` and merges the parallel fingers
-with `layout/merge_fingers.py` (305 transistors into 69). Every bench that holds rx_core
+with `layout/merge_fingers.py` (309 transistors into 71). Every bench that holds rx_core
 simulates that netlist, `build/layout/rx_core_merged.spice`, through the `extracted` key of both
 configurations. DRC and LVS still run on the GDS, and signoff matches the merged netlist against
 the schematic as well.
