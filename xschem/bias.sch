@@ -57,6 +57,7 @@ T {short boost device, light on the gate line} -40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 220 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 190 0 0 {name=l29 lab=IRX}
 C {lab_pin.sym} 260 250 0 0 {name=l30 lab=VSS}
+T {no boost on the cmref line: a boosted tail overdrives its pair and VREF overshoots at wake} 480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 220 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l31 lab=ICMREF}
 C {lab_pin.sym} 500 220 0 0 {name=l32 lab=IBIAS}
@@ -67,16 +68,6 @@ C {lab_pin.sym} 800 190 0 0 {name=l35 lab=MID2}
 C {lab_pin.sym} 760 220 0 0 {name=l36 lab=IBIAS}
 C {lab_pin.sym} 800 250 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 800 220 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 220 0 0 {name=MSW2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l39 lab=ICMREF}
-C {lab_pin.sym} 1020 220 0 0 {name=l40 lab=BOOST}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 lab=BST2}
-C {lab_pin.sym} 1060 220 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=MBST2 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 0 {name=l43 lab=BST2}
-C {lab_pin.sym} 1280 220 0 0 {name=l44 lab=IBIAS}
-C {lab_pin.sym} 1320 250 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 1320 220 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l47 lab=ICMREF}
 C {lab_pin.sym} 0 470 0 0 {name=l48 lab=VSS}
