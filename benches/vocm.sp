@@ -1,4 +1,4 @@
-enarep driver common mode with mismatch at codes 0 and 15
+enarep driver common mode with mismatch at codes 0, 15 and 8
 
 .include $ROOT/spice/drv.sp
 
@@ -16,13 +16,16 @@ rspare_rx vdd i_rx 50k
 rspare_dac vdd i_dac_b 50k
 rspare_cmfb vdd i_cmfb_b 50k
 
-* CODE 0 THEN CODE 15, EACH WITH DATA 1 THEN DATA 0
-vtrim trim 0 pwl(0 0 299.9n 0 300.1n {vdd})
-vtrimb trimb 0 pwl(0 {vdd} 299.9n {vdd} 300.1n 0)
-vin in 0 pwl(0 {vdd} 149.95n {vdd} 150.05n 0 299.95n 0 300.05n {vdd} 449.95n {vdd} 450.05n 0)
-vinb inb 0 pwl(0 0 149.95n 0 150.05n {vdd} 299.95n {vdd} 300.05n 0 449.95n 0 450.05n {vdd})
+* CODE 0 THEN CODE 15, EACH WITH DATA 1 THEN DATA 0, THEN CODE 8 WITH DATA 1
+vtrim_msb trim_msb 0 pwl(0 0 299.9n 0 300.1n {vdd})
+vtrimb_msb trimb_msb 0 pwl(0 {vdd} 299.9n {vdd} 300.1n 0)
+vtrim_low trim_low 0 pwl(0 0 299.9n 0 300.1n {vdd} 599.9n {vdd} 600.1n 0)
+vtrimb_low trimb_low 0 pwl(0 {vdd} 299.9n {vdd} 300.1n 0 599.9n 0 600.1n {vdd})
+vin in 0 pwl(0 {vdd} 149.95n {vdd} 150.05n 0 299.95n 0 300.05n {vdd} 449.95n {vdd} 450.05n 0 599.95n 0 600.05n {vdd})
+vinb inb 0 pwl(0 0 149.95n 0 150.05n {vdd} 299.95n {vdd} 300.05n 0 449.95n 0 450.05n {vdd} 599.95n {vdd} 600.05n 0)
 
-xdrv in inb op on trim trim trim trim trimb trimb trimb trimb vref i_dac i_cmfb pd_h pdb_h vdd 0 drv
+xdrv in inb op on trim_msb trim_low trim_low trim_low trimb_msb trimb_low trimb_low trimb_low vref i_dac i_cmfb
++ pd_h pdb_h vdd 0 drv
 
 * LOAD
 rload op on 100
@@ -30,7 +33,7 @@ cload_p op 0 10p
 cload_n on 0 10p
 
 .options method=gear reltol=1e-4
-.tran 100p 600n
+.tran 100p 750n
 .control
 save v(op) v(on)
 run
@@ -43,5 +46,7 @@ echo "vocm_v = $&vocm_0_1"
 echo "vocm_v = $&vocm_0_0"
 echo "vocm_v = $&vocm_15_1"
 echo "vocm_v = $&vocm_15_0"
+meas tran vocm_8_1 avg vocm from=730n to=748n
+echo "vocm_a_v = $&vocm_8_1"
 .endc
 .end
