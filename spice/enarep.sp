@@ -1,7 +1,7 @@
 .subckt enarep VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS PD TRIM3 TRIM2 TRIM1 TRIM0
 
 * CONTROL LEVEL SHIFTERS
-xls_pd PD pd_h pdb_h VDDL VDD VSS ls_up
+xls_pd PD pd_h pdb_h i_cmref VDDL VDD VSS ls_pd
 xls_trim3 TRIM3 trim_h3 trimb_h3 VDDL VDD VSS ls_up
 xls_trim2 TRIM2 trim_h2 trimb_h2 VDDL VDD VSS ls_up
 xls_trim1 TRIM1 trim_h1 trimb_h1 VDDL VDD VSS ls_up

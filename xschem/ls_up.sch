@@ -107,14 +107,3 @@ C {lab_pin.sym} 260 690 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=CW4 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 520 630 0 0 {name=l71 lab=HOLD}
 C {lab_pin.sym} 520 690 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 660 0 0 {name=MKP1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 760 660 0 0 {name=l74 lab=VDDL}
-C {lab_pin.sym} 800 690 0 0 {name=l75 lab=KP1}
-C {lab_pin.sym} 800 660 0 0 {name=l76 lab=VDD}
-T {weak pull toward sleep, 60 to 170 nA with VDDL up and 190 to 490 nA without it, so a shifter left awake falls asleep when VDDL is lost. Two 50 um devices, because a single long device or a longer stack stops ngspice at the fast corners.} 740 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 660 0 0 {name=MKP2 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 0 {name=l77 lab=KP1}
-C {lab_pin.sym} 1020 660 0 0 {name=l78 lab=VDDL}
-C {lab_pin.sym} 1060 690 0 0 {name=l79 lab=HOLD}
-C {lab_pin.sym} 1060 660 0 0 {name=l80 lab=VDD}

@@ -1,22 +1,47 @@
-* ls_up keeper stack current with VDDL up and with VDDL lost
+* ls_pd and ls_up static current with VDDL present, awake and asleep
 
 * SUPPLIES
+* Each shifter has its own VDD source, so its current is read alone.
 vdd vdd 0 {vdd}
+vdd_pd vdd_pd 0 {vdd}
+vdd_trim vdd_trim 0 {vdd}
 vddl vddl 0 {vddl}
+vss vss 0 0
+ibias 0 ibias 20u
 
-* STACKS
-* two 50 um devices as in the cell, one with its gates on VDDL and one with them at 0 V
-vup up 0 0
-vlost lost 0 0
-xu1 nu1 vddl vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 m=1
-xu2 up vddl nu1 vdd sg13_hv_pmos w=0.3u l=50u ng=1 m=1
-xl1 nl1 0 vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 m=1
-xl2 lost 0 nl1 vdd sg13_hv_pmos w=0.3u l=50u ng=1 m=1
+* PD falls at 2 us and rises again at 12 us
+vpd pd 0 pwl(0 {vddl} 2u {vddl} 2.01u 0 12u 0 12.01u {vddl})
+
+* PD SHIFTER ON ITS OWN BIAS AND REFERENCE
+xls pd pd_h pdb_h i_cmref vddl vdd_pd vss ls_pd
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+xcmref vref i_cmref pd_h pdb_h vdd vss cmref
+rspare_rx vdd i_rx 50k
+rspare_dac_a vdd i_dac_a 50k
+rspare_cmfb_a vdd i_cmfb_a 50k
+rspare_dac_b vdd i_dac_b 50k
+rspare_cmfb_b vdd i_cmfb_b 50k
+
+* TRIM SHIFTERS, ONE AT EACH INPUT LEVEL
+xtrim0 vss trim_h0 trimb_h0 vddl vdd_trim vss ls_up
+xtrim1 vddl trim_h1 trimb_h1 vddl vdd_trim vss ls_up
+cpd pd_h 0 0.5p
+ctrim0 trim_h0 0 0.2p
+ctrim1 trim_h1 0 0.2p
+
+.option method=gear klu
+.tran 1n 40u 0 20n
+.save v(pd_h) i(vdd_pd) i(vdd_trim) i(vddl)
 
 .control
-op
-let vddl_up_na = i(vup)*1e9
-let vddl_lost_na = i(vlost)*1e9
-print vddl_up_na vddl_lost_na
+run
+meas tran ipd_awake avg i(vdd_pd) from=10u to=12u
+meas tran ipd_asleep avg i(vdd_pd) from=30u to=40u
+meas tran itrim avg i(vdd_trim) from=10u to=12u
+meas tran pd_h_awake max v(pd_h) from=10u to=12u
+let keeper_awake_na = -1e9*ipd_awake
+let keeper_asleep_na = -1e9*ipd_asleep
+let trim_pair_na = -1e9*itrim
+print keeper_awake_na keeper_asleep_na trim_pair_na pd_h_awake
 .endc
 .end

@@ -1,29 +1,39 @@
-* ls_up awake when VDDL is removed, then 1 ms without it
+* ls_pd awake when VDDL is removed, with its bias and reference
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddl vddl 0 pwl(0 {vddl} 1u {vddl} 1.01u 0)
+vdd_pd vdd_pd 0 {vdd}
+vddl vddl 0 pwl(0 {vddl} 3u {vddl} 3.01u 0)
 vss vss 0 0
+ibias 0 ibias 20u
 
-* A stays low, so the shifter is awake until VDDL goes
-x1 vss y yb vddl vdd vss ls_up
-cy y 0 1p
-cyb yb 0 1p
+* PD falls at 1 us and stays low, so the shifter is awake until VDDL goes
+vpd pd 0 pwl(0 {vddl} 1u {vddl} 1.01u 0)
 
-.option method=gear reltol=1e-4
-.tran 0.1n 1.001m 0 10n
-.save v(y) v(yb) v(x1.set) v(x1.hold) i(vdd)
+xls pd pd_h pdb_h i_cmref vddl vdd_pd vss ls_pd
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+xcmref vref i_cmref pd_h pdb_h vdd vss cmref
+rspare_rx vdd i_rx 50k
+rspare_dac_a vdd i_dac_a 50k
+rspare_cmfb_a vdd i_cmfb_a 50k
+rspare_dac_b vdd i_dac_b 50k
+rspare_cmfb_b vdd i_cmfb_b 50k
+cpd pd_h 0 0.5p
+
+.option method=gear
+.tran 1n 200u 0 20n
+.save v(pd_h) v(xls.hold) v(xls.set) v(i_cmref) i(vdd_pd)
 
 .control
 run
-meas tran y_awake_v find v(y) at=0.9u
-meas tran y_10us_v find v(y) at=11u
-meas tran y_100us_v find v(y) at=101u
-meas tran y_end_v find v(y) at=1.001m
-meas tran hold_end_v find v(x1.hold) at=1.001m
-meas tran set_end_v find v(x1.set) at=1.001m
-meas tran idd_end avg i(vdd) from=0.9m to=1.001m
-let idd_end_na = -idd_end*1e9
-print y_awake_v y_10us_v y_100us_v y_end_v hold_end_v set_end_v idd_end_na
+meas tran pd_h_awake_v find v(pd_h) at=2.9u
+meas tran sleep_at when v(pd_h)=1.5 rise=1 from=3u
+meas tran pd_h_end_v find v(pd_h) at=200u
+meas tran hold_end_v find v(xls.hold) at=200u
+meas tran set_end_v find v(xls.set) at=200u
+meas tran ipd_end avg i(vdd_pd) from=150u to=200u
+let sleep_after_us = (sleep_at - 3u)*1e6
+let ipd_end_na = -ipd_end*1e9
+print pd_h_awake_v sleep_after_us pd_h_end_v hold_end_v set_end_v ipd_end_na
 .endc
 .end
