@@ -5,9 +5,7 @@ enarep power-down current
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
-* VDD ramps up with the macro asleep, because a DC solution of the sleep state
-* does not converge with the drivers' outputs and tails floating.
-vvdd vdd 0 pwl(0 0 100n {vdd})
+vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
 vpd pd 0 {vddl}
@@ -28,17 +26,23 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* Sleep current is read from a settled transient, not .op, so latches start from a real state.
-* The keepers in the level shifters settle over several microseconds, so the mean starts at 40 us.
-.options method=gear reltol=1e-4
-.tran 10n 50u
+* Sleep current is read from a transient that starts at the sleep operating point. If that
+* point failed, ngspice goes on from a transient start with latches undefined, so no current is
+* printed unless pd_h stayed high throughout.
+.options method=gear klu
+.tran 10n 10u
 
 .control
-save i(vvdd) i(vvddl)
+save i(vvdd) i(vvddl) v(xdut.pd_h) v(vdd)
 run
-meas tran ivdd avg i(vvdd) from=40u to=50u
-meas tran ivddl avg i(vvddl) from=40u to=50u
+meas tran ivdd avg i(vvdd) from=5u to=10u
+meas tran ivddl avg i(vvddl) from=5u to=10u
+meas tran pd_h_min min v(xdut.pd_h)
 let ipd_ua = 1e6 * (abs(ivdd) + abs(ivddl))
-echo "ipd_ua = $&ipd_ua"
+if pd_h_min > 0.9 * v(vdd)[0]
+  echo "ipd_ua = $&ipd_ua"
+else
+  echo "pd bench: pd_h fell to $&pd_h_min V, the macro did not stay asleep"
+end
 .endc
 .end

@@ -37,7 +37,14 @@ rlost_an lost_hold_an lost_an 50
 rlost_bp lost_hold_bp lost_bp 50
 rlost_bn lost_hold_bn lost_bn 50
 
-.options method=gear reltol=1e-4
+* The late copy's trim latches have no drive without VDDL. The operating point would otherwise
+* stop at the balance point between their two states, where no real latch rests.
+.nodeset v(xlate.xls_trim3.hold)={vdd} v(xlate.xls_trim2.hold)={vdd} v(xlate.xls_trim1.hold)={vdd}
++ v(xlate.xls_trim0.hold)={vdd}
+
+* The lost copy's fall into sleep stops ngspice at reltol 1e-4 and above (the substrate PNP's
+* base resistance model), so this deck runs at 1e-5.
+.options method=gear reltol=1e-5
 .tran 1u {t_loss+1m}
 
 .control

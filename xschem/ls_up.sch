@@ -42,12 +42,12 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=SET}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=HOLD}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
 T {stronger than MP1 so the latch powers up asleep} 1260 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MK l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MK l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l25 lab=SET}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=HOLD}
 C {lab_pin.sym} 20 250 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=VSS}
-T {keeper, holds SET low with VDDL absent} -40 150 0 0 0.2 0.2 {}
+T {MK and MK2 complete the latch, so with VDDL absent both nodes stay at the rails and the buffers draw nothing} -40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 220 0 0 {name=CSET w=5e-6 l=5e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 260 190 0 0 {name=l29 lab=SET}
 C {lab_pin.sym} 260 250 0 0 {name=l30 lab=VSS}
@@ -107,3 +107,8 @@ C {lab_pin.sym} 260 690 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=CW4 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 520 630 0 0 {name=l71 lab=HOLD}
 C {lab_pin.sym} 520 690 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=MK2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 630 0 0 {name=l73 lab=HOLD}
+C {lab_pin.sym} 760 660 0 0 {name=l74 lab=SET}
+C {lab_pin.sym} 800 690 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 800 660 0 0 {name=l76 lab=VSS}
