@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli prbs trim-drift plots dev measure-test test clean
+.PHONY: all build netlist stimuli prbs trim-drift powerup-slow plots dev measure-test test clean
 all: prbs
 
 build: netlist stimuli
@@ -51,6 +51,12 @@ dev: build build/dev.toml
 # 27 C and the hold at each corner run here, outside it.
 trim-drift: build
 	python3 benches/trim_drift.py -j $(or $(JOBS),4)
+
+# SLOW POWER-UP
+# The powerup bench with 10 us supply ramps, too long for CI, in both supply orders.
+powerup-slow: build
+	signoff sim signoff/enarep.toml powerup --corner $(or $(SLOW_CORNER),ss_3v0_m40) --at t_ramp=10u \
+	  --out build/signoff/powerup_slow -j 2
 
 # DATASHEET PLOTS
 # Needs matplotlib, the tables of make trim-drift and the runs of make.

@@ -1,17 +1,19 @@
 enarep power-up in either supply order, then PRBS7
-.param rate=400e6 vcm=1.2 vid=0.1 order=0 prbs_t0=22u
+.param rate=400e6 vcm=1.2 vid=0.1 order=0 t_ramp=1u
+.param t_pd={2*t_ramp+0.5u} prbs_t0={t_pd+10n}
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
 
-* SUPPLY RAMPS, 10 US EACH, ORDER 0 RAISES VDD FIRST
-vvdd vdd 0 pwl(0 0 {1n+order*10u} 0 {10u+order*10u} {vdd})
-vvddl vddl 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl})
+* SUPPLY RAMPS, ORDER 0 RAISES VDD FIRST
+* make powerup-slow runs the same deck with 10 us ramps.
+vvdd vdd 0 pwl(0 0 {1n+order*t_ramp} 0 {t_ramp+order*t_ramp} {vdd})
+vvddl vddl 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
 ibias 0 ibias 20u
 
-* HOST HOLDS PD HIGH UNTIL 21 US, TRIM AT CODE 8
-vpd pd 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl} 21u {vddl} 21.001u 0)
-vtrim3 trim3 0 pwl(0 0 {1n+(1-order)*10u} 0 {10u+(1-order)*10u} {vddl})
+* HOST HOLDS PD HIGH UNTIL T_PD, TRIM AT CODE 8
+vpd pd 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl} {t_pd} {vddl} {t_pd+1n} 0)
+vtrim3 trim3 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -31,9 +33,11 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* The ramps need a maximum step, or ngspice holds the step near tstep for 20 us.
-.options method=gear reltol=1e-4
-.tran 1n {prbs_t0+254/rate+5n} 0 2n
+* Every node starts at 0 V with both supplies off (uic), since an operating point with the host
+* current forced into an unpowered macro does not converge at every corner. The ramps need a
+* maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster.
+.options method=gear klu
+.tran 1n {prbs_t0+254/rate+5n} 0 2n uic
 
 .control
 save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)

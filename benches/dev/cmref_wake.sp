@@ -17,8 +17,10 @@ vl4 vdd icmfba 1
 vl5 vdd idacb 1
 vl6 vdd icmfbb 1
 
+* Every node starts at 0 V (uic), since the operating point with the host current forced into
+* the unpowered blocks does not converge at ff_3v6_m40.
 .option method=gear reltol=1e-4
-.tran 1n 16u 0 20n
+.tran 1n 16u 0 20n uic
 .save v(vref) v(pd_h) v(xcmref.pg) v(xcmref.va) v(xcmref.vb) v(icmref)
 
 .control
