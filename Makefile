@@ -1,11 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias cmref ls_up rx_core drv_predrv drv_core cmfb_amp
+CELLS := bias cmref ls_up ls_pd rx_core drv_predrv drv_core cmfb_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli layout extracted prbs plots dev crossings measure-test test clean
+.PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
 all: prbs
 
 build: netlist stimuli layout extracted
@@ -70,6 +70,12 @@ build/dev.toml: $(wildcard benches/dev/*.sp) signoff/enarep.toml
 
 dev: build build/dev.toml
 	signoff sim build/dev.toml $(BENCH) --corner $(CORNER) -j 1
+
+# SLOW POWER-UP
+# The powerup bench with 10 us supply ramps, too long for CI, in both supply orders.
+powerup-slow: build
+	signoff sim signoff/enarep.toml powerup --corner $(or $(SLOW_CORNER),ss_3v0_m40) --at t_ramp=10u \
+	  --out build/signoff/powerup_slow -j 2
 
 # DATASHEET PLOTS
 # Needs matplotlib, and the runs of make test (trim) and make (prbs).
