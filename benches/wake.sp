@@ -37,9 +37,10 @@ cload_bp obp 0 10p
 cload_bn obn 0 10p
 
 * Nodes between two off devices in sleep have no DC path but junction leakage, and the sleep
-* operating point does not converge. rshunt puts 100 TOhm from every node to ground, a leakage
-* far below the devices' own. KLU runs this deck five times faster than the default solver.
-.options method=gear rshunt=1e14 klu
+* operating point does not converge. rshunt puts 100 GOhm from every node to ground, which adds
+* some tens of nanoamperes against the milliamperes of the awake macro. KLU runs this deck five
+* times faster than the default solver.
+.options method=gear rshunt=1e11 klu
 .tran 50p {t_wake+t_after} 0 100p
 
 .control
