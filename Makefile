@@ -101,7 +101,7 @@ clean:
 # CROSSINGS
 # Outside CI: block benches at the crossings of the ranges, then prbs and trim at the two worst.
 CROSS_WORST ?= ss_3v0_m40_bcs fs_3v0_85
-CROSS_BLOCKS := bias_tran cmref_wake ls_tran rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair
+CROSS_BLOCKS := bias_tran cmref_wake ls_tran ls_keeper rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair
 crossings: build
 	signoff sim crossings/crossings.toml $(CROSS_BLOCKS) --out build/crossings/blocks -j $(or $(JOBS),4)
 	for corner in $(CROSS_WORST); do \
