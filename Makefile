@@ -72,10 +72,11 @@ dev: build build/dev.toml
 	signoff sim build/dev.toml $(BENCH) --corner $(CORNER) -j 1
 
 # SLOW POWER-UP
-# The powerup bench with 10 us supply ramps, too long for CI, in both supply orders.
+# The powerup bench with 1 ms supply ramps, too long for CI, in both supply orders. The ramps are
+# slow against every loop in the macro, so the maximum step grows to 100 ns.
 powerup-slow: build
-	signoff sim signoff/enarep.toml powerup --corner $(or $(SLOW_CORNER),ss_3v0_m40) --at t_ramp=10u \
-	  --out build/signoff/powerup_slow -j 2
+	signoff sim signoff/enarep.toml powerup --corner $(or $(SLOW_CORNER),ss_3v0_m40) \
+	  --at t_ramp=1m --at t_max=100n --out build/signoff/powerup_slow -j 2
 
 # DATASHEET PLOTS
 # Needs matplotlib, and the runs of make test (trim) and make (prbs).

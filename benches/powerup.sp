@@ -1,12 +1,12 @@
 enarep power-up in either supply order, then PRBS7
-.param rate=400e6 vcm=1.2 vid=0.1 order=0 t_ramp=1u
+.param rate=400e6 vcm=1.2 vid=0.1 order=0 t_ramp=1u t_max=2n
 .param t_pd={2*t_ramp+0.5u} prbs_t0={t_pd+10n}
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
 
 * SUPPLY RAMPS, ORDER 0 RAISES VDD FIRST
-* make powerup-slow runs the same deck with 10 us ramps.
+* make powerup-slow runs the same deck with 1 ms ramps and a longer maximum step.
 vvdd vdd 0 pwl(0 0 {1n+order*t_ramp} 0 {t_ramp+order*t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
 ibias 0 ibias 20u
@@ -37,7 +37,7 @@ cload_bn obn 0 10p
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
 * maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster.
 .options method=gear klu
-.tran 1n {prbs_t0+254/rate+5n} 0 2n uic
+.tran 1n {prbs_t0+254/rate+5n} 0 {t_max} uic
 
 .control
 save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)

@@ -109,10 +109,11 @@ The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) an
 
 | cell | contents |
 |---|---|
-| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls |
+| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls (not on cmref's line) |
 | cmref | bandgap-referenced 1.20 V common-mode target with its amplifier and start-up path |
-| ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter with a weak keeper toward sleep |
-| rx_core | complementary pairs, max-current selectors, hysteresis comparator, output inverters |
+| ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter, latched at the rails without VDDL (trim bits) |
+| ls_pd | the PD shifter: ls_up with a weak pull-up toward sleep, gated by cmref's bias line so that it draws about 7 nA while awake and nothing asleep |
+| rx_core | complementary pairs, max-current selectors, hysteresis comparator, output inverters; drawn by `layout/rx_core.py` |
 | drv_predrv | gate drives of the four bridge switches, every switch off in sleep |
 | drv_core | H-bridge, cascoded top PMOS and bottom NMOS trim DACs from one reference, CMFB sink, rppd sense legs with MIM capacitors |
 | cmfb_amp | error amplifier between the sense midpoint and vref, driving the CMFB sink |
@@ -129,7 +130,12 @@ TRIM[3:0] is a plain input today. The production trim runs on the tester:
    output A with 350 mV, and clear the bit if |VOD| is above it.
 3. After the fourth step the code is final. The host stores it and drives it on TRIM[3:0].
 
-The trim bench runs exactly this search on a stepped table (`measure/trim.py`).
+The trim bench does what production does, in one deck. At 3.3 V, VDDL 1.2 V and 27 C on the
+corner's process it steps the code table with both data states at each code and runs this search
+in the deck's control block. It then holds the found code at the corner's own supplies and
+temperature, reads it there, and reads codes 0, 8 and 15 for the step and the spans. The run log
+shows both temperatures. `measure/trim.py` writes the stimulus, repeats the search on the table
+and fails the run if the deck held another code.
 
 ## Control logic (not built yet)
 
@@ -175,11 +181,17 @@ simulates that netlist, `build/layout/rx_core_merged.spice`, through the `extrac
 configurations. DRC and LVS still run on the GDS, and signoff matches the merged netlist against
 the schematic as well.
 
-`.ci/run` installs what it uses and calls `make test`. Three more targets are run by hand, and
-their results are recorded above:
+signoff's drc step runs the kit's KLayout deck on rx_core, which holds the latch-up rule LU.b and
+the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b and TM2.bR (read in
+the drc logs front.log and back.log of `signoff run signoff/rx_core.toml`). The project writes no
+second check of them.
+
+`.ci/run` installs what it uses and calls `make test`. Four more targets are run by hand, and
+their results are recorded in the files named:
 
 ```
-make trim-drift                          # search at 3.3 V and 27 C, code held at every corner
+make crossings                           # block benches at the crossings, prbs and trim at two (doc/crossings.md)
+make powerup-slow                        # powerup with 10 us ramps at ss_3v0_m40 (doc/failures.md)
 make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
 make plots                               # doc/trim.png and doc/eye.png (needs matplotlib)
 ```
@@ -194,4 +206,5 @@ make plots                               # doc/trim.png and doc/eye.png (needs m
 | layout | rx_core drawing script and the finger merge of its extraction |
 | tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |
-| doc | design review and failures |
+| crossings | configuration of the crossing corners |
+| doc | design review, failures, crossings |

@@ -215,3 +215,19 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - **A pending row covered nothing.** The hysteresis row is judged on the schematic until rx_core is
   drawn, and it is met there, so its pending row failed the CI run on commit ebbe0dc. The row was
   removed, and the layout stays listed as rx_core_layout.
+- **The trim bench held its search outside sign-off.** The search at 3.3 V and 27 C and the hold
+  at the corner ran in a separate sweep, on the belief that signoff voids any run at a second
+  temperature. The trim bench now runs both in one deck, which reads the corner's temperature
+  after a first operating point and sets it back for the hold. The sweep script is gone.
+- **Big code steps settle slowly at ss_3v0_m40.** Read in the window right after a step from code
+  0 to 8 or 8 to 15, |VOD| in data state 1 was still moving by 1.3 mV over the last 20 ns (trim
+  bench, 05:30 UTC), which took trim_span_up from 25.87 to 25.62 %. At the corner each code now
+  settles for one whole window before the window that is read.
+- **The trim bench took 6.4 minutes at ss_3v0_m40** with the search table, the hold and a second
+  full table at reltol 1e-4 (05:28 UTC). At the corner only the held code and codes 0, 8 and 15
+  are read, and the deck runs at the default reltol, which moved no figure by more than 0.5 mV.
+  One run now takes 120 CPU-s at ss_3v0_m40 (05:46 UTC).
+- **cmref does not start from DC at two crossings.** prbs at ss_3v0_m40_bcs and vcm 2.4 and
+  drv_predrv at ss_3v0_m40_bcs and ff_3v6_m40_wcs found no operating point, and ls_keeper at
+  sf_3v6_m40 stopped at sleep entry, each with "timestep too small" in cmref's substrate PNP
+  (doc/crossings.md, 07:32 and 07:37 UTC). The locked corners converge. This is open and listed.
