@@ -79,10 +79,11 @@ powerup-slow: build
 	  --at t_ramp=1m --at t_max=100n --out build/signoff/powerup_slow -j 2
 
 # DATASHEET PLOTS
-# Needs matplotlib, and the runs of make test (trim) and make (prbs).
-PRBS_RUN := build/signoff/enarep.sim.prbs/spec/prbs/tt_3v3_27_vcm_1.2
+# Needs the runs of make test; installs matplotlib where it is missing.
+PRBS_RUN := build/signoff/enarep/spec/prbs/tt_3v3_27_vcm_1.2
 TRIM_RUNS := build/signoff/enarep/spec/trim
 plots:
+	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plot_trim.py $(TRIM_RUNS) --title "trim bench: dotted, tester table at 3.3 V and 27 C; star, held code at the corner"
 	python3 doc/plot_prbs.py $(PRBS_RUN) --title "prbs bench, tt_3v3_27, 400 Mb/s, vcm 1.2 V"
 

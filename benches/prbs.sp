@@ -29,7 +29,8 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-.options method=gear
+* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures.
+.options method=gear klu
 .tran 100p {prbs_t0+254/rate+5n} 0 100p
 .csparam t_second={prbs_t0+127/rate}
 .csparam t_end={prbs_t0+254/rate}

@@ -31,7 +31,9 @@ cload_bn obn 0 10p
 btemp corner_temp 0 v=temper
 rtemp corner_temp 0 1k
 
-.options method=gear
+* With the held code the corner's operating point stalls in cmref's substrate PNP at ss_3v0_m40,
+* so every node gets 100 GOhm to ground, as in the wake bench.
+.options method=gear rshunt=1e11
 
 .control
 save v(oap) v(oan) v(obp) v(obn) v(corner_temp) v(vdd) v(vddl)

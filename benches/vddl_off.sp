@@ -43,8 +43,8 @@ rlost_bn lost_hold_bn lost_bn 50
 + v(xlate.xls_trim0.hold)={vdd}
 
 * The lost copy's fall into sleep stops ngspice at reltol 1e-4 and above (the substrate PNP's
-* base resistance model), so this deck runs at 1e-5.
-.options method=gear reltol=1e-5
+* base resistance model), and with the extracted receiver also at 1e-5 unless trtol is 1.
+.options method=gear reltol=1e-5 trtol=1
 .tran 1u {t_loss+1m}
 
 .control

@@ -193,7 +193,7 @@ their results are recorded in the files named:
 make crossings                           # block benches at the crossings, prbs and trim at two (doc/crossings.md)
 make powerup-slow                        # powerup with 10 us ramps at ss_3v0_m40 (doc/failures.md)
 make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
-make plots                               # doc/trim.png and doc/eye.png (needs matplotlib)
+make plots                               # doc/trim.png and doc/eye.png (installs matplotlib)
 ```
 
 | folder | contents |

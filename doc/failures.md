@@ -231,3 +231,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   drv_predrv at ss_3v0_m40_bcs and ff_3v6_m40_wcs found no operating point, and ls_keeper at
   sf_3v6_m40 stopped at sleep entry, each with "timestep too small" in cmref's substrate PNP
   (doc/crossings.md, 07:32 and 07:37 UTC). The locked corners converge. This is open and listed.
+- **The trim and vddl_off benches stopped in CI.** In the CI run of commit dafc527 (08:03 UTC)
+  the trim bench found no operating point at ss_3v0_m40 once the held code was set, and vddl_off
+  stopped as its lost copy fell asleep at ff_3v6_85, both in cmref's substrate PNP and both after
+  the receiver became extracted. trim now runs with 100 GOhm from every node to ground (rshunt),
+  and vddl_off with trtol=1. rshunt moved no trim figure by more than 0.5 mV at ss_3v0_m40, and
+  other options (KLU, gmin, a smaller maximum step) did not converge (08:21 to 08:28 UTC runs).
