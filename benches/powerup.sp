@@ -37,11 +37,12 @@ cload_bn obn 0 10p
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
 * maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster.
 .options method=gear klu
-.tran 1n {prbs_t0+254/rate+5n} 0 {t_max} uic
+.csparam t_stop={prbs_t0+254/rate+5n}
+.csparam t_step={t_max}
 
 .control
 save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
-run
+tran 1n $&t_stop 0 $&t_step uic
 let vin = v(inp) - v(inn)
 let voa = v(oap) - v(oan)
 let vob = v(obp) - v(obn)

@@ -13,7 +13,7 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 
 ```
  VDDL                          VDD
- PD ───────► ls_up ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
+ PD ───────► ls_pd ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
  TRIM[3:0] ► ls_up ×4 ── trim_h[3:0] ─────────────► DACs of drv A and drv B
                    IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
  INP/INN ─► rx_core ─┬─ N pair ─┐

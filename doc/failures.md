@@ -237,3 +237,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   the receiver became extracted. trim now runs with 100 GOhm from every node to ground (rshunt),
   and vddl_off with trtol=1. rshunt moved no trim figure by more than 0.5 mV at ss_3v0_m40, and
   other options (KLU, gmin, a smaller maximum step) did not converge (08:21 to 08:28 UTC runs).
+- **The powerup bench lost its maximum step.** With the maximum step written as a parameter
+  (`{t_max}`) on the `.tran` line, the run at tt_3v3_27 and order 0 stopped in cmref's PNP in the
+  CI run of commit 524958d (08:31 UTC), which had passed with a literal 2 ns. The deck now starts
+  the transient from its control block with the step from a `.csparam`, and all ten runs pass
+  again (08:43 to 08:46 UTC).
