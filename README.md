@@ -27,67 +27,88 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 
 ## Results
 
-Every row below comes from one run of `make test` (`signoff run signoff/enarep.toml`) in a fresh
-clone of commit 0ab148c, started at 01:41 UTC on 2026-12-25. Every figure is on the schematic, since
-no block is drawn yet. "Worst" is the figure nearest its limit over every corner, common mode, load
-and mismatch sample that the row runs, and "where" is the run that gave it. The verdict is
-SIGNOFF OPEN, with the rows and parts that are not built yet in `signoff/pending`.
+Every row below comes from the run of `make test` inside `bash .ci/run` in a fresh clone of commit
+fb5fa0a, started at 08:47 UTC on 2026-12-25. Its sign-off ended SIGNOFF OPEN for enarep and
+SIGNOFF PASS for rx_core, and the script's last step, the list of the longest simulations, then
+ended on a broken pipe, which was mended in the next commit. rx_core is drawn, so every bench that
+holds it runs its extracted netlist (Magic's capacitance, parallel fingers merged), with every other block on its
+schematic. "Source" says which. "Worst" is the figure nearest its limit over every corner, common
+mode, load and mismatch sample that the row runs, "where" is the run that gave it, and "margin" is
+its distance to the limit. What is not built yet, and the open cmref convergence, stand in
+`signoff/pending`.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | met |
-| prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | met |
-| prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | met |
-| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.23 ns | ss_3v0_85, vcm 0.2 | met on the schematic; the row asks for the extracted rx_core |
-| idd_400: supply current, tt | ≤ 20 mA | 10.8 mA | tt_3v3_27 | met |
-| vod_trimmed: \|VOD\| after trim | 300 to 400 mV | 338.9 mV | tt_3v3_27 | met |
-| vocm: common mode at the trimmed code | 1.14 to 1.26 V | 1.194 V | ss_3v0_85 | met |
-| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | met |
-| trim_span_up | ≥ 25 % | 25.69 % | ff_3v6_85 | met |
-| trim_span_down | ≥ 25 % | 29.17 % | ss_3v0_m40 | met |
-| vod_code8: untrimmed \|VOD\| at code 8 | none | 346.9 to 355.8 mV | all corners | measured |
-| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 60.3° | ff_3v6_85, 2 pF | met |
-| wakeup | ≤ 200 ns | 154.5 ns | ss_3v0_85 | met |
-| ipd: power-down current | ≤ 2 µA | 0.385 µA | ff_3v6_85 | met |
-| startup: either supply order | 0 errors | 0 | all 10 runs | met |
-| hysteresis, 10 mismatch samples | 15 to 45 mV | 19.4 mV | ff_3v6_85, vcm 2.4, sample 9 | met on the schematic; the row asks for the extracted rx_core |
-| model_tpd | ≤ 15 % | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | pending: no logic yet |
-| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | pending: no logic yet |
-| vocm_code0 (own) | 1.14 to 1.26 V | 1.194 V | ff_3v6_85 | met |
-| vocm_code15 (own) | 1.14 to 1.26 V | 1.196 V | ff_3v6_85 | met |
-| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.150 V | ff_3v6_85, sample 2 | met |
-| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.019 µA | ff_3v6_85 | met |
-| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | met |
+| row | limit | worst | where | margin | source | status |
+|---|---|---|---|---|---|---|
+| repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core | met |
+| prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | | extracted rx_core | met |
+| prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | | extracted rx_core | met |
+| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.675 ns | ss_3v0_85, vcm 0.2 | 0.83 ns | extracted rx_core | met |
+| idd_400: supply current, tt | ≤ 20 mA | 10.82 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core | met |
+| vod_trimmed: \|VOD\| at the held code | 300 to 400 mV | 336.1 mV | ss_3v0_85 | 36.1 mV | extracted rx_core | met |
+| vocm: common mode at the held code | 1.14 to 1.26 V | 1.1953 V | ff_3v6_85 | 55 mV | extracted rx_core | met |
+| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | extracted rx_core | met |
+| trim_span_up | ≥ 25 % | 25.67 % | ss_3v0_m40 | 0.67 % | extracted rx_core | met |
+| trim_span_down | ≥ 25 % | 29.22 % | ss_3v0_m40 | 4.2 % | extracted rx_core | met |
+| vod_code8: untrimmed \|VOD\| at code 8 | none | 347.1 to 355.6 mV | all corners | | extracted rx_core | measured |
+| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.7° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
+| wakeup | ≤ 200 ns | 144.5 ns | ss_3v0_m40 | 55.5 ns | extracted rx_core | met |
+| ipd: power-down current | ≤ 2 µA | 0.038 µA | ff_3v6_85 | 1.96 µA | extracted rx_core | met |
+| startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core | met |
+| hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
+| model_tpd | ≤ 15 % | | | | | pending: no model yet |
+| logic_bench, logic_reset | 0 | | | | | pending: no logic yet |
+| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | pending: no logic yet |
+| vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core | met |
+| vocm_code15 (own) | 1.14 to 1.26 V | 1.1953 V | ss_3v0_85 | 55 mV | extracted rx_core | met |
+| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1483 V | ff_3v6_85, sample 5 | 8.3 mV | schematic | met |
+| vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.1584 V | tt_3v3_27 | 18 mV | schematic | met |
+| offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | 22.7 mV | tt_3v3_27, vcm 0.2 | 7.3 mV | extracted rx_core | met |
+| hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 18.7 mV | ff_3v6_85, vcm 2.4 | 3.7 mV | extracted rx_core | met |
+| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.018 µA | ff_3v6_85 | 1.98 µA | extracted rx_core | met |
+| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | 1.0 µA | extracted rx_core | met |
+| rx_core: hysteresis_alone, vcm 0.2, 1.2, 2.4 | 15 to 45 mV | 35.8 mV | ss_3v0_85, vcm 2.4 | 9.2 mV | extracted rx_core | met |
 
-That CI run took 30.9 minutes of wall time on 8 cores. The longest single runs were the wake bench
-at ss_3v0_m40 (19 minutes) and the powerup bench at ss_3v0_m40 (15.5 minutes). One prbs run at
-tt_3v3_27 took 124 s in CI, and 80 s alone in a `signoff sim` run at 23:15 UTC on 2026-12-24,
-before the receiver's final sizes.
+rx_core alone (`signoff run signoff/rx_core.toml` in the same CI run) passes DRC with zero errors
+and LVS, and its area is 10,167 µm². The planted faults are caught: the CMFB sink drawn ten times
+too wide fails cmfb_pm, and a dummy left on its neighbour's drain in the layout fails LVS.
 
-The trim is held after a search at 3.3 V and 27 C by `make trim-drift`, which runs outside signoff.
-Its run at 01:08 UTC on 2026-12-25 found code 7 for every process and held |VOD| between 335.0 and
-342.5 mV and VOCM between 1.1948 and 1.2009 V at the five corners.
+That CI run took 10.8 minutes of wall time on 8 cores and 78 CPU-minutes (`make test`: 643 s wall,
+4669 s user and 25 s system), with the longest single simulation the prbs bench at tt_3v3_27 and
+vcm 1.2 (104 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran beside it at
+ss_3v0_m40 (08:48 UTC). With VDDL first it repeated PRBS7 with no error, and with VDD first ngspice
+stopped in cmref's PNP at 1.78 ms, which is listed as open.
 
 ![Eye of both outputs](doc/eye.png)
 
-The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run named above
-(written by `doc/plot_prbs.py`). The curve below is output A at each corner from the
-`make trim-drift` run named above (written by `doc/plot_trim.py`).
+The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run named above, and the
+plot below from its trim runs (both written by `make plots`).
 
 ![|VOD| and VOCM against trim code](doc/trim.png)
+
+![rx_core layout](doc/rx_core.png)
+
+The layout above is rx_core as `layout/rx_core.py` draws it, 121.8 × 83.5 µm. The input pairs are
+common-centroid, the diodes, selector mirrors and stage-1 devices are interdigitated with dummies at
+the ends of each group, and the signal path sits in one N row and one mirrored P row whose wiring
+channels face each other.
 
 ## Known weaknesses
 
 These do not fail a row today, and each is described with its cause in doc/failures.md.
 
-- The receiver's input offset has a sigma of 7 to 17 mV over the hyst bench's 10 mismatch samples
-  at each corner and common mode (trip-point midpoints of the design runs before the CI run),
-  against the ±3 mV the plan assumed.
-- VREF from cmref spreads with a sigma of about 27 mV under mismatch (benches/dev/drv_vocm_diag.sp,
-  10 samples at tt_3v3_27), which leaves vocm_mismatch 10 mV of margin in the CI run.
-- The pull-up that takes the PD shifter to sleep without VDDL draws 60 to 170 nA in every shifter
-  whose input is low (benches/dev/ls_keeper.sp over the five corners).
+- cmref's substrate PNP stops ngspice at some operating points and transitions. Three benches
+  carry solver settings for it (wake and trim with 100 GOhm shunts to ground, vddl_off at
+  reltol 1e-5 and trtol 1). At three crossings a bench found no operating point
+  (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is listed in
+  `signoff/pending`.
+- Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
+  (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
+- cmref settles in 103 to 121 ns alone against its 80 ns budget and draws about 130 µA against
+  0.1 mA (benches/dev/cmref_wake.sp at the locked corners and at the crossings). The wakeup row
+  holds the whole chain with 55 ns of margin.
+- vocm_mismatch keeps 8 mV of margin at ff_3v6_85. Most of that spread now comes from the driver
+  (VOCM less VREF has a sigma of 10.6 to 15.6 mV, benches/dev/drv_vocm_diag.sp).
+- hyst_3sigma keeps 3.7 mV of margin at ff_3v6_85 and vcm 2.4.
 - The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget (benches/dev/drv_predrv.sp).
 
 ## Ports

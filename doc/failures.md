@@ -209,9 +209,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - **The vocm bench could not run.** A `.meas` on `par()` is not kept when the deck has an explicit
   `save`, so every sample failed on a missing vector. The common mode is now a vector computed in the
   control block.
-- **The drift sweep could read a stale table.** `benches/trim_drift.py` reused its run folders, so
-  a run that wrote no table would have been judged on the last one. Each run now deletes its table
-  before ngspice starts.
+- **The drift sweep could read a stale table.** The sweep script, since replaced by the trim bench,
+  reused its run folders, so a run that wrote no table would have been judged on the last one.
+  Each run then deleted its table before ngspice started.
 - **A pending row covered nothing.** The hysteresis row is judged on the schematic until rx_core is
   drawn, and it is met there, so its pending row failed the CI run on commit ebbe0dc. The row was
   removed, and the layout stays listed as rx_core_layout.
@@ -242,3 +242,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   CI run of commit 524958d (08:31 UTC), which had passed with a literal 2 ns. The deck now starts
   the transient from its control block with the step from a `.csparam`, and all ten runs pass
   again (08:43 to 08:46 UTC).
+- **The 1 ms power-up stopped in order 0.** `make powerup-slow` at ss_3v0_m40 (08:48 UTC, 231
+  CPU-s for both orders) repeated PRBS7 with no error after VDDL came up first, but stopped with
+  "timestep too small" in cmref's Q1 at 1.78 ms with VDD first, while VDDL ramped. The 10 us ramps
+  passed in both orders (07:33 UTC), and so do the 1 us ramps of CI. This is open and listed with
+  the crossings.
