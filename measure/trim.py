@@ -123,13 +123,14 @@ def report(code, vod, vocm):
         print(f"vod_mv = {vod[key][0]:.2f}")
         print(f"vocm_v = {vocm[key][0]:.4f}")
     for key in KEYS:
-        low, middle, high = vod[key][1:]
-        print(f"lsb_mv = {(high - low) / 15:.3f}")
-        print(f"span_up_pct = {100 * (high / middle - 1):.2f}")
-        print(f"span_down_pct = {100 * (1 - low / middle):.2f}")
-        print(f"vod_code8_mv = {middle:.2f}")
-        print(f"vocm0_v = {vocm[key][1]:.4f}")
-        print(f"vocm15_v = {vocm[key][3]:.4f}")
+        levels = dict(zip(CORNER_CODES, vod[key][1:]))
+        commons = dict(zip(CORNER_CODES, vocm[key][1:]))
+        print(f"lsb_mv = {(levels[15] - levels[0]) / 15:.3f}")
+        print(f"span_up_pct = {100 * (levels[15] / levels[8] - 1):.2f}")
+        print(f"span_down_pct = {100 * (1 - levels[0] / levels[8]):.2f}")
+        print(f"vod_code8_mv = {levels[8]:.2f}")
+        print(f"vocm0_v = {commons[0]:.4f}")
+        print(f"vocm15_v = {commons[15]:.4f}")
 
 
 def read(path, windows=range(CODES)):
