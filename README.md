@@ -27,10 +27,10 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 
 ## Results
 
-Every row below comes from the run of `make test` inside `bash .ci/run` in a fresh clone of commit
-fb5fa0a, started at 08:47 UTC on 2026-12-25. Its sign-off ended SIGNOFF OPEN for enarep and
-SIGNOFF PASS for rx_core, and the script's last step, the list of the longest simulations, then
-ended on a broken pipe, which was mended in the next commit. rx_core is drawn, so every bench that
+Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
+83141ea, started at 09:01 UTC on 2026-12-25. It ended SIGNOFF OPEN for enarep and SIGNOFF PASS for
+rx_core, and its spec table is the same to the digit as that of the run of fb5fa0a at 08:47 UTC.
+rx_core is drawn, so every bench that
 holds it runs its extracted netlist (Magic's capacitance, parallel fingers merged), with every other block on its
 schematic. "Source" says which. "Worst" is the figure nearest its limit over every corner, common
 mode, load and mismatch sample that the row runs, "where" is the run that gave it, and "margin" is
@@ -72,10 +72,10 @@ rx_core alone (`signoff run signoff/rx_core.toml` in the same CI run) passes DRC
 and LVS, and its area is 10,167 µm². The planted faults are caught: the CMFB sink drawn ten times
 too wide fails cmfb_pm, and a dummy left on its neighbour's drain in the layout fails LVS.
 
-That CI run took 10.8 minutes of wall time on 8 cores and 78 CPU-minutes (`make test`: 643 s wall,
-4669 s user and 25 s system), with the longest single simulation the prbs bench at tt_3v3_27 and
-vcm 1.2 (104 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran beside it at
-ss_3v0_m40 (08:48 UTC). With VDDL first it repeated PRBS7 with no error, and with VDD first ngspice
+That CI run took 12.0 minutes of wall time on 8 cores and 92 CPU-minutes (`make test`: 719 s wall,
+5484 s user and 29 s system), with the longest single simulation the prbs bench at ss_3v0_m40 and
+vcm 2.4 (94 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran at ss_3v0_m40 at
+08:48 UTC. With VDDL first it repeated PRBS7 with no error, and with VDD first ngspice
 stopped in cmref's PNP at 1.78 ms, which is listed as open.
 
 ![Eye of both outputs](doc/eye.png)
