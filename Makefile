@@ -5,11 +5,12 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
+.PHONY: all build netlist gates stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
 all: prbs
 
-build: netlist stimuli layout extracted
+build: netlist stimuli layout extracted gates
 netlist: $(NETLISTS)
+gates: build/netlist/enarep_ctrl.spice build/netlist/enarep_ctrl_normal.spice
 stimuli: $(STIMULI)
 
 # XSCHEM NETLISTS
@@ -19,6 +20,23 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) -N $*.spice $*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# CONTROL LOGIC AS TRANSISTORS
+# Yosys maps enarep_ctrl to the kit's cells, and the gate netlist is typed out as SPICE so that
+# every whole-circuit bench runs the logic. TM low holds every flop in reset, so the normal-mode
+# netlist keeps only the cells between the pins and the outputs, with tie cells for the flops.
+# abc hangs on a long TMPDIR.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+build/netlist/enarep_ctrl.spice: rtl/enarep_ctrl.sv spice/enarep_ctrl_synth.tcl spice/gates_to_spice.py
+	@mkdir -p $(@D)
+	CTRL_JSON=build/netlist/enarep_ctrl.json TMPDIR=/tmp yosys -q -l build/netlist/enarep_ctrl.log \
+	  -c spice/enarep_ctrl_synth.tcl
+	python3 spice/gates_to_spice.py build/netlist/enarep_ctrl.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+build/netlist/enarep_ctrl_normal.spice: build/netlist/enarep_ctrl.spice
+	python3 spice/gates_to_spice.py --normal-mode build/netlist/enarep_ctrl.json \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # LAYOUT
 # The script runs in a Python that has the klayout module, or else in KLayout itself.

@@ -4,19 +4,24 @@ enarep power-down current
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
 
-* SUPPLIES AND HOST
+* SUPPLIES AND HOST, NORMAL MODE, ASLEEP WITH THE 50 MHZ CLOCK RUNNING
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
-vpd pd 0 {vddl}
-vtrim3 trim3 0 {vddl}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vclk clk 0 pulse(0 {vddl} 5n 200p 200p 9.8n 20n)
+vrst rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm tm 0 0
+vcmp cmp 0 0
+vsleep sleep 0 {vddl}
+vtrim3 trim_in3 0 {vddl}
+vtrim2 trim_in2 0 0
+vtrim1 trim_in1 0 0
+vtrim0 trim_in0 0 0
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep
 
 * LOADS
 rload_a oap oan 100
@@ -28,16 +33,16 @@ cload_bn obn 0 10p
 
 * Sleep current is read from a transient that starts at the sleep operating point. If that
 * point failed, ngspice goes on from a transient start with latches undefined, so no current is
-* printed unless pd_h stayed high throughout.
+* printed unless pd_h stayed high throughout. The mean runs over 50 clock periods.
 .options method=gear klu
-.tran 10n 10u
+.tran 10n 2u
 
 .control
-save i(vvdd) i(vvddl) v(xdut.pd_h) v(vdd)
+save i(vvdd) i(vvddl) v(xdut.xcore.pd_h) v(vdd)
 run
-meas tran ivdd avg i(vvdd) from=5u to=10u
-meas tran ivddl avg i(vvddl) from=5u to=10u
-meas tran pd_h_min min v(xdut.pd_h)
+meas tran ivdd avg i(vvdd) from=1u to=2u
+meas tran ivddl avg i(vvddl) from=1u to=2u
+meas tran pd_h_min min v(xdut.xcore.pd_h)
 let ipd_ua = 1e6 * (abs(ivdd) + abs(ivddl))
 if pd_h_min > 0.9 * v(vdd)[0]
   echo "ipd_ua = $&ipd_ua"

@@ -11,19 +11,24 @@ vvdd vdd 0 pwl(0 0 {1n+order*t_ramp} 0 {t_ramp+order*t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
 ibias 0 ibias 20u
 
-* HOST HOLDS PD HIGH UNTIL T_PD, TRIM AT CODE 8
-vpd pd 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl} {t_pd} {vddl} {t_pd+1n} 0)
-vtrim3 trim3 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* HOST HOLDS SLEEP AND RESET UNTIL T_PD, NORMAL MODE AT CODE 8
+vclk clk 0 0
+vrst rst_n 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vddl})
+vtm tm 0 0
+vcmp cmp 0 0
+vsleep sleep 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl} {t_pd} {vddl} {t_pd+1n} 0)
+vtrim3 trim_in3 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
+vtrim2 trim_in2 0 0
+vtrim1 trim_in1 0 0
+vtrim0 trim_in0 0 0
 
 * PRBS7 THROUGH 50 OHM PER SIDE
 .include $ROOT/build/stim/prbs2.inc
 rsrc_p prbs_p inp 50
 rsrc_n prbs_n inn 50
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep_normal
 
 * LOADS
 rload_a oap oan 100

@@ -1,4 +1,4 @@
-enarep production trim: search at 3.3 V and 27 C, code held at the corner
+enarep production trim: search by the logic at 3.3 V and 27 C, code held at the corner
 .param vcm=1.2 vid=0.1
 .param vsup={vdd} vlog={vddl} hold=0 hold3=0 hold2=0 hold1=0 hold0=0
 
@@ -6,18 +6,30 @@ enarep production trim: search at 3.3 V and 27 C, code held at the corner
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
+* Tester mode and a 50 MHz clock until hold=1, then normal mode with the clock stopped.
 vvdd vdd 0 {vsup}
 vvddl vddl 0 {vlog}
 ibias 0 ibias 20u
-vpd pd 0 0
+vclk clk 0 pulse(0 {(1-hold)*vlog} 10n 200p 200p 9.8n 20n)
+vrst rst_n 0 pwl(0 0 5n 0 6n {vlog})
+vtm tm 0 {(1-hold)*vlog}
+vsleep sleep 0 0
 
-* TRIM STEPS AND STATIC DATA
-* With hold=1 the trim pins hold the searched code, then step to codes 0, 8 and 15.
+* TESTER COMPARATOR
+* CMP is 1 when |VOD| of output A is above 350 mV. A step any sharper than 2 mV wide stops the
+* transient with a timestep too small on CMP.
+bcmp cmp_drive 0 v={vlog/2}*(1+tanh((abs(v(oap)-v(oan))-0.35)/2m))
+rcmp cmp_drive cmp 1k
+ccmp cmp 0 1p
+
+* TRIM_IN AND DATA
+* With hold=1 TRIM_IN holds the searched code, then codes 0, 8 and 15, in both data states.
 .include $ROOT/build/stim/trim.inc
 rsrc_p data_p inp 50
 rsrc_n data_n inn 50
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3_src trim2_src trim1_src trim0_src enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep
 
 * LOADS
 rload_a oap oan 100
@@ -36,7 +48,8 @@ rtemp corner_temp 0 1k
 .options method=gear rshunt=1e11
 
 .control
-save v(oap) v(oan) v(obp) v(obn) v(corner_temp) v(vdd) v(vddl)
+save v(oap) v(oan) v(obp) v(obn) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(done)
++ v(corner_temp) v(vdd) v(vddl)
 set wr_singlescale
 set wr_vecnames
 
@@ -49,44 +62,39 @@ set temp_corner = "$&corner_temp"
 set vdd_corner = "$&corner_vdd"
 set vddl_corner = "$&corner_vddl"
 
-* TESTER TABLE AT 3.3 V AND 27 C
+* SEARCH BY THE LOGIC AT 3.3 V AND 27 C
 alterparam vsup=3.3
 alterparam vlog=1.2
 reset
 option temp=27
-tran 1n $&trim_stop
+tran 1n $&search_stop
 let voa = v(oap) - v(oan)
 let cma = (v(oap) + v(oan)) / 2
 let vob = v(obp) - v(obn)
 let cmb = (v(obp) + v(obn)) / 2
-wrdata trim_search.txt voa cma vob cmb
+let out3 = v(trim_out3)
+let out2 = v(trim_out2)
+let out1 = v(trim_out1)
+let out0 = v(trim_out0)
+let done = v(done)
+wrdata trim_search.txt voa cma vob cmb out3 out2 out1 out0 done
 
-* FOUR-STEP SEARCH
-* The tester compares output A, the mean of both data states, with 350 mV.
-let code = 0
-foreach bit 8 4 2 1
-  let trial = code + $bit
-  let state1_end = trim_start + trial * trim_window + trim_window / 2 - trim_guard
-  let state1_begin = state1_end - trim_average
-  let state0_end = state1_end + trim_window / 2
-  let state0_begin = state0_end - trim_average
-  meas tran level1 avg voa from=$&state1_begin to=$&state1_end
-  meas tran level0 avg voa from=$&state0_begin to=$&state0_end
-  let level = (abs(level1) + abs(level0)) / 2
-  if level <= 0.35
-    let code = trial
-  end
-end
-let bit3 = floor(code / 8)
-let bit2 = floor((code - 8 * bit3) / 4)
-let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
-let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+* CODE ON TRIM_OUT AFTER DONE
+let last = length(time) - 1
+let bit3 = v(trim_out3)[last] gt 0.6
+let bit2 = v(trim_out2)[last] gt 0.6
+let bit1 = v(trim_out1)[last] gt 0.6
+let bit0 = v(trim_out0)[last] gt 0.6
+let code = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
+let finished = v(done)[last] gt 0.6
 set held = "$&code"
 set held3 = "$&bit3"
 set held2 = "$&bit2"
 set held1 = "$&bit1"
 set held0 = "$&bit0"
-echo "$held" > held_code.txt
+if finished > 0
+  echo "$held" > held_code.txt
+end
 echo "held_code = $held"
 
 * CODE HELD AT THE CORNER, THEN CODES 0, 8 AND 15

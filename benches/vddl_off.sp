@@ -5,8 +5,8 @@ enarep with VDD on and VDDL absent for 1 ms
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
-* Copy late starts with VDDL absent. Copy lost starts awake and loses VDDL at t_loss,
-* together with the host's TRIM drive.
+* Copy late starts with VDDL absent. Copy lost starts awake in normal mode at code 8 and loses
+* VDDL at t_loss, together with the host's RST_N and TRIM_IN drive.
 vvdd_late vdd_late 0 {vdd}
 vvdd_lost vdd_lost 0 {vdd}
 vvddl_lost vddl_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
@@ -16,8 +16,10 @@ ibias_lost 0 ibias_lost 20u
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
-xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late 0 0 0 0 0 enarep
-xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost 0 trim_lost 0 0 0 enarep
+xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late 0 0 0 0 0 0 0 0 0
++ late_done late_trim3 late_trim2 late_trim1 late_trim0 enarep
+xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost 0 trim_lost 0 0 0
++ trim_lost 0 0 0 lost_done lost_trim3 lost_trim2 lost_trim1 lost_trim0 enarep
 
 * OUTPUTS HELD AT 1.2 V TO SHOW HIGH IMPEDANCE
 vlate_ap late_hold_ap 0 1.2
@@ -39,8 +41,8 @@ rlost_bn lost_hold_bn lost_bn 50
 
 * The late copy's trim latches have no drive without VDDL. The operating point would otherwise
 * stop at the balance point between their two states, where no real latch rests.
-.nodeset v(xlate.xls_trim3.hold)={vdd} v(xlate.xls_trim2.hold)={vdd} v(xlate.xls_trim1.hold)={vdd}
-+ v(xlate.xls_trim0.hold)={vdd}
+.nodeset v(xlate.xcore.xls_trim3.hold)={vdd} v(xlate.xcore.xls_trim2.hold)={vdd} v(xlate.xcore.xls_trim1.hold)={vdd}
++ v(xlate.xcore.xls_trim0.hold)={vdd}
 
 * The lost copy's fall into sleep stops ngspice at reltol 1e-4 and above (the substrate PNP's
 * base resistance model), and with the extracted receiver also at 1e-5 unless trtol is 1.
@@ -49,16 +51,16 @@ rlost_bn lost_hold_bn lost_bn 50
 
 .control
 save i(vvdd_late) i(vvdd_lost) i(vvddl_lost) i(vlate_ap) i(vlate_an) i(vlate_bp) i(vlate_bn)
-+ i(vlost_ap) i(vlost_an) i(vlost_bp) i(vlost_bn) v(xlate.pd_h) v(xlost.pd_h)
++ i(vlost_ap) i(vlost_an) i(vlost_bp) i(vlost_bn) v(xlate.xcore.pd_h) v(xlost.xcore.pd_h)
 run
 let t_end = time[length(time)-1]
 let t_start = t_end - 100u
 meas tran idd_late avg i(vvdd_late) from=$&t_start to=$&t_end
 meas tran idd_lost avg i(vvdd_lost) from=$&t_start to=$&t_end
 meas tran iddl_lost avg i(vvddl_lost) from=$&t_start to=$&t_end
-meas tran pd_h_late min v(xlate.pd_h) from=$&t_start to=$&t_end
-meas tran pd_h_lost min v(xlost.pd_h) from=$&t_start to=$&t_end
-meas tran pd_h_awake max v(xlost.pd_h) from=1u to=29u
+meas tran pd_h_late min v(xlate.xcore.pd_h) from=$&t_start to=$&t_end
+meas tran pd_h_lost min v(xlost.xcore.pd_h) from=$&t_start to=$&t_end
+meas tran pd_h_awake max v(xlost.xcore.pd_h) from=1u to=29u
 let idd_ua = 1e6 * abs(idd_late)
 echo "idd_ua = $&idd_ua"
 let idd_ua = 1e6 * (abs(idd_lost) + abs(iddl_lost))

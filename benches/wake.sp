@@ -4,15 +4,19 @@ enarep wake-up from power-down with 200 MHz clock data
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
 
-* SUPPLIES AND HOST
+* SUPPLIES AND HOST, NORMAL MODE AT CODE 8
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
-vpd pd 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
-vtrim3 trim3 0 {vddl}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vclk clk 0 0
+vrst rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm tm 0 0
+vcmp cmp 0 0
+vsleep sleep 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
+vtrim3 trim_in3 0 {vddl}
+vtrim2 trim_in2 0 0
+vtrim1 trim_in1 0 0
+vtrim0 trim_in0 0 0
 
 * 200 MHZ CLOCK THROUGH 50 OHM PER SIDE
 vclk_p clk_p 0 pulse({vcm-vid/2} {vcm+vid/2} 1n 375p 375p 2.125n 5n)
@@ -20,7 +24,8 @@ vclk_n clk_n 0 pulse({vcm+vid/2} {vcm-vid/2} 1n 375p 375p 2.125n 5n)
 rsrc_p clk_p inp 50
 rsrc_n clk_n inn 50
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep_normal
 
 * LOADS
 * The far-end receiver's termination is split, with its centre tap to ground through 100 kOhm,
@@ -44,9 +49,9 @@ cload_bn obn 0 10p
 .tran 50p {t_wake+t_after} 0 100p
 
 .control
-save v(pd) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
+save v(sleep) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
 run
-let pd = v(pd)
+let pd = v(sleep)
 let vin = v(inp) - v(inn)
 let voa = v(oap) - v(oan)
 let cma = (v(oap) + v(oan)) / 2

@@ -1,4 +1,4 @@
-"""Production trim: the tester's four-step search on a stepped table, and the code held at the corner."""
+"""Production trim: the logic's four-step search in tester mode, and the code held at the corner."""
 
 import argparse
 import os
@@ -18,6 +18,14 @@ EDGE_LOGIC = 1e-9
 EDGE_DATA = 375e-12
 TARGET_MV = 350.0
 KEYS = (("a", 1), ("a", 0), ("b", 1), ("b", 0))
+
+# Search in tester mode through the logic
+SEARCH_STOP = 1.0e-6   # s of tester mode, with the reset released at 5 ns
+CLOCK_PERIOD = 20e-9   # s, 50 MHz
+DECISION_LEAD = 2 * CLOCK_PERIOD  # the CMP that decides a step is taken this long before the code moves
+LOGIC_HIGH = 0.6       # V, half of VDDL
+EVENT_SPREAD = 2e-9    # s, bits moving within this time make one step
+MARGIN_MV = 2.0        # levels this close to the target may be decided either way
 
 
 def half_end(window, state):
@@ -42,32 +50,29 @@ def corner_windows():
 
 
 def trim_level(bit, window):
-    """Window w holds code w in the table; with hold=1 the windows hold the held code, then CORNER_CODES."""
-    def level(code):
-        return "vlog" if code >> bit & 1 else "0"
+    """TRIM_IN in the corner's record: the held code, then CORNER_CODES, each for 1 + SETTLE_WINDOWS windows."""
     index = window // (1 + SETTLE_WINDOWS)
     if index == 0:
-        corner = f"hold{bit}*vlog"
-    elif index <= len(CORNER_CODES):
-        corner = level(CORNER_CODES[index - 1])
-    else:
-        corner = level(window)
-    return f"{{hold ? {corner} : {level(window)}}}"
+        return f"{{hold{bit}*vlog}}"
+    return "{vlog}" if CORNER_CODES[index - 1] >> bit & 1 else "0"
 
 
 def source_lines():
-    lines = ["* Trim stimulus: TRIM stepping 0 to 15, or with hold=1 the held code and then codes "
-             + ", ".join(map(str, CORNER_CODES)) + ", both data states at each.",
+    windows = corner_windows()[-1] + 1
+    lines = ["* Trim stimulus: TRIM_IN holds the searched code and then codes "
+             + ", ".join(map(str, CORNER_CODES)) + ", with both data states at each. Before the hold",
+             "* (hold=0) the data input stays in state 1 for the tester's search.",
              "* Written by measure/trim.py; needs the parameters vlog, vcm, vid, hold and hold0 to hold3."]
     for bit in range(4):
-        levels = [(START + window * WINDOW if window else 0.0, trim_level(bit, window)) for window in range(CODES)]
-        lines.append(f"vtrim{bit} trim{bit}_src 0 pwl(")
+        levels = [(START + window * WINDOW if window else 0.0, trim_level(bit, window)) for window in range(windows)]
+        lines.append(f"vtrim{bit} trim_in{bit} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
         lines.append("+ )")
     for name, sign in (("p", 1), ("n", -1)):
-        high, low = ("{vcm+vid/2}", "{vcm-vid/2}") if sign > 0 else ("{vcm-vid/2}", "{vcm+vid/2}")
+        high = "{vcm+vid/2}" if sign > 0 else "{vcm-vid/2}"
+        low = "{hold ? vcm-vid/2 : vcm+vid/2}" if sign > 0 else "{hold ? vcm+vid/2 : vcm-vid/2}"
         levels = [(0.0, high)]
-        for window in range(CODES):
+        for window in range(windows):
             begin = START + window * WINDOW
             if window:
                 levels.append((begin, high))
@@ -75,12 +80,67 @@ def source_lines():
         lines.append(f"vdata_{name} data_{name} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
         lines.append("+ )")
-    for name, value in (("trim_stop", START + CODES * WINDOW),
-                        ("trim_corner_stop", START + (corner_windows()[-1] + 1) * WINDOW),
-                        ("trim_start", START), ("trim_window", WINDOW), ("trim_guard", GUARD),
-                        ("trim_average", AVERAGE)):
+    for name, value in (("trim_corner_stop", START + windows * WINDOW), ("search_stop", SEARCH_STOP)):
         lines.append(f".csparam {name}={value:.6g}")
     return lines
+
+
+def logic_code(columns, index):
+    return sum(1 << bit for bit in range(4) if columns[f"out{bit}"][index] > LOGIC_HIGH)
+
+
+def logic_steps(columns):
+    """The logic's four steps from its tester-mode record: [(time, trial code, |VOD| mV, bit kept)], code.
+
+    A step ends where TRIM_OUT moves, and the last one where DONE rises. Its |VOD| is output A's,
+    averaged over AVERAGE up to the time its CMP was taken.
+    """
+    time = columns["time"]
+    codes = [logic_code(columns, index) for index in range(len(time))]
+    done = [level > LOGIC_HIGH for level in columns["done"]]
+    if done[0]:
+        raise WaveformError("DONE is high before the search")
+    if not done[-1]:
+        raise WaveformError("DONE never rises")
+    done_at = time[done.index(True)]
+
+    # Bits that move within EVENT_SPREAD of each other make one step, read after the last of them.
+    events = []
+    for index in range(1, len(time)):
+        if codes[index] != codes[index - 1] and time[index] < done_at - EVENT_SPREAD:
+            if not events or time[index] - events[-1][1] > EVENT_SPREAD:
+                events.append([index, time[index]])
+            events[-1][0] = index
+            events[-1][1] = time[index]
+    if len(events) != 3:
+        raise WaveformError(f"TRIM_OUT moves {len(events)} times before DONE, not 3")
+    ends = [when for _, when in events] + [done_at]
+    starts = [0] + [index for index, _ in events]
+
+    steps = []
+    final = codes[-1]
+    for number, (first, end) in enumerate(zip(starts, ends)):
+        bit = 1 << (3 - number)
+        trial = codes[first]
+        taken = end - DECISION_LEAD
+        level = abs(mean_between(time, columns["voa"], taken - AVERAGE, taken)) * 1e3
+        after = final if number == 3 else codes[starts[number + 1]]
+        steps.append((end, trial, level, bool(after & bit)))
+    return steps, final
+
+
+def check_steps(steps):
+    """MSB first from 1000, each bit kept exactly when |VOD| was not above the target."""
+    code = 0
+    for number, (when, trial, level, kept) in enumerate(steps):
+        bit = 1 << (3 - number)
+        if trial != code | bit:
+            raise WaveformError(f"step {number + 1} tries code {trial}, the search expects {code | bit}")
+        if abs(level - TARGET_MV) > MARGIN_MV and kept != (level <= TARGET_MV):
+            verb = "kept" if kept else "cleared"
+            raise WaveformError(f"step {number + 1} {verb} bit {bit} of code {trial} at {level:.1f} mV")
+        code = trial if kept else code
+    return code
 
 
 def table_from(columns, windows=range(CODES)):
@@ -109,11 +169,6 @@ def search(levels_mv):
         if levels_mv[code] > TARGET_MV:
             code &= ~bit
     return code
-
-
-def tester_levels(vod):
-    """What the tester compares: output A, mean of both data states."""
-    return [(vod["a", 1][code] + vod["a", 0][code]) / 2 for code in range(CODES)]
 
 
 def report(code, vod, vocm):
@@ -157,7 +212,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("stimulus", help="write the PWL sources")
     write.add_argument("output")
-    judge = commands.add_parser("judge", help="repeat the search, check the held code and print the figures")
+    judge = commands.add_parser("judge", help="check the logic's search and the held code, print the figures")
     judge.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     if args.command == "stimulus":
@@ -166,15 +221,21 @@ def main(argv=None):
         return 0
     folder = pathlib.Path(args.folder)
     try:
-        search_vod, _ = read(folder / "trim_search.txt")
-        code = search(tester_levels(search_vod))
+        steps, final = logic_steps(read_table(folder / "trim_search.txt",
+                                              ["voa", "out3", "out2", "out1", "out0", "done"]))
+        code = check_steps(steps)
+        if final != code:
+            raise WaveformError(f"the logic holds code {final} after its steps give {code}")
         held = read_code(folder / "held_code.txt")
         if held != code:
-            raise WaveformError(f"the deck held code {held}, the search table gives {code}")
+            raise WaveformError(f"the deck held code {held}, the logic found {code}")
         vod, vocm = read(folder / "trim.txt", windows=corner_windows())
     except WaveformError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
+    for when, trial, level, kept in steps:
+        print(f"trial {trial:2d} at {when * 1e9:6.1f} ns: {level:6.1f} mV, {'kept' if kept else 'cleared'}",
+              file=sys.stderr)
     report(code, vod, vocm)
     return 0
 

@@ -1,4 +1,21 @@
-.subckt enarep VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS PD TRIM3 TRIM2 TRIM1 TRIM0
+.subckt enarep VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS CLK RST_N TM CMP SLEEP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DONE TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0
+xctrl CLK RST_N TM CMP SLEEP TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 pd DONE
++ TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDL VSS enarep_ctrl
+xcore VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS pd TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 enarep_core
+.ends enarep
+
+* NORMAL MODE ONLY
+* Benches that keep TM low use the logic as the cells that act there, since the whole gate netlist
+* would nearly treble their run time.
+.subckt enarep_normal VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS CLK RST_N TM CMP SLEEP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DONE TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0
+xctrl CLK RST_N TM CMP SLEEP TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 pd DONE
++ TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDL VSS enarep_ctrl_normal
+xcore VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS pd TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 enarep_core
+.ends enarep_normal
+
+.subckt enarep_core VDD VDDL VSS INP INN OAP OAN OBP OBN IBIAS PD TRIM3 TRIM2 TRIM1 TRIM0
 
 * CONTROL LEVEL SHIFTERS
 xls_pd PD pd_h pdb_h i_cmref VDDL VDD VSS ls_pd
@@ -20,4 +37,4 @@ xdrv_a rx_out rx_outb OAP OAN trim_h3 trim_h2 trim_h1 trim_h0 trimb_h3 trimb_h2 
 xdrv_b rx_out rx_outb OBP OBN trim_h3 trim_h2 trim_h1 trim_h0 trimb_h3 trimb_h2 trimb_h1 trimb_h0
 + vref i_dac_b i_cmfb_b pd_h pdb_h VDD VSS drv
 
-.ends enarep
+.ends enarep_core

@@ -29,12 +29,48 @@ def trim_record(path, law_a, law_b, vocm_a=lambda window: 1.2, vocm_b=lambda win
                 stop, step=1e-9)
 
 
-def run_folder(folder, search_law, held=None, corner_a=None, corner_b=None, vocm_b=lambda index: 1.2):
-    """A trim run's folder: the search table, the held code, and the corner's record of the held code
-    and codes 0, 8 and 15, whose levels default to the search table's."""
-    trim_record(folder / "trim_search.txt", search_law, search_law)
+STEP_TIME = 200e-9   # s per search step in the synthetic records
+FIRST_STEP = 40e-9
+
+
+def search_record(path, law, flip=(), done=True, order=(8, 4, 2, 1), step=1e-9, skew=0.0):
+    """A tester-mode record: the logic tries the bits of order, keeps each as law(trial) asks (a step
+    in flip decides the other way), and raises DONE after the fourth step. Output A settles 30 ns after
+    each code change, from 20 mV below its level. Bit n of TRIM_OUT moves n * skew late."""
+    codes, code, levels = [], 0, []
+    for number, bit in enumerate(order):
+        trial = code | bit
+        codes.append(trial)
+        keep = law(trial) <= trim.TARGET_MV
+        code = trial if keep != (number in flip) else code
+    ends = [FIRST_STEP + (number + 1) * STEP_TIME for number in range(4)]
+
+    def current(when):
+        for number, end in enumerate(ends):
+            if when < end:
+                return codes[number], (ends[number - 1] if number else 0.0)
+        return code, ends[-1]
+
+    def voa(when):
+        trial, since = current(when)
+        return (law(trial) - (20.0 if when - since < 30e-9 else 0.0)) * 1e-3
+
+    def out(bit):
+        return lambda when: 1.2 if current(when - bit * skew)[0] >> bit & 1 else 0.0
+
+    columns = {"voa": voa, "cma": lambda when: 1.2, "vob": voa, "cmb": lambda when: 1.2}
+    columns.update({f"out{bit}": out(bit) for bit in range(4)})
+    columns["done"] = lambda when: 1.2 if done and when >= ends[-1] else 0.0
+    write_table(path, columns, ends[-1] + 100e-9, step=step)
+    return code
+
+
+def run_folder(folder, search_law, held=None, corner_a=None, corner_b=None, vocm_b=lambda index: 1.2, flip=()):
+    """A trim run's folder: the logic's search, the held code, and the corner's record of the held code
+    and codes 0, 8 and 15, whose levels default to the search's."""
+    found = search_record(folder / "trim_search.txt", search_law, flip=flip)
     if held is None:
-        held = trim.search([search_law(code) for code in range(trim.CODES)])
+        held = found
     (folder / "held_code.txt").write_text(f"{held}\n")
     codes = (held, *trim.CORNER_CODES)
     corner_a = corner_a or (lambda index: search_law(codes[index]))
@@ -89,6 +125,7 @@ def test_search_finds_last_code_under_target(tmp_path, capsys, law, expected):
 def test_search_steps():
     assert trim.search([246 + 12.9 * code for code in range(16)]) == 8
     assert trim.search([500 - 12.9 * code for code in range(16)]) == 0
+    assert trim.search([199 + 10 * code for code in range(16)]) == 15
 
 
 def test_search_and_corner_in_both_orders(tmp_path, capsys):
@@ -111,6 +148,56 @@ def test_search_and_corner_in_both_orders(tmp_path, capsys):
 def test_held_code_must_match_the_search(tmp_path):
     run_folder(tmp_path, lambda code: 246 + 12.9 * code, held=9)
     assert trim.main(["judge", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("step", [0, 3])
+def test_wrong_decision_fails(tmp_path, step):
+    run_folder(tmp_path, lambda code: 240 + 12.9 * code, flip=(step,))
+    assert trim.main(["judge", str(tmp_path)]) == 2
+
+
+def test_decision_at_the_target_goes_either_way(tmp_path, capsys):
+    law = lambda code: 350.4 if code == 8 else 246 + 12.9 * code
+    run_folder(tmp_path, law, flip=(0,))
+    code, values = figures(capsys, tmp_path)
+    assert code == 0
+    assert values["code"] == [8]
+
+
+def test_search_in_the_wrong_order_fails(tmp_path):
+    search_record(tmp_path / "trim_search.txt", lambda code: 300, order=(1, 2, 4, 8))
+    run_folder(tmp_path / ".", lambda code: 300)
+    search_record(tmp_path / "trim_search.txt", lambda code: 300, order=(1, 2, 4, 8))
+    assert trim.main(["judge", str(tmp_path)]) == 2
+
+
+def test_bits_moving_apart_make_one_step(tmp_path):
+    # 1000 to 0100 passes through 1100 while bit 3 lags bit 2
+    law = lambda code: 302 + 10 * code
+    search_record(tmp_path / "trim_search.txt", law, step=0.25e-9, skew=0.5e-9)
+    columns = trim.read_table(tmp_path / "trim_search.txt", ["voa", "out3", "out2", "out1", "out0", "done"])
+    steps, final = trim.logic_steps(columns)
+    assert [trial for _, trial, _, _ in steps] == [8, 4, 6, 5]
+    assert trim.check_steps(steps) == final == 4
+
+
+def test_done_must_rise(tmp_path):
+    run_folder(tmp_path, lambda code: 300)
+    search_record(tmp_path / "trim_search.txt", lambda code: 300, done=False)
+    assert trim.main(["judge", str(tmp_path)]) == 2
+
+
+def test_step_levels_are_read_before_the_decision(tmp_path):
+    law = lambda code: 246 + 12.9 * code
+    search_record(tmp_path / "trim_search.txt", law)
+    columns = trim.read_table(tmp_path / "trim_search.txt", ["voa", "out3", "out2", "out1", "out0", "done"])
+    steps, final = trim.logic_steps(columns)
+    assert [trial for _, trial, _, _ in steps] == [8, 12, 10, 9]
+    assert [kept for _, _, _, kept in steps] == [True, False, False, False]
+    assert [level for _, _, level, _ in steps] == pytest.approx([law(8), law(12), law(10), law(9)], abs=0.05)
+    assert [when for when, _, _, _ in steps] == pytest.approx(
+        [FIRST_STEP + n * STEP_TIME for n in (1, 2, 3, 4)], abs=1.5e-9)
+    assert final == 8
 
 
 def test_inverted_output_fails(tmp_path):
@@ -139,18 +226,19 @@ def test_code_out_of_range_fails(tmp_path, text):
     assert trim.main(["judge", str(tmp_path)]) == 2
 
 
-def test_stimulus_steps_every_code(tmp_path):
+def test_stimulus_holds_the_code_then_steps(tmp_path):
     path = tmp_path / "trim.inc"
     trim.main(["stimulus", str(path)])
     text = path.read_text()
     assert text.count("pwl(") == 6
     msb = text.split("vtrim3")[1].split("vdata_p")[0]
-    # MSB rises once at code 8 in the table; held, it is hold3, then 0, 1 and 1, two windows each
-    rise = trim.START + 8 * trim.WINDOW
-    assert f"{rise - trim.EDGE_LOGIC / 2:.6g}" in msb and msb.count(": vlog}") == 1
-    assert "+ 0 {hold ? hold3*vlog : 0}" in msb
+    # held, the MSB is hold3, then 0, 1 and 1, two windows each
+    assert "+ 0 {hold3*vlog}" in msb
     held_to_zero = trim.START + 2 * trim.WINDOW - trim.EDGE_LOGIC / 2
-    assert f"+ {held_to_zero:.6g} {{hold ? hold3*vlog : 0}}" in msb
-    assert msb.index("{hold ? 0 : 0}") < msb.index("{hold ? vlog : 0}")
+    assert f"+ {held_to_zero:.6g} {{hold3*vlog}}" in msb
+    to_eight = trim.START + 4 * trim.WINDOW + trim.EDGE_LOGIC / 2
+    assert f"+ {to_eight:.6g} {{vlog}}" in msb and msb.count("{vlog}") == 1
+    data = text.split("vdata_p")[1].split("vdata_n")[0]
+    assert "{hold ? vcm-vid/2 : vcm+vid/2}" in data
     assert trim.corner_windows() == [1, 3, 5, 7]
-    assert f".csparam trim_window={trim.WINDOW:.6g}" in text
+    assert f".csparam search_stop={trim.SEARCH_STOP:.6g}" in text
