@@ -81,5 +81,8 @@ foreach c 0 8 15
     print code data dc_gain_db ugf_mhz pm_deg
   end
 end
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_loop.txt ac2.loop_db ac2.loop_deg ac4.loop_db ac4.loop_deg ac6.loop_db ac6.loop_deg ac8.loop_db ac8.loop_deg ac10.loop_db ac10.loop_deg ac12.loop_db ac12.loop_deg
 .endc
 .end

@@ -34,5 +34,8 @@ let trip_up_mv = vid_up*1000
 let trip_down_mv = vid_down*1000
 let hyst_mv = trip_up_mv - trip_down_mv
 print hyst_mv trip_up_mv trip_down_mv
+set wr_singlescale
+set wr_vecnames
+wrdata hyst.txt vid v(out)
 .endc
 .end

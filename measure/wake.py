@@ -1,4 +1,4 @@
-"""Wake-up time: from PD falling to the last invalid bit of either output."""
+"""Wake-up time: from PD falling to the last invalid bit of either output, and the peaks on the way."""
 
 import argparse
 import os
@@ -18,11 +18,7 @@ VOCM_TOLERANCE = 0.06
 
 def wake_time(columns):
     time = columns["time"]
-    pd_high = max(columns["pd"])
-    falls = [when for when, direction in crossings(time, columns["pd"], 0.1 * pd_high, pd_high / 2) if direction < 0]
-    if not falls:
-        raise WaveformError("PD never falls")
-    pd_fall = falls[0]
+    pd_fall = pd_fall_time(columns)
 
     edges = crossings(time, columns["vin"], INPUT_HYSTERESIS)
     if any(a[1] == b[1] for a, b in zip(edges, edges[1:])):
@@ -65,17 +61,41 @@ def wake_time(columns):
     return max(ends) - pd_fall
 
 
+def pd_fall_time(columns):
+    pd_high = max(columns["pd"])
+    falls = [when for when, direction in crossings(columns["time"], columns["pd"], 0.1 * pd_high, pd_high / 2)
+             if direction < 0]
+    if not falls:
+        raise WaveformError("PD never falls")
+    return falls[0]
+
+
+def wake_peaks(columns):
+    """Largest |VOD| and largest common mode of either output from PD falling to the end of the record."""
+    pd_fall = pd_fall_time(columns)
+    awake = [index for index, when in enumerate(columns["time"]) if when >= pd_fall]
+    if len(awake) < 2:
+        raise WaveformError("no record after PD falls")
+    vod = max(abs(columns[name][index]) for name in ("voa", "vob") for index in awake)
+    vocm = max(columns[name][index] for name in ("cma", "cmb") for index in awake)
+    return vod, vocm
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"),
                         help="wrdata file with time, pd, vin, voa, cma, vob and cmb")
     args = parser.parse_args(argv)
     try:
-        t_wake = wake_time(read_table(args.table, ["pd", "vin", "voa", "cma", "vob", "cmb"]))
+        columns = read_table(args.table, ["pd", "vin", "voa", "cma", "vob", "cmb"])
+        t_wake = wake_time(columns)
+        vod_peak, vocm_peak = wake_peaks(columns)
     except WaveformError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 2
     print(f"t_ns = {1e9 * t_wake:.2f}")
+    print(f"vod_peak_mv = {1e3 * vod_peak:.1f}")
+    print(f"vocm_peak_v = {vocm_peak:.4f}")
     return 0
 
 

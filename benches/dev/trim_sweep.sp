@@ -1,0 +1,43 @@
+enarep |VOD| and VOCM at every trim code, at the corner's own supplies and temperature
+.param vcm=1.2 vid=0.1
+.param vlog={vddl} hold=0 hold3=0 hold2=0 hold1=0 hold0=0
+
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/enarep.sp
+
+* SUPPLIES AND HOST
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vlog}
+ibias 0 ibias 20u
+vpd pd 0 0
+
+* TRIM 0 TO 15 WITH BOTH DATA STATES AT EACH CODE
+.include $ROOT/build/stim/trim.inc
+rsrc_p data_p inp 50
+rsrc_n data_n inn 50
+
+xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3_src trim2_src trim1_src trim0_src enarep
+
+* LOADS
+rload_a oap oan 100
+cload_ap oap 0 10p
+cload_an oan 0 10p
+rload_b obp obn 100
+cload_bp obp 0 10p
+cload_bn obn 0 10p
+
+* 100 GOhm from every node to ground, as in the trim bench, for cmref's substrate PNP.
+.options method=gear rshunt=1e11
+
+.control
+save v(oap) v(oan) v(obp) v(obn)
+tran 1n $&trim_stop
+let voa = v(oap) - v(oan)
+let cma = (v(oap) + v(oan)) / 2
+let vob = v(obp) - v(obn)
+let cmb = (v(obp) + v(obn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata trim_sweep.txt voa cma vob cmb
+.endc
+.end
