@@ -5,7 +5,7 @@ STIMULI := build/stim/prbs2.inc build/stim/trim.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
-.PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
+.PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots datasheet dev crossings measure-test test clean
 all: prbs
 
 build: netlist stimuli layout extracted
@@ -79,13 +79,27 @@ powerup-slow: build
 	  --at t_ramp=1m --at t_max=100n --out build/signoff/powerup_slow -j 2
 
 # DATASHEET PLOTS
-# Needs the runs of make test; installs matplotlib where it is missing.
-PRBS_RUN := build/signoff/enarep/spec/prbs/tt_3v3_27_vcm_1.2
-TRIM_RUNS := build/signoff/enarep/spec/trim
-plots:
+# Plots of the runs of make test in SIGNOFF_RUN. The code sweeps are not in CI, so plots runs them
+# here into build/plots. Installs matplotlib where it is missing.
+SIGNOFF_RUN ?= build/signoff
+SWEEP_RUN := build/plots
+ALL_CORNERS := tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
+plots: build build/dev.toml
 	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install -q matplotlib
-	python3 doc/plot_trim.py $(TRIM_RUNS) --title "trim bench: dotted, tester table at 3.3 V and 27 C; star, held code at the corner"
-	python3 doc/plot_prbs.py $(PRBS_RUN) --title "prbs bench, tt_3v3_27, 400 Mb/s, vcm 1.2 V"
+	signoff sim build/dev.toml trim_sweep --corner $(ALL_CORNERS) --at ibias_host=15u,20u,25u \
+	  --out $(SWEEP_RUN)/dev -j 2
+	echo "make plots on commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(SWEEP_RUN)/name.txt
+	python3 doc/plot_trim.py $(SWEEP_RUN)/dev/spec/trim_sweep --title "trim_sweep at each corner: IBIAS 20 uA solid, 15 uA dotted, 25 uA dashed"
+	python3 doc/plot_prbs.py $(SIGNOFF_RUN)/enarep/spec/prbs/tt_3v3_27_vcm_1.2 --title "prbs bench, tt_3v3_27, 400 Mb/s, vcm 1.2 V"
+	python3 doc/plot_wake.py $(SIGNOFF_RUN)/enarep/spec/wake --title "wake bench, 200 MHz clock data, 10 pF per output"
+	python3 doc/plot_cmfb.py $(SIGNOFF_RUN)/enarep/spec/cmfb --title "cmfb bench, code 8, data 1: solid 2 pF, dashed 10 pF per output"
+	python3 doc/plot_hyst.py $(SIGNOFF_RUN)/rx_core/spec/hyst --title "hyst bench on rx_core alone, extracted, tt_3v3_27"
+
+# DATASHEET
+# RUN_NAME names the run in SIGNOFF_RUN, for example RUN_NAME="CI run of commit 7c0ce91, 2026-12-25 09:01 UTC".
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: RUN_NAME must name the run in $(SIGNOFF_RUN)"; exit 1; }
+	python3 doc/datasheet.py --run $(SIGNOFF_RUN) "$(RUN_NAME)" --run $(SWEEP_RUN) "$$(cat $(SWEEP_RUN)/name.txt)"
 
 # CHECKS
 measure-test:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes doc/trim.png from the trim bench's runs: the tester's table of output A at 3.3 V and 27 C,
-and the held code with codes 0, 8 and 15 read at each corner."""
+"""Writes doc/trim.png from the code sweeps of benches/dev/trim_sweep.sp: |VOD| and VOCM of output A
+against the trim code at each corner, at 20 uA into IBIAS and 25 % either side."""
 
 import argparse
 import pathlib
@@ -17,32 +17,30 @@ from measure import trim  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
 
 CORNERS = ["tt_3v3_27", "ss_3v0_m40", "ss_3v0_85", "ff_3v6_m40", "ff_3v6_85"]
+BIASES = {"20u": "-", "15u": ":", "25u": "--"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="folder with one trim run folder a corner")
+    parser.add_argument("runs", help="folder with the trim_sweep run folders, one for each corner and bias")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
+    codes = range(trim.CODES)
     for number, corner in enumerate(CORNERS):
-        folder = pathlib.Path(args.runs) / corner
-        try:
-            search_vod, _ = trim.read(folder / "trim_search.txt")
-            vod, vocm = trim.read(folder / "trim.txt", windows=trim.corner_windows())
-            code = trim.read_code(folder / "held_code.txt")
-        except WaveformError as error:
-            print(f"plot_trim: {error}", file=sys.stderr)
-            return 1
-        colour = f"C{number}"
-        codes = [code, *trim.CORNER_CODES]
-        levels = [(vod["a", 1][index] + vod["a", 0][index]) / 2 for index in range(len(codes))]
-        commons = [(vocm["a", 1][index] + vocm["a", 0][index]) / 2 for index in range(len(codes))]
-        top.plot(range(trim.CODES), trim.tester_levels(search_vod), color=colour, linestyle=":", linewidth=1)
-        top.plot(codes[1:], levels[1:], color=colour, marker="o", linestyle="none", label=corner)
-        top.plot(codes[:1], levels[:1], color=colour, marker="*", markersize=11, linestyle="none")
-        bottom.plot(codes[1:], commons[1:], color=colour, marker="o", linestyle="none", label=corner)
-        bottom.plot(codes[:1], commons[:1], color=colour, marker="*", markersize=11, linestyle="none")
+        for bias, style in BIASES.items():
+            folder = pathlib.Path(args.runs) / f"{corner}_ibias_host_{bias}"
+            try:
+                vod, vocm = trim.read(folder / "trim_sweep.txt")
+            except WaveformError as error:
+                print(f"plot_trim: {error}", file=sys.stderr)
+                return 2
+            levels = [(vod["a", 1][code] + vod["a", 0][code]) / 2 for code in codes]
+            commons = [(vocm["a", 1][code] + vocm["a", 0][code]) / 2 for code in codes]
+            label = corner if bias == "20u" else None
+            width = 1.2 if bias == "20u" else 0.8
+            top.plot(codes, levels, color=f"C{number}", linestyle=style, linewidth=width, marker=".", label=label)
+            bottom.plot(codes, commons, color=f"C{number}", linestyle=style, linewidth=width, marker=".")
 
     # LIMITS
     for level in (300, 400):

@@ -1,6 +1,7 @@
 enarep |VOD| and VOCM at every trim code, at the corner's own supplies and temperature
 .param vcm=1.2 vid=0.1
 .param vlog={vddl} hold=0 hold3=0 hold2=0 hold1=0 hold0=0
+.param ibias_host=20u
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
@@ -8,7 +9,7 @@ enarep |VOD| and VOCM at every trim code, at the corner's own supplies and tempe
 * SUPPLIES AND HOST
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vlog}
-ibias 0 ibias 20u
+ibias 0 ibias {ibias_host}
 vpd pd 0 0
 
 * TRIM 0 TO 15 WITH BOTH DATA STATES AT EACH CODE
@@ -39,5 +40,7 @@ let cmb = (v(obp) + v(obn)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata trim_sweep.txt voa cma vob cmb
+let sweep_end_ns = 1e9 * time[length(time) - 1]
+echo "sweep_end_ns = $&sweep_end_ns"
 .endc
 .end

@@ -37,6 +37,10 @@ mode, load and mismatch sample that the row runs, "where" is the run that gave i
 its distance to the limit. What is not built yet, and the open cmref convergence, stand in
 `signoff/pending`.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum,
+typical and maximum, the production trim procedure, the untrimmed |VOD| at code 8 at every corner
+and the plots. `make datasheet` types its tables out from a run's values.
+
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
 | repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core | met |
@@ -81,7 +85,8 @@ stopped in cmref's PNP at 1.78 ms, which is listed as open.
 ![Eye of both outputs](doc/eye.png)
 
 The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run named above, and the
-plot below from its trim runs (both written by `make plots`).
+plot below from the code sweeps that `make plots` runs at each corner (benches/dev/trim_sweep.sp,
+run named in the datasheet).
 
 ![|VOD| and VOCM against trim code](doc/trim.png)
 
@@ -207,14 +212,15 @@ the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b and T
 the drc logs front.log and back.log of `signoff run signoff/rx_core.toml`). The project writes no
 second check of them.
 
-`.ci/run` installs what it uses and calls `make test`. Four more targets are run by hand, and
+`.ci/run` installs what it uses and calls `make test`. Five more targets are run by hand, and
 their results are recorded in the files named:
 
 ```
 make crossings                           # block benches at the crossings, prbs and trim at two (doc/crossings.md)
 make powerup-slow                        # powerup with 10 us ramps at ss_3v0_m40 (doc/failures.md)
 make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
-make plots                               # doc/trim.png and doc/eye.png (installs matplotlib)
+make plots                               # the datasheet's plots in doc/, with the code sweeps (installs matplotlib)
+make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff and build/plots
 ```
 
 | folder | contents |

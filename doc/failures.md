@@ -247,3 +247,14 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   "timestep too small" in cmref's Q1 at 1.78 ms with VDD first, while VDDL ramped. The 10 us ramps
   passed in both orders (07:33 UTC), and so do the 1 us ramps of CI. This is open and listed with
   the crossings.
+
+## Datasheet benches
+
+- **dyncm over its CPU target.** The first deck, with a 10 ps step and 8 ns after the last edge,
+  took 34.5 CPU-s at tt_3v3_27 and 10 pF (`signoff sim`, about 09:50 UTC) against the 30 s we
+  allow a datasheet run. A 20 ps step and a 4 ns tail read 15.10 mV against 15.16 mV there. The
+  slowest run is now ss_3v0_m40 at 0 pF with 22.1 CPU-s (10:14 UTC).
+- **dyncm at a 5 ps step stopped.** The comparison run at 0 pF and tt_3v3_27 gave "timestep too
+  small" in cmref's substrate PNP 29 ns in, after the last edge (09:52 UTC). Up to that point it
+  read 285.7 mV against 282.5 mV at 20 ps, and at 2 pF the two steps agree within 0.1 %. The bench
+  keeps the 20 ps step, which converges at every corner and load (09:56 and 10:04 UTC).

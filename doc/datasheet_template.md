@@ -1,0 +1,215 @@
+# enarep datasheet
+
+{{header}}
+
+enarep is a hard LVDS one-to-two repeater macro on IHP SG13G2. One receiver takes 400 Mb/s LVDS
+at 0.2 to 2.4 V common mode and feeds two current-steering H-bridge drivers. Each driver is
+trimmed by a 4-bit code and holds its output common mode at 1.2 V with its own CMFB loop. The
+analog part runs on sg13_hv devices from a 3.0 to 3.6 V supply. A 1.2 V supply (VDDL) feeds the
+control inputs, and the macro sleeps between bursts.
+
+## Features
+
+- One receiver, two drivers, each into 100 Ω with \|VOD\| trimmed to 300 to 400 mV
+- Input common mode from 0.2 to 2.4 V, with complementary NMOS and PMOS input pairs and
+  max-current selection, so the gain stays even across the crossover
+- Receiver hysteresis of about 30 mV from positive feedback in the first comparator stage
+- Output common mode of 1.2 V held by a CMFB loop in each driver, with a bandgap-referenced target
+- 4-bit trim of about 13 mV a step, covering ±25 % around 350 mV
+<!-- if pin TM -->
+- Production trim by an on-chip four-step binary search in tester mode, with a compare bit from
+  the tester
+<!-- end -->
+- Power-down below 2 µA, and a valid output within 200 ns of wake-up
+
+## Block diagram
+
+<!-- if pin TM -->
+```
+ VDDL                                         VDD (sg13_hv)
+ CLK, RST_N, TM, CMP, SLEEP, TRIM_IN[3:0]
+   ─► enarep_ctrl ─┬─ pd ──────► ls_pd ── pd_h ──► bias, cmref, rx_core, drv A, drv B   (1 = sleep)
+                   ├─ trim[3:0] ► ls_up ×4 ── trim_h[3:0] ──────────► DACs of drv A and drv B
+                   └─► DONE, TRIM_OUT[3:0]
+                           IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
+ INP/INN ─► rx_core ─┬─ N pair ─┐
+                     └─ P pair ─┴► max-current selectors ► diode loads
+                                   ► hysteresis comparator ► rx_out, rx_outb
+                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
+                                        │          cmfb_amp ◄── rppd sense, vref
+                                        └─► drv B (same) ► OBP/OBN
+ cmref ── vref 1.20 V ──► cmfb_amp of each driver
+```
+<!-- else -->
+```
+ VDDL                          VDD (sg13_hv)
+ PD ───────► ls_pd ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
+ TRIM[3:0] ► ls_up ×4 ── trim_h[3:0] ─────────────► DACs of drv A and drv B
+                   IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
+ INP/INN ─► rx_core ─┬─ N pair ─┐
+                     └─ P pair ─┴► max-current selectors ► diode loads
+                                   ► hysteresis comparator ► rx_out, rx_outb
+                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
+                                        │          cmfb_amp ◄── rppd sense, vref
+                                        └─► drv B (same) ► OBP/OBN
+ cmref ── vref 1.20 V ──► cmfb_amp of each driver
+```
+<!-- end -->
+
+## Pins
+
+{{pins}}
+
+## Operating conditions
+
+{{conditions}}
+
+The supply and temperature ranges are those of the five sign-off corners. Slow corners use
+worst-case passives and fast corners best-case ones. The inputs are driven through 50 Ω per side
+with 300 ps edges and no termination on the chip.
+
+The host must drive 20 µA into IBIAS, where it flows to VSS through a stacked NMOS diode in the
+bias cell. With the trimmed code the pin sits at {{ibias_pin}} over the corners, and the host's
+source must hold its current there.
+
+Every driver current, and so \|VOD\| at a given code, scales with IBIAS, and the trim takes up
+the error. We take ±25 % as the tolerance of IBIAS. The code sweeps below run the whole macro at
+each corner's own supplies and temperature with 15, 20 and 25 µA into IBIAS (run
+{{run dev:trim_sweep trim_sweep.txt}}). The search on each sweep still ends inside 300 to 400 mV,
+and VOCM stays inside 1.2 V ± 60 mV at every code. Each column gives the range over the five
+corners, for output A and the mean of both data states. Every other figure in this datasheet was
+simulated at 20 µA exactly.
+
+{{bias_table}}
+
+## Electrical characteristics
+
+Each value below comes from the run named in its last column. Min and max are taken over every
+corner, common mode, load and mismatch sample that the line covers, and typ is the median at
+tt_3v3_27. A spread line gives the mean less and plus three sigma as min and max, and their mean
+as typ. The source column says whether the figure comes from the schematic, from the extracted
+layout of rx_core with the other blocks on their schematics, or from the model. rx_core is the
+only drawn block.
+
+{{runs}}
+
+{{verdict}}
+
+### Receiver
+
+{{table hysteresis/vcm hyst_3sigma/vcm hysteresis_alone/vcm offset_3sigma tpd/vcm}}
+
+### Data path and supply current
+
+{{table repeat_tt prbs400 prbs622 idd_400}}
+
+### Drivers
+
+{{table vod_trimmed vocm vod_code8 trim_lsb trim_span_up trim_span_down vocm_code0 vocm_code15 vocm_mismatch vocm_3sigma cmfb_pm/cload dyncm_pp/cload}}
+
+### Power-down, wake-up and supplies
+
+{{table ipd wakeup wake_vod_peak wake_vocm_peak startup/order vddl_off_idd vddl_off_hiz}}
+
+### Model and logic
+
+{{table model_tpd? logic_bench? logic_reset? flow_*?}}
+
+### Other rows
+
+{{others}}
+
+## Production trim
+
+<!-- if pin TM -->
+The trim search runs on the chip in tester mode. The tester must provide the comparator that
+drives CMP. The procedure is:
+
+1. Power the macro with IBIAS at 20 µA, hold static data at INP/INN (\|VID\| of 100 mV or more) and
+   load output A with 100 Ω.
+2. Release RST_N and raise TM with CLK running at 50 MHz. The macro wakes, and the search starts
+   from code 1000.
+3. Drive CMP high while \|VOD\| of output A is above 350 mV. At each of four steps, MSB first, the
+   logic sets the trial bit, waits SETTLE_CYCLES periods of CLK, samples CMP through a two-flop
+   synchroniser and clears the bit if CMP was high.
+4. When DONE rises, read TRIM_OUT[3:0]. The host stores that code and drives it on
+   TRIM_IN[3:0] before TM falls, since normal mode passes TRIM_IN to the DACs.
+<!-- else -->
+TRIM[3:0] is a plain input, and the search runs on the tester:
+
+1. Power the macro with IBIAS at 20 µA, hold PD low and static data at INP/INN, load output A with
+   100 Ω and start from code 1000.
+2. For each bit from the MSB down, set the bit, let the output settle, compare the mean \|VOD\| of
+   output A over both data states with 350 mV, and clear the bit if \|VOD\| is above it.
+3. After the fourth step the code is final. The host stores it and drives it on TRIM[3:0].
+<!-- end -->
+
+The search ends on the highest code whose \|VOD\| is not above 350 mV, so the trimmed \|VOD\|
+lies up to one step below 350 mV. The trim bench runs it at 3.3 V, VDDL 1.2 V and 27 °C on each
+corner's process, as a tester would, then holds the code it found at the corner's own supplies
+and temperature. The table gives the untrimmed \|VOD\| at code 8 and the trimmed result at each
+corner. With 20 µA into IBIAS, code 8 reads from {{min vod_code8}} to {{max vod_code8}}, so the
+trim is there for the error of the host's bias current and for what the corner runs do not hold,
+such as mismatch in the DACs.
+
+{{code8}}
+
+## Supply sequencing
+
+Either supply may come first. The startup row ramps VDD and VDDL in 1 µs in both orders and then
+repeats PRBS7 with no error. Without VDDL the macro sleeps, since the PD level shifter is pulled
+toward sleep when its input supply is absent. With VDD on and VDDL at 0 V for 1 ms the supply
+current stays at {{max vddl_off_idd}} and each output takes at most {{max vddl_off_hiz}}.
+
+Ramps slower than 1 µs were run outside CI only. With 1 ms ramps at ss_3v0_m40 (make
+powerup-slow, 08:48 UTC on 2026-12-25) the macro repeated PRBS7 with no error with VDDL first,
+and the simulation stopped in cmref's substrate PNP at 1.78 ms with VDD first. That case is open.
+
+## Dynamic common mode
+
+The dyncm bench drives the whole macro with 100 mV of data at 400 Mb/s and loads each output pair
+with 2 × 49.9 Ω, the midpoint tapped to read the common mode, and 0, 2 or 10 pF from each output
+to ground. The driver table gives the peak-to-peak common mode over six transitions. At each
+edge the common mode dips while the bridge switches cross, and the load capacitance filters the
+dip, so it is largest with no capacitance.
+
+## Wake-up
+
+In sleep the outputs are high impedance. In the wake bench they rest at 0 V through the centre
+tap of the far-end load (100 kΩ to ground). When PD falls, the bias lines and cmref start, the
+CMFB loops pull the common mode up to 1.2 V, and the drivers switch with the data. While the
+common mode is still rising, \|VOD\| swings to {{max wake_vod_peak}}, and VOCM then overshoots
+to {{max wake_vocm_peak}} before both settle. The output is valid within {{max wakeup}} at every
+corner, so a far-end receiver should ignore the outputs for 200 ns after PD falls.
+
+## Plots
+
+![Eye of both outputs at tt_3v3_27](eye.png)
+
+The eye is both outputs of the prbs bench at tt_3v3_27, 400 Mb/s and VCM 1.2 V, over the second
+PRBS7 period (run {{run prbs prbs.txt}}, extracted rx_core with schematic drivers).
+
+![|VOD| and VOCM against trim code](trim.png)
+
+\|VOD\| and VOCM of output A against the trim code are read at each corner's own supplies and
+temperature by benches/dev/trim_sweep.sp, at 20 µA into IBIAS (solid) and at 15 µA (dotted) and
+25 µA (dashed) (run {{run dev:trim_sweep trim_sweep.txt}}, extracted rx_core with schematic drivers).
+
+![Wake-up of output A](wake.png)
+
+Output A of the wake bench at each corner, from PD falling (run {{run wake wake.txt}}, extracted rx_core
+with schematic drivers).
+
+![CMFB loop gain and phase](cmfb.png)
+
+The CMFB loop gain and phase of the cmfb bench at code 8 and data 1, at every corner with 2 and
+10 pF per output (run {{run cmfb cmfb_loop.txt}}, schematic). The dotted line is the 50° margin.
+
+![Hysteresis transfer](hyst.png)
+
+The receiver core alone (hyst bench of rx_core) at tt_3v3_27 and each common mode, with no
+mismatch (run {{run rx_core:hyst hyst.txt}}, extracted rx_core).
+
+![rx_core layout](rx_core.png)
+
+rx_core as layout/rx_core.py draws it, 121.8 × 83.5 µm.
