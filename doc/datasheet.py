@@ -249,20 +249,7 @@ class Datasheet:
                 raise DatasheetError(f"command bench {bench} has no source named in the datasheet script")
             return COMMAND_SOURCES[bench]
         spec = run.folder / config.name / "spec"
-        labels = set()
-        for record in records:
-            for folder in run_folders(spec, bench, record):
-                cells = folder / "cells.spice"
-                try:
-                    text = cells.read_text()
-                except OSError:
-                    raise DatasheetError(f"run {folder} is missing or has no cells.spice")
-                extracted = sorted(re.findall(r"^\* (\w+), extracted by the project", text, re.M))
-                labels.add(", ".join(f"extracted {cell}" for cell in extracted) or "schematic")
-        if len(labels) != 1:
-            raise DatasheetError(f"runs of bench {bench} disagree on their netlists: {sorted(labels)}")
-        label = labels.pop()
-        return label + (", other blocks schematic" if label != "schematic" else "")
+        return netlist_label([folder for record in records for folder in run_folders(spec, bench, record)])
 
     def line(self, row, split=None):
         config, run, records = self.locate(row)
@@ -392,9 +379,10 @@ class Datasheet:
         config, run, _ = self.locate("vod_trimmed")
         if run is None:
             raise DatasheetError("row vod_trimmed has no value in any run")
-        levels = []
+        levels, folders = [], []
         for corner in config.corners:
-            log = run.folder / config.name / "spec" / config.bench_of("vod_trimmed") / corner / "run.log"
+            folders.append(run.folder / config.name / "spec" / config.bench_of("vod_trimmed") / corner)
+            log = folders[-1] / "run.log"
             try:
                 lines = log.read_text().splitlines()
             except OSError:
@@ -410,7 +398,7 @@ class Datasheet:
             if len(found) != 2:
                 raise DatasheetError(f"{log} holds {len(found)} operating points of ibias, not 2")
             levels.append(found[-1])
-        return f"{number(min(levels))} to {number(max(levels))} V (run {run.key})"
+        return f"{number(min(levels))} to {number(max(levels))} V (run {run.key}, {netlist_label(folders)})"
 
     def code8(self):
         config, run, records = self.locate("vod_code8")
@@ -460,8 +448,8 @@ class Datasheet:
         if not sweeps:
             raise DatasheetError(f"{folder} holds no sweep of ibias_host")
         text = ["| IBIAS (µA) | \\|VOD\\| at code 0 (mV) | at code 8 (mV) | at code 15 (mV) | Code found "
-                "| \\|VOD\\| at that code (mV) | VOCM over every code (V) | Run |",
-                "|---|---|---|---|---|---|---|---|"]
+                "| \\|VOD\\| at that code (mV) | VOCM over every code (V) | Source | Run |",
+                "|---|---|---|---|---|---|---|---|---|"]
         for bias in sorted(sweeps, key=sort_key):
             columns = {"low": [], "middle": [], "high": [], "code": [], "found": [], "vocm": []}
             for corner in corners:
@@ -480,7 +468,9 @@ class Datasheet:
                 columns["found"].append(levels[code])
                 columns["vocm"] += [value for values in vocm.values() for value in values]
             label = bias[:-1] if bias.endswith("u") else bias
-            text.append(f"| {label} | " + " | ".join(range_text(columns[key]) for key in columns) + f" | {run.key} |")
+            source = netlist_label([sweeps[bias][corner] for corner in corners])
+            text.append(f"| {label} | " + " | ".join(range_text(columns[key]) for key in columns)
+                        + f" | {source} | {run.key} |")
         return "\n".join(text)
 
     def pins(self):
@@ -538,6 +528,22 @@ class Datasheet:
                     sentence += ", every one of them on the pending list"
             sentences.append(sentence + ".")
         return " ".join(sentences)
+
+
+def netlist_label(folders):
+    """What the runs simulated, from the header lines of their cells.spice."""
+    labels = set()
+    for folder in folders:
+        try:
+            text = (folder / "cells.spice").read_text()
+        except OSError:
+            raise DatasheetError(f"run {folder} is missing or has no cells.spice")
+        extracted = sorted(re.findall(r"^\* (\w+), extracted by the project", text, re.M))
+        labels.add(", ".join(f"extracted {cell}" for cell in extracted) or "schematic")
+    if len(labels) != 1:
+        raise DatasheetError(f"runs in {folders[0].parent} disagree on their netlists: {sorted(labels)}")
+    label = labels.pop()
+    return label + (", other blocks schematic" if label != "schematic" else "")
 
 
 def limit_text(settings):

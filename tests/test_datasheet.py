@@ -112,7 +112,7 @@ def test_known_answer(tmp_path):
     assert "| ss_3v0_m40 | 347 to 348 | 8 | 330 | 1.19 to 1.21 | A |" in text
     assert "Code 8 spans 347 mV (run A) to 352 mV (run A), typical 352 mV (run A)." in text
     assert "Eye from run A, core alone from run A, curves from run B." in text
-    assert "IBIAS at 1.28 to 1.41 V (run A)." in text
+    assert "IBIAS at 1.28 to 1.41 V (run A, extracted rx_core, other blocks schematic)." in text
 
     # pins, conditions, optional rows, verdict
     assert "| TRIM[3:0] | input |" in text and "| PD | input |" in text
@@ -269,6 +269,7 @@ def make_sweep(base, biases, skip=()):
             law = lambda code, scale=scale, offset=offset: scale * 13.0 * (19 + code) + offset
             trim_record(folder / "trim_sweep.txt", law, law, vocm_a=lambda code: 1.19 + 0.001 * code,
                         vocm_b=lambda code: 1.2)
+            (folder / "cells.spice").write_text("* The cells of bench trim_sweep\n* rx_core, extracted by the project\n")
     return base
 
 
@@ -280,9 +281,9 @@ def test_bias_table(tmp_path, run):
     assert code == 0
     lines = text.splitlines()
     # 16 uA: code 15 reads 353.6 mV at tt, just above 350, so the search stops at 14 there
-    assert lines[2] == "| 16 | 191.6 to 197.6 | 274.8 to 280.8 | 347.6 to 353.6 | 14 to 15 | 343.2 to 347.6 | 1.19 to 1.205 | B |"
+    assert lines[2] == "| 16 | 191.6 to 197.6 | 274.8 to 280.8 | 347.6 to 353.6 | 14 to 15 | 343.2 to 347.6 | 1.19 to 1.205 | extracted rx_core, other blocks schematic | B |"
     # 24 uA: code 8 reads 421.2 mV, and the search goes down to code 3
-    assert lines[3] == "| 24 | 290.4 to 296.4 | 415.2 to 421.2 | 524.4 to 530.4 | 3 | 337.2 to 343.2 | 1.19 to 1.205 | B |"
+    assert lines[3] == "| 24 | 290.4 to 296.4 | 415.2 to 421.2 | 524.4 to 530.4 | 3 | 337.2 to 343.2 | 1.19 to 1.205 | extracted rx_core, other blocks schematic | B |"
 
 
 def test_bias_table_missing_corner_fails(tmp_path, run, capsys):

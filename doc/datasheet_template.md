@@ -148,7 +148,8 @@ The search ends on the highest code whose \|VOD\| is not above 350 mV, so the tr
 lies up to one step below 350 mV. The trim bench runs it at 3.3 V, VDDL 1.2 V and 27 °C on each
 corner's process, as a tester would, then holds the code it found at the corner's own supplies
 and temperature. The table gives the untrimmed \|VOD\| at code 8 and the trimmed result at each
-corner. With 20 µA into IBIAS, code 8 reads from {{min vod_code8}} to {{max vod_code8}}, so the
+corner. Note that the code found can differ from the one that the corner's own \|VOD\| would give,
+because the search runs at 3.3 V and 27 °C. With 20 µA into IBIAS, code 8 reads from {{min vod_code8}} to {{max vod_code8}}, so the
 trim is there for the error of the host's bias current and for what the corner runs do not hold,
 such as mismatch in the DACs.
 
