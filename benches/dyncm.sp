@@ -5,14 +5,20 @@ enarep dynamic output common mode at each transition, 2 x 49.9 ohm loads with th
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
+* Awake at code 8 in normal mode. The nets carry the names of the pins with the control logic, so
+* only the instance line follows the macro's pin list.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 ibias 0 ibias 20u
-vpd pd 0 0
-vtrim3 trim3 0 {vddl}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vsleep sleep 0 0
+vtrim_in3 trim_in3 0 {vddl}
+vtrim_in2 trim_in2 0 0
+vtrim_in1 trim_in1 0 0
+vtrim_in0 trim_in0 0 0
+vclk clk 0 0
+vrst_n rst_n 0 {vddl}
+vtm tm 0 0
+vcmp cmp 0 0
 
 * DATA 1 0 1 1 0 0 0 1 THROUGH 50 OHM PER SIDE
 * The receiver stays in the path because the skew between its two outputs, not the bridge alone,
@@ -34,7 +40,7 @@ vdata_n data_n 0 pwl(0 {vcm+vid/2}
 rsrc_p data_p inp 50
 rsrc_n data_n inn 50
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3 trim2 trim1 trim0 enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias sleep trim_in3 trim_in2 trim_in1 trim_in0 enarep
 
 * LOADS
 * The midpoints cma and cmb are only tapped, so their voltage is the output common mode.

@@ -7,17 +7,23 @@ enarep |VOD| and VOCM at every trim code, at the corner's own supplies and tempe
 .include $ROOT/spice/enarep.sp
 
 * SUPPLIES AND HOST
+* Awake in normal mode. The nets carry the names of the pins with the control logic, so only the
+* instance line follows the macro's pin list.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vlog}
 ibias 0 ibias {ibias_host}
-vpd pd 0 0
+vsleep sleep 0 0
+vclk clk 0 0
+vrst_n rst_n 0 {vlog}
+vtm tm 0 0
+vcmp cmp 0 0
 
 * TRIM 0 TO 15 WITH BOTH DATA STATES AT EACH CODE
 .include $ROOT/build/stim/trim.inc
 rsrc_p data_p inp 50
 rsrc_n data_n inn 50
 
-xdut vdd vddl 0 inp inn oap oan obp obn ibias pd trim3_src trim2_src trim1_src trim0_src enarep
+xdut vdd vddl 0 inp inn oap oan obp obn ibias sleep trim3_src trim2_src trim1_src trim0_src enarep
 
 * LOADS
 rload_a oap oan 100
