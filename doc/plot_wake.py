@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/wake.png, output A of the wake bench from PD falling, at every corner."""
+"""Writes doc/wake.png, output A of the wake bench from the end of sleep, at every corner."""
 
 import argparse
 import pathlib
@@ -42,7 +42,7 @@ def main(argv=None):
 
     top.set_ylabel("VOD of output A (mV)")
     bottom.set_ylabel("VOCM of output A (V)")
-    bottom.set_xlabel("time after PD falls (ns)")
+    bottom.set_xlabel("time from the end of sleep (ns)")
     bottom.set_xlim(-10, 250)
     top.set_title(args.title, fontsize=8)
     bottom.legend(fontsize=6, loc="lower right")

@@ -153,8 +153,8 @@ Run A ended SIGNOFF OPEN for enarep, with 9 rows not met (model_tpd, logic_bench
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Power-down current, VDD and VDDL | PD high; ff_3v6_85 | 0.03751 |  | 0.03751 | µA | ≤ 2 | extracted rx_core, other blocks schematic | A |
-| Wake-up time, PD falling to valid output | 200 MHz clock data; every corner | 94.56 | 102 | 144.5 | ns | ≤ 200 | extracted rx_core, other blocks schematic | A |
+| Power-down current, VDD and VDDL | asleep; ff_3v6_85 | 0.03751 |  | 0.03751 | µA | ≤ 2 | extracted rx_core, other blocks schematic | A |
+| Wake-up time to a valid output | from the end of sleep, 200 MHz clock data; every corner | 94.56 | 102 | 144.5 | ns | ≤ 200 | extracted rx_core, other blocks schematic | A |
 | Largest \|VOD\| while waking | either output; every corner | 449.6 | 605.2 | 706 | mV | none | extracted rx_core, other blocks schematic | B |
 | Largest common mode while waking | either output; every corner | 1.197 | 1.237 | 1.286 | V | none | extracted rx_core, other blocks schematic | B |
 | Bit errors after power-up | 1 µs ramps, PRBS7 at 400 Mb/s; every corner, VDD first | 0 | 0 | 0 | bits | ≤ 0 | extracted rx_core, other blocks schematic | A |
@@ -219,11 +219,11 @@ dip, so it is largest with no capacitance.
 ## Wake-up
 
 In sleep the outputs are high impedance. In the wake bench they rest at 0 V through the centre
-tap of the far-end load (100 kΩ to ground). When PD falls, the bias lines and cmref start, the
-CMFB loops pull the common mode up to 1.2 V, and the drivers switch with the data. While the
+tap of the far-end load (100 kΩ to ground). When the macro leaves sleep, the bias lines and cmref
+start, the CMFB loops pull the common mode up to 1.2 V, and the drivers switch with the data. While the
 common mode is still rising, \|VOD\| swings to 706 mV (run B), and VOCM then overshoots
 to 1.286 V (run B) before both settle. The output is valid within 144.5 ns (run A) at every
-corner, so a far-end receiver should ignore the outputs for 200 ns after PD falls.
+corner, so a far-end receiver should ignore the outputs for 200 ns after the macro leaves sleep.
 
 ## Plots
 
@@ -240,8 +240,8 @@ temperature by benches/dev/trim_sweep.sp, at 20 µA into IBIAS (solid) and at 15
 
 ![Wake-up of output A](wake.png)
 
-Output A of the wake bench at each corner, from PD falling (run A, extracted rx_core
-with schematic drivers).
+Output A of the wake bench at each corner, from the end of sleep (run A,
+extracted rx_core with schematic drivers).
 
 ![CMFB loop gain and phase](cmfb.png)
 

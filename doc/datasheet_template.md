@@ -177,11 +177,11 @@ dip, so it is largest with no capacitance.
 ## Wake-up
 
 In sleep the outputs are high impedance. In the wake bench they rest at 0 V through the centre
-tap of the far-end load (100 kΩ to ground). When PD falls, the bias lines and cmref start, the
-CMFB loops pull the common mode up to 1.2 V, and the drivers switch with the data. While the
+tap of the far-end load (100 kΩ to ground). When the macro leaves sleep, the bias lines and cmref
+start, the CMFB loops pull the common mode up to 1.2 V, and the drivers switch with the data. While the
 common mode is still rising, \|VOD\| swings to {{max wake_vod_peak}}, and VOCM then overshoots
 to {{max wake_vocm_peak}} before both settle. The output is valid within {{max wakeup}} at every
-corner, so a far-end receiver should ignore the outputs for 200 ns after PD falls.
+corner, so a far-end receiver should ignore the outputs for 200 ns after the macro leaves sleep.
 
 ## Plots
 
@@ -198,8 +198,8 @@ temperature by benches/dev/trim_sweep.sp, at 20 µA into IBIAS (solid) and at 15
 
 ![Wake-up of output A](wake.png)
 
-Output A of the wake bench at each corner, from PD falling (run {{run wake wake.txt}}, extracted rx_core
-with schematic drivers).
+Output A of the wake bench at each corner, from the end of sleep (run {{run wake wake.txt}},
+extracted rx_core with schematic drivers).
 
 ![CMFB loop gain and phase](cmfb.png)
 
