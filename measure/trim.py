@@ -85,6 +85,30 @@ def source_lines():
     return lines
 
 
+def sweep_lines():
+    """TRIM_IN stepping through every code, with both data states at each, for a code sweep."""
+    lines = ["* Code sweep stimulus: TRIM_IN steps from 0 to 15, with both data states at each.",
+             "* Written by measure/trim.py; needs the parameters vlog, vcm and vid."]
+    for bit in range(4):
+        levels = [(START + window * WINDOW if window else 0.0, "{vlog}" if window >> bit & 1 else "0")
+                  for window in range(CODES)]
+        lines.append(f"vtrim{bit} trim_in{bit} 0 pwl(")
+        lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
+        lines.append("+ )")
+    for name, high, low in (("p", "{vcm+vid/2}", "{vcm-vid/2}"), ("n", "{vcm-vid/2}", "{vcm+vid/2}")):
+        levels = [(0.0, high)]
+        for window in range(CODES):
+            begin = START + window * WINDOW
+            if window:
+                levels.append((begin, high))
+            levels.append((begin + WINDOW / 2, low))
+        lines.append(f"vdata_{name} data_{name} 0 pwl(")
+        lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
+        lines.append("+ )")
+    lines.append(f".csparam trim_stop={START + CODES * WINDOW:.6g}")
+    return lines
+
+
 def logic_code(columns, index):
     return sum(1 << bit for bit in range(4) if columns[f"out{bit}"][index] > LOGIC_HIGH)
 
@@ -171,6 +195,11 @@ def search(levels_mv):
     return code
 
 
+def tester_levels(vod):
+    """What the tester compares in a code sweep: output A with the data held in state 1."""
+    return list(vod["a", 1])
+
+
 def report(code, vod, vocm):
     """Held code read at the corner, then codes 0, 8 and 15."""
     print(f"code = {code}")
@@ -212,12 +241,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("stimulus", help="write the PWL sources")
     write.add_argument("output")
+    sweep = commands.add_parser("sweep", help="write the PWL sources of a code sweep")
+    sweep.add_argument("output")
     judge = commands.add_parser("judge", help="check the logic's search and the held code, print the figures")
     judge.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    if args.command == "stimulus":
+    if args.command in ("stimulus", "sweep"):
+        lines = source_lines() if args.command == "stimulus" else sweep_lines()
         with open(args.output, "w") as handle:
-            handle.write("\n".join(source_lines()) + "\n")
+            handle.write("\n".join(lines) + "\n")
         return 0
     folder = pathlib.Path(args.folder)
     try:

@@ -242,3 +242,15 @@ def test_stimulus_holds_the_code_then_steps(tmp_path):
     assert "{hold ? vcm-vid/2 : vcm+vid/2}" in data
     assert trim.corner_windows() == [1, 3, 5, 7]
     assert f".csparam search_stop={trim.SEARCH_STOP:.6g}" in text
+
+
+def test_sweep_steps_every_code(tmp_path):
+    path = tmp_path / "trim_sweep.inc"
+    assert trim.main(["sweep", str(path)]) == 0
+    text = path.read_text()
+    msb = text.split("vtrim3")[1].split("vtrim")[0]
+    rise = trim.START + 8 * trim.WINDOW
+    assert f"+ {rise + trim.EDGE_LOGIC / 2:.6g} {{vlog}}" in msb and msb.count("{vlog}") == 1
+    lsb = text.split("vtrim0")[1].split("vtrim1")[0]
+    assert lsb.count("{vlog}") == 8 + 7
+    assert f".csparam trim_stop={trim.START + trim.CODES * trim.WINDOW:.6g}" in text
