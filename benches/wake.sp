@@ -46,6 +46,10 @@ cload_bn obn 0 10p
 * some tens of nanoamperes against the milliamperes of the awake macro. KLU runs this deck five
 * times faster than the default solver.
 .options method=gear rshunt=1e11 klu
+
+* With the logic's output cells in front of ls_pd, the sleep operating point at ss_3v0_m40 also
+* stops in cmref's PNP unless the shifted sleep line starts at its sleeping level.
+.nodeset v(xdut.xcore.pd_h)={vdd} v(xdut.xcore.pdb_h)=0
 .tran 50p {t_wake+t_after} 0 100p
 
 .control

@@ -155,3 +155,21 @@ circuit, and the last column names the row or bench of this project that covers 
      - minor
      - A keeper only on the PD shifter, off while VDDL is present.
      - ipd row, own rows vddl_off_idd and vddl_off_hiz, startup row
+   * - 18
+     - The control logic was planned in front of the shifters in every whole-circuit bench. Its
+       772 transistors nearly double the macro's device count, and the prbs, powerup and wake
+       runs take three to four times longer, which breaks the CI budget and the 5-minute run.
+     - major
+     - TM low holds every flop in reset, so benches that stay in normal mode run the output cells
+       of the same synthesis with the flops as tie cells (enarep_normal). The trim search, the
+       power-down current with CLK running and VDDL loss run the whole netlist (enarep).
+     - trim rows (search through the logic in tester mode), ipd, vddl_off_idd, vddl_off_hiz;
+       every other transistor row on enarep_normal
+   * - 19
+     - The tester's compare bit is asynchronous to CLK and, near 350 mV, can stop the transient
+       or leave the first synchroniser flop between levels, so a trim run can fail for the bench
+       and not the design.
+     - minor
+     - The bench comparator is 2 mV wide behind 1 kOhm and 1 pF. The trim judge rebuilds every
+       step from TRIM_OUT and |VOD| and accepts either decision within 2 mV of 350 mV.
+     - measure/trim.py tests, trim rows at every corner

@@ -10,7 +10,7 @@ from measure.waveform import WaveformError, mean_between, read_table
 CODES = 16
 CORNER_CODES = (0, 8, 15)  # read at the corner after the held code
 SETTLE_WINDOWS = 1  # windows each code settles at the corner before the one that is read
-START = 100e-9      # s, first window held while the macro settles
+START = 20e-9       # s before the first window
 WINDOW = 160e-9     # s per code: data 1 in the first half, data 0 in the second
 AVERAGE = 20e-9     # s averaged near the end of each half
 GUARD = 2e-9        # s left out before the data edge that ends the half
@@ -20,7 +20,7 @@ TARGET_MV = 350.0
 KEYS = (("a", 1), ("a", 0), ("b", 1), ("b", 0))
 
 # Search in tester mode through the logic
-SEARCH_STOP = 1.0e-6   # s of tester mode, with the reset released at 5 ns
+SEARCH_STOP = 0.86e-6  # s of tester mode: the reset is released at 5 ns and DONE rises near 831 ns
 CLOCK_PERIOD = 20e-9   # s, 50 MHz
 DECISION_LEAD = 2 * CLOCK_PERIOD  # the CMP that decides a step is taken this long before the code moves
 LOGIC_HIGH = 0.6       # V, half of VDDL
@@ -45,16 +45,19 @@ def step_points(levels, edge):
 
 
 def corner_windows():
-    """Windows of the corner's record that are read: the held code's, then those of CORNER_CODES."""
-    return [(1 + SETTLE_WINDOWS) * index + SETTLE_WINDOWS for index in range(1 + len(CORNER_CODES))]
+    """Windows of the corner's record that are read: the held code's, then those of CORNER_CODES.
+
+    The record starts from an operating point at the held code, so only the other codes get
+    settling windows.
+    """
+    return [0] + [1 + (1 + SETTLE_WINDOWS) * index + SETTLE_WINDOWS for index in range(len(CORNER_CODES))]
 
 
 def trim_level(bit, window):
     """TRIM_IN in the corner's record: the held code, then CORNER_CODES, each for 1 + SETTLE_WINDOWS windows."""
-    index = window // (1 + SETTLE_WINDOWS)
-    if index == 0:
+    if window == 0:
         return f"{{hold{bit}*vlog}}"
-    return "{vlog}" if CORNER_CODES[index - 1] >> bit & 1 else "0"
+    return "{vlog}" if CORNER_CODES[(window - 1) // (1 + SETTLE_WINDOWS)] >> bit & 1 else "0"
 
 
 def source_lines():

@@ -78,10 +78,15 @@ def run_folder(folder, search_law, held=None, corner_a=None, corner_b=None, vocm
 
     def unsettled(law, dirt):
         # settling windows carry a wrong level, which must not be read
-        return lambda window: law(window // settled) + (0 if window % settled == trim.SETTLE_WINDOWS else dirt)
+        def level(window):
+            if window == 0:
+                return law(0)
+            index, place = divmod(window - 1, settled)
+            return law(1 + index) + (0 if place == trim.SETTLE_WINDOWS else dirt)
+        return level
 
     trim_record(folder / "trim.txt", unsettled(corner_a, 37.0), unsettled(corner_b or corner_a, -23.0),
-                vocm_b=unsettled(vocm_b, 0.05), windows=settled * len(codes))
+                vocm_b=unsettled(vocm_b, 0.05), windows=trim.corner_windows()[-1] + 1)
     return folder
 
 
@@ -234,13 +239,13 @@ def test_stimulus_holds_the_code_then_steps(tmp_path):
     msb = text.split("vtrim3")[1].split("vdata_p")[0]
     # held, the MSB is hold3, then 0, 1 and 1, two windows each
     assert "+ 0 {hold3*vlog}" in msb
-    held_to_zero = trim.START + 2 * trim.WINDOW - trim.EDGE_LOGIC / 2
+    held_to_zero = trim.START + trim.WINDOW - trim.EDGE_LOGIC / 2
     assert f"+ {held_to_zero:.6g} {{hold3*vlog}}" in msb
-    to_eight = trim.START + 4 * trim.WINDOW + trim.EDGE_LOGIC / 2
+    to_eight = trim.START + 3 * trim.WINDOW + trim.EDGE_LOGIC / 2
     assert f"+ {to_eight:.6g} {{vlog}}" in msb and msb.count("{vlog}") == 1
     data = text.split("vdata_p")[1].split("vdata_n")[0]
     assert "{hold ? vcm-vid/2 : vcm+vid/2}" in data
-    assert trim.corner_windows() == [1, 3, 5, 7]
+    assert trim.corner_windows() == [0, 2, 4, 6]
     assert f".csparam search_stop={trim.SEARCH_STOP:.6g}" in text
 
 

@@ -258,3 +258,37 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   small" in cmref's substrate PNP 29 ns in, after the last edge (09:52 UTC). Up to that point it
   read 285.7 mV against 282.5 mV at 20 ps, and at 2 pF the two steps agree within 0.1 %. The bench
   keeps the 20 ps step, which converges at every corner and load (09:56 and 10:04 UTC).
+
+## Logic in the transistor runs
+
+- **The whole gate netlist made every bench three to four times slower.** With the 56 cells of
+  enarep_ctrl (772 transistors, against about 400 in the analog blocks) in front of the shifters,
+  the prbs bench at tt_3v3_27 and vcm 0.2 took 372 s against 89 s in CI (`signoff sim`, 09:48 to
+  09:54 UTC), with the same 10,200 time points. TM low holds every flop in reset, so benches that
+  stay in normal mode (prbs, wake, powerup, dyncm, the code sweep) now use `enarep_normal`, whose
+  logic is the seven output cells and a tie cell (`spice/gates_to_spice.py --normal-mode`). The
+  prbs run at ss_3v0_m40 and vcm 2.4 then took 129 s against 104 s in CI (10:02 UTC, on a loaded
+  machine). trim, pd and vddl_off keep the whole netlist.
+- **The trim judge read a passing code as a step.** TRIM_OUT moves two bits at a decision, and
+  for 40 ps the code read 1100 between 1000 and 0100, so measure/trim.py took 1100 as the trial
+  code of step 2 and failed a correct search (trim at tt_3v3_27, 10:07 UTC). Bits that move within
+  2 ns now make one step, read after the last of them, and a test holds bits moving apart.
+- **`>` in a `let` wrote a file.** ngspice took `let bit3 = v(trim_out3)[last] > 0.6` as output
+  redirection, so the held code read 8.4 and a file named 0.6 appeared (same run). The deck uses
+  `gt`.
+- **Coarse steps lost clock edges.** With the maximum step raised from 1 ns to 5 ns, the search
+  took its first decision two clocks late and its third one clock late, and with 1 ns clock edges
+  it set a bit at the wrong edge (experiments on the trim deck's search at tt_3v3_27, 10:14 to
+  10:28 UTC). The deck keeps the 1 ns maximum step and 200 ps clock edges.
+- **A 1 mV-wide tester comparator stopped the transient.** The bench's compare bit, a tanh of
+  |VOD| less 350 mV with 1 mV width into 50 ohm, gave "timestep too small" on CMP in some runs of
+  the same experiments. It is now 2 mV wide behind 1 kOhm and 1 pF, and the judge accepts either
+  decision within 2 mV of 350 mV.
+- **The wake bench lost its sleep operating point.** With the logic's output cells in front of
+  ls_pd, the sleep operating point at ss_3v0_m40 stopped in cmref's PNP (wake, 10:28 UTC). A
+  nodeset of the shifted sleep line at its sleeping level brings it back, with the same 144.46 ns
+  wake-up as in CI (10:31 UTC). A 10 GOhm shunt instead of 100 GOhm also converged (141.96 ns).
+- **The powerup bench stopped at the wake.** With the logic's output cells in front of ls_pd, the
+  run at ss_3v0_m40 in order 0 stopped with "timestep too small" on the IBIAS node at t_pd, as
+  SLEEP fell (powerup, 10:39 UTC). With trtol 1 it repeats PRBS7 with no error (222 CPU-s on a
+  loaded machine, 10:45 UTC), and so it does with reltol 1e-4 (261 CPU-s). The deck takes trtol 1.
