@@ -110,3 +110,17 @@ crossings: build
 	  signoff sim crossings/crossings.toml prbs trim --corner $$corner --at vcm=0.2,2.4 \
 	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
 	done
+
+# LOGIC
+# Icarus is on PATH in the machine image. A plain Debian host gets Debian's package.
+.PHONY: logic flow iverilog
+test: iverilog
+
+iverilog:
+	@command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+
+logic: iverilog
+	signoff sim signoff/enarep.toml logic --out build/signoff/logic
+
+flow:
+	signoff sim signoff/enarep.toml flow --out build/signoff/flow
