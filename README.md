@@ -158,10 +158,11 @@ temperature, reads it there, and reads codes 0, 8 and 15 for the step and the sp
 shows both temperatures. `measure/trim.py` writes the stimulus, repeats the search on the table
 and fails the run if the deck held another code.
 
-## Control logic (not built yet)
+## Control logic
 
-The control logic, enarep_ctrl in SystemVerilog on VDDL, will drive PD and TRIM itself. It adds the
-inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the outputs DONE and TRIM_OUT[3:0].
+enarep_ctrl (`rtl/enarep_ctrl.sv`) is SystemVerilog on VDDL and sits between the pins and the PD
+and TRIM level shifters. It adds the inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the
+outputs DONE and TRIM_OUT[3:0].
 
 | pin | direction | function |
 |---|---|---|
@@ -174,14 +175,98 @@ inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the outputs DONE and TRI
 | DONE | output | the search has ended and TRIM_OUT holds its code |
 | TRIM_OUT[3:0] | output | the code that drives the DACs |
 
-In normal mode the logic passes TRIM_IN and SLEEP through. In tester mode it keeps the macro awake
-and runs the four-step search above, sampling CMP through a two-flop synchroniser after a settle
-count of CLK. It then holds the code and raises DONE. The tester reads TRIM_OUT after DONE, and the
-host stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
+In normal mode (TM low) TRIM_OUT follows TRIM_IN and PD follows SLEEP through gates alone, and
+DONE is low. In tester mode PD is held low and the logic runs the production search of the trim
+procedure above. It starts from code 1000, and each step sets its trial bit, waits the settle
+count, takes CMP through a two-flop synchroniser and clears the bit if CMP is 1. After the fourth
+step TRIM_OUT holds the code and DONE rises. The tester reads TRIM_OUT after DONE, and the host
+stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
 
-CLK is gated by TM ahead of the clock tree, so the flops do not toggle in normal mode and a host
-clock left running in sleep draws no dynamic current. The power-down row will count the logic's
-transistor-level current at ff_3v6_85 with CLK running.
+The flops run on CLK gated by TM in the kit's sg13g2_lgcp_1, so none of them sees an edge in
+normal mode, and a host clock left running in sleep draws no dynamic current. The same TM, with
+RST_N, clears every flop at once when either falls. Its release passes two flops of the gated
+clock, so a search never starts on a reset that ends close to an edge.
+
+| event | CLK rising edge | time at 50 MHz |
+|---|---|---|
+| search reset released | 2nd after TM rises, or RST_N rises with TM high | |
+| CMP taken into the first synchroniser flop (SETTLE_CYCLES) | 8th after the trial code | 160 ns after it |
+| next trial code, or the last decision | 10th after the trial code | 200 ns after it |
+| DONE rises | 42nd after TM rises | 820 to 840 ns after it |
+
+The driver settles in about 60 ns, so a trial code drives the outputs for 160 ns, less the
+level shifter's 5 ns, before CMP is taken. 120 ns are required, which leaves the tester's
+comparator 60 ns after the driver has settled.
+The first step has 20 to 40 ns more, since code 1000 is on TRIM_OUT from the moment TM rises.
+
+| register | bits | reset | function |
+|---|---|---|---|
+| reset_sync | 2 | 00 | release of the search reset |
+| cmp_sync | 2 | 00 | CMP synchroniser |
+| code | 4 | 1000 | trial and final code |
+| trial_bit | 2 | 3 | bit under trial |
+| count | 4 | 0 | CLK periods in the step |
+| finished | 1 | 0 | DONE in tester mode |
+
+RST_N low, or TM falling in the middle of a search, abandons it. TRIM_OUT returns to 1000 in
+reset and to TRIM_IN when TM falls, in both cases with no clock edge. A rising TM, or RST_N
+rising with TM high, starts a new search.
+
+### Logic testbench
+
+`tb/enarep_tb.sv` holds the model `enarep`, which contains enarep_ctrl, with the tester around it.
+CLK runs at 50 MHz, the inputs carry static data at 1.2 V common mode, and CMP is the tester's
+comparator on |VOD| of output A against 350 mV. Before each search the testbench reads |VOD|
+against code from the model in normal mode and runs its own MSB-first search on that table. The
+search in tester mode must then step through the same trial codes at exactly the edges of the
+timing table, raise DONE on the 42nd edge and keep PD low. Every output is checked 1 ns after
+every CLK edge.
+
+| case | what it checks |
+|---|---|
+| trim_in_passthrough | TRIM_OUT equals TRIM_IN at once for codes 0 to 15 in normal mode |
+| sleep_normal_mode | PD follows SLEEP at once in normal mode |
+| search_code_0 to search_code_15 | IBIAS set so that 350 mV lies midway between the code and the next, and the table must predict that code. The search must end on it. |
+| strobed_code_5, strobed_code_10 | the comparator tells the truth only from the falling edge before each expected CMP sample to the falling edge after, so a search that samples at any other edge fails |
+| noisy_threshold_at_code_7, _12 | IBIAS set so that a code gives 350 mV, CMP toggling at random within 2 mV of it. The search must end with DONE on time, on a code that some choice of the noisy answers reaches. |
+| reset_mid_search | RST_N low after 25 edges returns TRIM_OUT to 1000 and DONE to 0 at once, and the search after release is exact |
+| tm_dropped_mid_search | TM low after 17 edges gives TRIM_IN at once and no DONE for 60 periods, and TM rising starts an exact search |
+| sleep_tester_mode | SLEEP high throughout a search leaves PD low, and PD follows SLEEP again when TM falls |
+| code_held_after_done | IBIAS cut by 30 % after DONE moves neither TRIM_OUT nor DONE |
+| reset_release_in_tester_mode | a search started by RST_N rising with TM high |
+| clock_gated_in_normal_mode | no edge on the gated clock while TM is low, and edges in tester mode |
+
+The reset test (`tb/reset_test.sv`) holds enarep_ctrl alone. Every input starts unknown, RST_N
+is asserted, and then each of the 128 combinations of TM, SLEEP, CMP and TRIM_IN is held through a
+reset and 1 µs after it, followed by 128 changes of level out of reset. Every output bit is
+sampled every 5 ns from the first reset on, and each unknown or floating bit counts. It runs on
+the RTL and on a gate netlist that `tb/logic.sh` maps with Yosys onto the kit's cells, both on the
+kit's Verilog cell models. Note that an RTL testbench must leave RST_N and TM unknown at time
+zero, since a reset that is low from the first instant has no falling edge for the flops' event
+controls.
+
+The `logic` bench runs `tb/logic.sh`, which compiles and runs both with Icarus (`iverilog
+-g2012`) and prints `failures` and `unknown_outputs` through `measure/logic_report.py`. A
+compile error, a simulator error or a log that stops early fails the bench. The planted fault
+`settle_count` (`tests/faults/settle_count.patch`) shortens every step by one CLK period.
+
+### Flow
+
+`flow/run.sh` runs the kit's stock ORFS flow once in `build/flow/run`, with `flow/config.mk` and
+`flow/constraint.sdc`. It then times the routed database with OpenSTA, one Liberty corner in a
+session, and runs the flow's KLayout DRC on the GDS. The flow repairs the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty of the kit together, with 0.1 ns of hold margin. The SDC gives a
+20 ns clock, 4 ns of input and output delay on every port against CLK, and a derate of 0.95
+early and 1.05 late on cells and nets. The clock tree has clusters of 8 and buffers every 100 µm,
+because the Liberty's fanout limit of 8 binds the tree too. Metal1 to Metal5 get tracks at 0.48 µm
+across and 0.42 µm up, the router a layer adjustment of 0.3, and the fill has no decap cells.
+
+`measure/flow_report.py` reads the router's final violation count, the antenna count of the
+router and of OpenSTA's check on the final database, the worst setup and hold slack at each
+corner, and the KLayout report. The kit's global density rules (AFil.g, GFil.g, M1.j/k to M5.j/k,
+M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d) flag the outline of a lone block on every layer,
+because they judge a whole die with its fill, so the report names them and counts every other
+rule in `gds_drc_violations` (own row flow_gds_drc).
 
 ## Building and checking
 

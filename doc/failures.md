@@ -247,3 +247,18 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   "timestep too small" in cmref's Q1 at 1.78 ms with VDD first, while VDDL ramped. The 10 us ramps
   passed in both orders (07:33 UTC), and so do the 1 us ramps of CI. This is open and listed with
   the crossings.
+
+## Logic
+
+- **The first search of a directed test ended unknown.** The first directed test of enarep_ctrl
+  in Icarus (09:48 UTC) drove RST_N and TM low from time zero. The flops' event controls start at
+  time zero as well, so the falling edge was missed, the reset synchroniser came up with an
+  unknown flop, and TRIM_OUT and DONE stayed unknown through the whole first search. Hardware
+  takes the reset as a level, so the RTL stayed as it was. The testbench and the reset test leave
+  every input unknown for the first nanosecond.
+- **The block's GDS breaks the kit's density rules.** The flow's KLayout DRC on the routed
+  enarep_ctrl (`make drc` of ORFS, 09:51 UTC) flagged 15 items, each a global density rule
+  (AFil.g, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d) drawn on the
+  block's outline. The flow's own metal fill (USE_FILL=1, 09:53 UTC) cleared only the two
+  TopMetal rules, since Activ and GatPoly fill and the metal density belong to the whole die. The
+  flow runs without fill, and the flow report counts every other rule and names these.
