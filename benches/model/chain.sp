@@ -1,0 +1,49 @@
+Model check: the whole enarep on the first bits of the prbs bench's PRBS7, both outputs
+
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/enarep.sp
+
+* SUPPLIES AND HOST
+* Logic inputs sit at the nodes low and high, so the instance line alone names the pins.
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+ibias 0 ibias 20u
+vlow low 0 0
+vhigh high 0 {vddl}
+
+* PRBS7 THROUGH 50 OHM PER SIDE, NO TERMINATION
+.include $ROOT/build/stim/prbs2.inc
+rsrc_p prbs_p inp 50
+rsrc_n prbs_n inn 50
+
+* Awake, trim code 8.
+xdut vdd vddl 0 inp inn oap oan obp obn ibias low high low low low enarep
+
+* LOADS
+rload_a oap oan 100
+cload_ap oap 0 10p
+cload_an oan 0 10p
+rload_b obp obn 100
+cload_bp obp 0 10p
+cload_bn obn 0 10p
+
+.options method=gear klu
+.tran 100p {prbs_t0+bits/rate+5n} 0 100p
+.csparam t_first={prbs_t0+7/rate}
+.csparam t_end={prbs_t0+bits/rate}
+
+.control
+save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl)
+run
+meas tran ivdd avg i(vvdd) from=$&t_first to=$&t_end
+meas tran ivddl avg i(vvddl) from=$&t_first to=$&t_end
+let idd_ma = -1e3 * (ivdd + ivddl)
+echo "idd_ma = $&idd_ma"
+let vin = v(inp) - v(inn)
+let voa = v(oap) - v(oan)
+let vob = v(obp) - v(obn)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt vin voa vob
+.endc
+.end
