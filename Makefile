@@ -6,6 +6,7 @@ CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard sign
 CORNER ?= tt_3v3_27
 
 .PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
+.PHONY: model-fit model-prbs model-trim model-hyst model-records
 all: prbs
 
 build: netlist stimuli layout extracted
@@ -110,3 +111,17 @@ crossings: build
 	  signoff sim crossings/crossings.toml prbs trim --corner $$corner --at vcm=0.2,2.4 \
 	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
 	done
+
+# MODEL RECORDS
+# Records too long for CI, run on the real-number model. They read the parameter files that the
+# model bench wrote at each corner under MODEL_FITS, which make model-fit fills (five runs of
+# the model bench, about 2.5 CPU-minutes each). Each table lands in build/model/.
+MODEL_FITS ?= build/model/fit/spec/model
+
+model-fit: build
+	signoff sim signoff/enarep.toml model --out build/model/fit -j 2
+
+model-prbs model-trim model-hyst: model-%:
+	python3 -m model.records $* $(MODEL_FITS) --out build/model/$*.md
+
+model-records: model-prbs model-trim model-hyst
