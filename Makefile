@@ -128,7 +128,7 @@ model-records: model-prbs model-trim model-hyst
 
 # LOGIC
 # Icarus is on PATH in the machine image. A plain Debian host gets Debian's package.
-.PHONY: logic flow iverilog
+.PHONY: logic flow iverilog logic-params
 test: iverilog
 
 iverilog:
@@ -139,3 +139,12 @@ logic: iverilog
 
 flow:
 	signoff sim signoff/enarep.toml flow --out build/signoff/flow
+
+# MODEL PARAMETERS OF THE LOGIC TESTBENCH
+# One fit of the model bench at tt_3v3_27, copied into tb/ because benches share no results.
+LOGIC_FIT := build/model/logic_fit/spec/model/tt_3v3_27/params.txt
+
+logic-params: build
+	signoff sim signoff/enarep.toml model --corner tt_3v3_27 --out build/model/logic_fit -j 1
+	{ grep '^#' $(LOGIC_FIT); echo '# Copied into tb/ by make logic-params for the logic testbench.'; \
+	  grep -v '^#' $(LOGIC_FIT); } > tb/model_params_tt_3v3_27.txt

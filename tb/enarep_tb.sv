@@ -30,6 +30,10 @@ module enarep_tb;
 
   enarep dut (.*);
 
+  // The inputs hold static data, so the receiver's integration step does not matter here, and a
+  // coarser step than the model's own keeps the run short.
+  defparam dut.analog.STEP_NS = 0.1;
+
   // CLOCK
   initial begin
     clk = 1'b0;

@@ -5,6 +5,7 @@ work=$(realpath -m "${SIGNOFF_DIR:-$root/build/logic}")
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 cell_models=("$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v")
 liberty=$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+model_params=tb/model_params_tt_3v3_27.txt
 export TMPDIR=/tmp
 mkdir -p "$work"
 cd "$root"
@@ -12,6 +13,7 @@ cd "$root"
 for tool in iverilog vvp yosys; do
   command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
+test -f "$model_params" || { echo "missing model parameters $model_params" >&2; exit 1; }
 
 # GATE NETLIST
 # A plain Yosys mapping onto the kit's cells, so that the reset test also sees the cells' own
@@ -33,7 +35,7 @@ simulate() {
     echo "$name does not compile, log in $work/$name.compile.log" >&2
     exit 1
   fi
-  if ! vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1; then
+  if ! vvp -n "$work/$name.vvp" "+enarep_params=$model_params" > "$work/$name.log" 2>&1; then
     tail -n 20 "$work/$name.log" >&2
     echo "$name failed, log in $work/$name.log" >&2
     exit 1
@@ -41,7 +43,7 @@ simulate() {
 }
 
 # BENCH AND RESET TESTS
-simulate enarep_tb tb/enarep_tb.sv tb/enarep_standin.sv rtl/enarep_ctrl.sv "${cell_models[@]}"
+simulate enarep_tb tb/enarep_tb.sv model/enarep.sv rtl/enarep_ctrl.sv "${cell_models[@]}"
 simulate reset_rtl tb/reset_test.sv rtl/enarep_ctrl.sv "${cell_models[@]}"
 simulate reset_netlist tb/reset_test.sv "$work/enarep_ctrl_netlist.v" "${cell_models[@]}"
 
