@@ -56,8 +56,8 @@ its distance to the limit. What is not built yet, and the open cmref convergence
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core | met |
 | hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
 | model_tpd | ≤ 15 % | | | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | | | pending: no logic yet |
-| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | pending: no logic yet |
+| logic_bench, logic_reset | 0 | | | | | not yet in a CI run, see Control logic |
+| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | not yet in a CI run, see Control logic |
 | vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core | met |
 | vocm_code15 (own) | 1.14 to 1.26 V | 1.1953 V | ss_3v0_85 | 55 mV | extracted rx_core | met |
 | vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1483 V | ff_3v6_85, sample 5 | 8.3 mV | schematic | met |
@@ -222,6 +222,13 @@ search in tester mode must then step through the same trial codes at exactly the
 timing table, raise DONE on the 42nd edge and keep PD low. Every output is checked 1 ns after
 every CLK edge.
 
+The model runs on the parameters of one fit of the model bench at tt_3v3_27, copied into
+`tb/model_params_tt_3v3_27.txt` by `make logic-params`, because benches share no results. The
+search figures do not hang on that fit, since the testbench takes |VOD| against code from the
+model itself. The testbench sets the model's time step to 0.1 ns (5 ps in the model) with a
+defparam, which cuts the run from about 6 minutes to 15 s. The inputs hold static data, so only
+the receiver's integration would see the step.
+
 | case | what it checks |
 |---|---|
 | trim_in_passthrough | TRIM_OUT equals TRIM_IN at once for codes 0 to 15 in normal mode |
@@ -268,6 +275,34 @@ M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d) flag the outline of a lone block on
 because they judge a whole die with its fill, so the report names them and counts every other
 rule in `gds_drc_violations` (own row flow_gds_drc).
 
+### Logic results
+
+| row | limit | figure | run |
+|---|---|---|---|
+| logic_bench | 0 failures | 0, 28 cases | logic bench, 10:42 UTC, 15.5 CPU-s |
+| logic_reset | 0 unknown output bits | 0 on the RTL and on the Yosys netlist, 30,259 samples each | the same run |
+| flow_drc | 0 routing violations | 0 | flow bench, 10:44 UTC, 92 CPU-s, 78 s wall on 2 cores |
+| flow_antenna | 0 | 0 | the same run |
+| flow_setup_slow | ≥ 0 ns | 11.111 ns | the same run |
+| flow_hold_slow | ≥ 0 ns | 0.274 ns | the same run |
+| flow_setup_fast | ≥ 0 ns | 11.629 ns | the same run |
+| flow_hold_fast | ≥ 0 ns | 0.115 ns | the same run |
+| flow_gds_drc (own) | 0 | 0 | the same run |
+
+Both runs were `signoff sim signoff/enarep.toml BENCH` on 2026-12-25, and neither is a CI run yet.
+The worst setup path at both corners runs from TM through the TRIM_OUT multiplexer to a pin,
+inside the 4 ns port budgets on either side. The worst hold path is the reset synchroniser's
+own flop-to-flop path. The routed block is 100.6 µm square and holds 83 cells with 1,450 µm² of
+cell area, fill aside.
+
+The planted fault settle_count, applied to a copy, failed 25 of the 28 cases with 416 failed
+checks (logic bench script, 10:43 UTC). A decision taken from the first synchroniser flop,
+tried the same way, failed the two strobed cases alone (104 checks). Outside the benches, the
+testbench passed on the Yosys netlist (10:44 UTC) and on the flow's routed netlist `6_final.v`
+(10:46 UTC), each with the parameter declaration added by hand, and the reset test found no
+unknown output bit on the routed netlist (10:46 UTC). All of these ran on the kit's zero-delay
+cell models.
+
 ## Building and checking
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest
@@ -308,7 +343,10 @@ make plots                               # doc/trim.png and doc/eye.png (install
 | spice | driver and macro levels |
 | benches | ngspice decks, one for each bench of the specification's rows |
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
-| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches |
+| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, and the report readers of the logic bench and the flow |
+| rtl | enarep_ctrl |
+| tb | logic testbench around the model, reset test, the logic bench's script and its model parameters |
+| flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |
 | layout | rx_core drawing script and the finger merge of its extraction |
 | tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |
