@@ -262,3 +262,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   block's outline. The flow's own metal fill (USE_FILL=1, 09:53 UTC) cleared only the two
   TopMetal rules, since Activ and GatPoly fill and the metal density belong to the whole die. The
   flow runs without fill, and the flow report counts every other rule and names these.
+- **The testbench took over 6 minutes on the model.** The first run of the testbench around the
+  real-number model (Icarus, 10:09 UTC, on trial parameters) took 378 CPU-s for 161 µs of
+  simulated time, because the model steps every 5 ps. The testbench now sets the model's step to
+  0.1 ns, which only the receiver's integration would notice under static data. The same cases
+  then took 21 s (10:15 UTC), and the logic bench 15.5 CPU-s in all (10:42 UTC).
