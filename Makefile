@@ -6,6 +6,7 @@ CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard sign
 CORNER ?= tt_3v3_27
 
 .PHONY: all build netlist gates stimuli layout extracted prbs powerup-slow plots datasheet dev crossings measure-test test clean
+.PHONY: model-fit model-prbs model-trim model-hyst model-records
 all: prbs
 
 build: netlist stimuli layout extracted gates
@@ -147,3 +148,40 @@ crossings: build
 	  signoff sim crossings/crossings.toml prbs trim --corner $$corner --at vcm=0.2,2.4 \
 	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
 	done
+
+# MODEL RECORDS
+# Records too long for CI, run on the real-number model. They read the parameter files that the
+# model bench wrote at each corner under MODEL_FITS, which make model-fit fills (five runs of
+# the model bench, about 2.5 CPU-minutes each). Each table lands in build/model/.
+MODEL_FITS ?= build/model/fit/spec/model
+
+model-fit: build
+	signoff sim signoff/enarep.toml model --out build/model/fit -j 2
+
+model-prbs model-trim model-hyst: model-%:
+	python3 -m model.records $* $(MODEL_FITS) --out build/model/$*.md
+
+model-records: model-prbs model-trim model-hyst
+
+# LOGIC
+# Icarus is on PATH in the machine image. A plain Debian host gets Debian's package.
+.PHONY: logic flow iverilog logic-params
+test: iverilog
+
+iverilog:
+	@command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+
+logic: iverilog
+	signoff sim signoff/enarep.toml logic --out build/signoff/logic
+
+flow:
+	signoff sim signoff/enarep.toml flow --out build/signoff/flow
+
+# MODEL PARAMETERS OF THE LOGIC TESTBENCH
+# One fit of the model bench at tt_3v3_27, copied into tb/ because benches share no results.
+LOGIC_FIT := build/model/logic_fit/spec/model/tt_3v3_27/params.txt
+
+logic-params: build
+	signoff sim signoff/enarep.toml model --corner tt_3v3_27 --out build/model/logic_fit -j 1
+	{ grep '^#' $(LOGIC_FIT); echo '# Copied into tb/ by make logic-params for the logic testbench.'; \
+	  grep -v '^#' $(LOGIC_FIT); } > tb/model_params_tt_3v3_27.txt

@@ -60,8 +60,8 @@ and the plots. `make datasheet` types its tables out from a run's values.
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core | met |
 | hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
 | model_tpd | ≤ 15 % | | | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | | | pending: no logic yet |
-| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | pending: no logic yet |
+| logic_bench, logic_reset | 0 | | | | | not yet in a CI run, see Control logic |
+| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | not yet in a CI run, see Control logic |
 | vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core | met |
 | vocm_code15 (own) | 1.14 to 1.26 V | 1.1953 V | ss_3v0_85 | 55 mV | extracted rx_core | met |
 | vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1483 V | ff_3v6_85, sample 5 | 8.3 mV | schematic | met |
@@ -163,10 +163,11 @@ temperature, reads it there, and reads codes 0, 8 and 15 for the step and the sp
 shows both temperatures. `measure/trim.py` writes the stimulus, repeats the search on the table
 and fails the run if the deck held another code.
 
-## Control logic (not built yet)
+## Control logic
 
-The control logic, enarep_ctrl in SystemVerilog on VDDL, will drive PD and TRIM itself. It adds the
-inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the outputs DONE and TRIM_OUT[3:0].
+enarep_ctrl (`rtl/enarep_ctrl.sv`) is SystemVerilog on VDDL and sits between the pins and the PD
+and TRIM level shifters. It adds the inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the
+outputs DONE and TRIM_OUT[3:0].
 
 | pin | direction | function |
 |---|---|---|
@@ -179,14 +180,133 @@ inputs CLK, RST_N, TM, CMP, TRIM_IN[3:0] and SLEEP, and the outputs DONE and TRI
 | DONE | output | the search has ended and TRIM_OUT holds its code |
 | TRIM_OUT[3:0] | output | the code that drives the DACs |
 
-In normal mode the logic passes TRIM_IN and SLEEP through. In tester mode it keeps the macro awake
-and runs the four-step search above, sampling CMP through a two-flop synchroniser after a settle
-count of CLK. It then holds the code and raises DONE. The tester reads TRIM_OUT after DONE, and the
-host stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
+In normal mode (TM low) TRIM_OUT follows TRIM_IN and PD follows SLEEP through gates alone, and
+DONE is low. In tester mode PD is held low and the logic runs the production search of the trim
+procedure above. It starts from code 1000, and each step sets its trial bit, waits the settle
+count, takes CMP through a two-flop synchroniser and clears the bit if CMP is 1. After the fourth
+step TRIM_OUT holds the code and DONE rises. The tester reads TRIM_OUT after DONE, and the host
+stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
 
-CLK is gated by TM ahead of the clock tree, so the flops do not toggle in normal mode and a host
-clock left running in sleep draws no dynamic current. The power-down row will count the logic's
-transistor-level current at ff_3v6_85 with CLK running.
+The flops run on CLK gated by TM in the kit's sg13g2_lgcp_1, so none of them sees an edge in
+normal mode, and a host clock left running in sleep draws no dynamic current. The same TM, with
+RST_N, clears every flop at once when either falls. Its release passes two flops of the gated
+clock, so a search never starts on a reset that ends close to an edge.
+
+| event | CLK rising edge | time at 50 MHz |
+|---|---|---|
+| search reset released | 2nd after TM rises, or RST_N rises with TM high | |
+| CMP taken into the first synchroniser flop (SETTLE_CYCLES) | 8th after the trial code | 160 ns after it |
+| next trial code, or the last decision | 10th after the trial code | 200 ns after it |
+| DONE rises | 42nd after TM rises | 820 to 840 ns after it |
+
+The driver settles in about 60 ns, so a trial code drives the outputs for 160 ns, less the
+level shifter's 5 ns, before CMP is taken. 120 ns are required, which leaves the tester's
+comparator 60 ns after the driver has settled.
+The first step has 20 to 40 ns more, since code 1000 is on TRIM_OUT from the moment TM rises.
+
+| register | bits | reset | function |
+|---|---|---|---|
+| reset_sync | 2 | 00 | release of the search reset |
+| cmp_sync | 2 | 00 | CMP synchroniser |
+| code | 4 | 1000 | trial and final code |
+| trial_bit | 2 | 3 | bit under trial |
+| count | 4 | 0 | CLK periods in the step |
+| finished | 1 | 0 | DONE in tester mode |
+
+RST_N low, or TM falling in the middle of a search, abandons it. TRIM_OUT returns to 1000 in
+reset and to TRIM_IN when TM falls, in both cases with no clock edge. A rising TM, or RST_N
+rising with TM high, starts a new search.
+
+### Logic testbench
+
+`tb/enarep_tb.sv` holds the model `enarep`, which contains enarep_ctrl, with the tester around it.
+CLK runs at 50 MHz, the inputs carry static data at 1.2 V common mode, and CMP is the tester's
+comparator on |VOD| of output A against 350 mV. Before each search the testbench reads |VOD|
+against code from the model in normal mode and runs its own MSB-first search on that table. The
+search in tester mode must then step through the same trial codes at exactly the edges of the
+timing table, raise DONE on the 42nd edge and keep PD low. Every output is checked 1 ns after
+every CLK edge.
+
+The model runs on the parameters of one fit of the model bench at tt_3v3_27, copied into
+`tb/model_params_tt_3v3_27.txt` by `make logic-params`, because benches share no results. The
+search figures do not hang on that fit, since the testbench takes |VOD| against code from the
+model itself. The testbench sets the model's time step to 0.1 ns (5 ps in the model) with a
+defparam, which cuts the run from about 6 minutes to 15 s. The inputs hold static data, so only
+the receiver's integration would see the step.
+
+| case | what it checks |
+|---|---|
+| trim_in_passthrough | TRIM_OUT equals TRIM_IN at once for codes 0 to 15 in normal mode |
+| sleep_normal_mode | PD follows SLEEP at once in normal mode |
+| search_code_0 to search_code_15 | IBIAS set so that 350 mV lies midway between the code and the next, and the table must predict that code. The search must end on it. |
+| strobed_code_5, strobed_code_10 | the comparator tells the truth only from the falling edge before each expected CMP sample to the falling edge after, so a search that samples at any other edge fails |
+| noisy_threshold_at_code_7, _12 | IBIAS set so that a code gives 350 mV, CMP toggling at random within 2 mV of it. The search must end with DONE on time, on a code that some choice of the noisy answers reaches. |
+| reset_mid_search | RST_N low after 25 edges returns TRIM_OUT to 1000 and DONE to 0 at once, and the search after release is exact |
+| tm_dropped_mid_search | TM low after 17 edges gives TRIM_IN at once and no DONE for 60 periods, and TM rising starts an exact search |
+| sleep_tester_mode | SLEEP high throughout a search leaves PD low, and PD follows SLEEP again when TM falls |
+| code_held_after_done | IBIAS cut by 30 % after DONE moves neither TRIM_OUT nor DONE |
+| reset_release_in_tester_mode | a search started by RST_N rising with TM high |
+| clock_gated_in_normal_mode | no edge on the gated clock while TM is low, and edges in tester mode |
+
+The reset test (`tb/reset_test.sv`) holds enarep_ctrl alone. Every input starts unknown, RST_N
+is asserted, and then each of the 128 combinations of TM, SLEEP, CMP and TRIM_IN is held through a
+reset and 1 µs after it, followed by 128 changes of level out of reset. Every output bit is
+sampled every 5 ns from the first reset on, and each unknown or floating bit counts. It runs on
+the RTL and on a gate netlist that `tb/logic.sh` maps with Yosys onto the kit's cells, both on the
+kit's Verilog cell models. Note that an RTL testbench must leave RST_N and TM unknown at time
+zero, since a reset that is low from the first instant has no falling edge for the flops' event
+controls.
+
+The `logic` bench runs `tb/logic.sh`, which compiles and runs both with Icarus (`iverilog
+-g2012`) and prints `failures` and `unknown_outputs` through `measure/logic_report.py`. A
+compile error, a simulator error or a log that stops early fails the bench. The planted fault
+`settle_count` (`tests/faults/settle_count.patch`) shortens every step by one CLK period.
+
+### Flow
+
+`flow/run.sh` runs the kit's stock ORFS flow once in `build/flow/run`, with `flow/config.mk` and
+`flow/constraint.sdc`. It then times the routed database with OpenSTA, one Liberty corner in a
+session, and runs the flow's KLayout DRC on the GDS. The flow repairs the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty of the kit together, with 0.1 ns of hold margin. The SDC gives a
+20 ns clock, 4 ns of input and output delay on every port against CLK, and a derate of 0.95
+early and 1.05 late on cells and nets. The clock tree has clusters of 8 and buffers every 100 µm,
+because the Liberty's fanout limit of 8 binds the tree too. Metal1 to Metal5 get tracks at 0.48 µm
+across and 0.42 µm up, the router a layer adjustment of 0.3, and the fill has no decap cells.
+
+`measure/flow_report.py` reads the router's final violation count, the antenna count of the
+router and of OpenSTA's check on the final database, the worst setup and hold slack at each
+corner, and the KLayout report. The kit's global density rules (AFil.g, GFil.g, M1.j/k to M5.j/k,
+M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d) flag the outline of a lone block on every layer,
+because they judge a whole die with its fill, so the report names them and counts every other
+rule in `gds_drc_violations` (own row flow_gds_drc).
+
+### Logic results
+
+| row | limit | figure | run |
+|---|---|---|---|
+| logic_bench | 0 failures | 0, 28 cases | logic bench, 10:42 UTC, 15.5 CPU-s |
+| logic_reset | 0 unknown output bits | 0 on the RTL and on the Yosys netlist, 30,259 samples each | the same run |
+| flow_drc | 0 routing violations | 0 | flow bench, 10:44 UTC, 92 CPU-s, 78 s wall on 2 cores |
+| flow_antenna | 0 | 0 | the same run |
+| flow_setup_slow | ≥ 0 ns | 11.111 ns | the same run |
+| flow_hold_slow | ≥ 0 ns | 0.274 ns | the same run |
+| flow_setup_fast | ≥ 0 ns | 11.629 ns | the same run |
+| flow_hold_fast | ≥ 0 ns | 0.115 ns | the same run |
+| flow_gds_drc (own) | 0 | 0 | the same run |
+
+Both runs were `signoff sim signoff/enarep.toml BENCH` on 2026-12-25, and neither is a CI run yet.
+The worst setup path at both corners runs from TM through the TRIM_OUT multiplexer to a pin,
+inside the 4 ns port budgets on either side. The worst hold path is the reset synchroniser's
+own flop-to-flop path. The routed block is 100.6 µm square and holds 83 cells with 1,450 µm² of
+cell area, fill aside.
+
+The planted fault settle_count, applied to a copy, failed 25 of the 28 cases with 416 failed
+checks (logic bench script, 10:43 UTC). A decision taken from the first synchroniser flop,
+tried the same way, failed the two strobed cases alone (104 checks). Outside the benches, the
+testbench passed on the Yosys netlist (10:44 UTC) and on the flow's routed netlist `6_final.v`
+(10:46 UTC), each with the parameter declaration added by hand, and the reset test found no
+unknown output bit on the routed netlist (10:46 UTC). All of these ran on the kit's zero-delay
+cell models.
 
 ## Building and checking
 
@@ -229,7 +349,10 @@ make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff a
 | spice | driver and macro levels |
 | benches | ngspice decks, one for each bench of the specification's rows |
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
-| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches |
+| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, and the report readers of the logic bench and the flow |
+| rtl | enarep_ctrl |
+| tb | logic testbench around the model, reset test, the logic bench's script and its model parameters |
+| flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |
 | layout | rx_core drawing script and the finger merge of its extraction |
 | tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |

@@ -292,3 +292,23 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   run at ss_3v0_m40 in order 0 stopped with "timestep too small" on the IBIAS node at t_pd, as
   SLEEP fell (powerup, 10:39 UTC). With trtol 1 it repeats PRBS7 with no error (222 CPU-s on a
   loaded machine, 10:45 UTC), and so it does with reltol 1e-4 (261 CPU-s). The deck takes trtol 1.
+
+## Logic
+
+- **The first search of a directed test ended unknown.** The first directed test of enarep_ctrl
+  in Icarus (09:48 UTC) drove RST_N and TM low from time zero. The flops' event controls start at
+  time zero as well, so the falling edge was missed, the reset synchroniser came up with an
+  unknown flop, and TRIM_OUT and DONE stayed unknown through the whole first search. Hardware
+  takes the reset as a level, so the RTL stayed as it was. The testbench and the reset test leave
+  every input unknown for the first nanosecond.
+- **The block's GDS breaks the kit's density rules.** The flow's KLayout DRC on the routed
+  enarep_ctrl (`make drc` of ORFS, 09:51 UTC) flagged 15 items, each a global density rule
+  (AFil.g, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d) drawn on the
+  block's outline. The flow's own metal fill (USE_FILL=1, 09:53 UTC) cleared only the two
+  TopMetal rules, since Activ and GatPoly fill and the metal density belong to the whole die. The
+  flow runs without fill, and the flow report counts every other rule and names these.
+- **The testbench took over 6 minutes on the model.** The first run of the testbench around the
+  real-number model (Icarus, 10:09 UTC, on trial parameters) took 378 CPU-s for 161 µs of
+  simulated time, because the model steps every 5 ps. The testbench now sets the model's step to
+  0.1 ns, which only the receiver's integration would notice under static data. The same cases
+  then took 21 s (10:15 UTC), and the logic bench 15.5 CPU-s in all (10:42 UTC).
