@@ -41,9 +41,9 @@ cload_bn obn 0 10p
 * Every node starts at 0 V with both supplies off (uic), since an operating point with the host
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
 * maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster. With
-* the logic's output cells in front of ls_pd, the wake at t_pd stopped at ss_3v0_m40 on the IBIAS
-* node unless trtol is 1.
-.options method=gear klu trtol=1
+* the logic's output cells in front of ls_pd, the wake at t_pd stops on the IBIAS node unless
+* every node has 100 GOhm to ground, as in the wake bench.
+.options method=gear klu rshunt=1e11
 .csparam t_stop={prbs_t0+254/rate+5n}
 .csparam t_step={t_max}
 

@@ -16,8 +16,9 @@ vhigh high 0 {vddl}
 rsrc_p prbs_p inp 50
 rsrc_n prbs_n inn 50
 
-* Awake, trim code 8.
-xdut vdd vddl 0 inp inn oap oan obp obn ibias low high low low low enarep
+* Normal mode, awake, trim code 8.
+xdut vdd vddl 0 inp inn oap oan obp obn ibias low high low low low high low low low
++ done trim_out3 trim_out2 trim_out1 trim_out0 enarep_normal
 
 * LOADS
 rload_a oap oan 100

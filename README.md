@@ -124,14 +124,27 @@ These do not fail a row today, and each is described with its cause in doc/failu
 | INP, INN | input | VCM 0.2 to 2.4 V, \|VID\| at least 100 mV | gates only, no on-chip termination |
 | OAP, OAN, OBP, OBN | output | \|VOD\| 300 to 400 mV into 100 Ω, VOCM 1.2 V ± 60 mV | high impedance in sleep |
 | IBIAS | input | 20 µA into the pin | shunted to VSS in sleep |
-| PD | input | VDDL logic | 1 = sleep; the macro also sleeps whenever VDDL is absent |
-| TRIM[3:0] | input | VDDL logic | driver current code, 8 is mid-scale |
+| CLK, RST_N, TM, CMP | input | VDDL logic | tester clock, reset, tester mode and compare bit of the control logic |
+| SLEEP | input | VDDL logic | 1 = sleep in normal mode; the macro also sleeps whenever VDDL is absent |
+| TRIM_IN[3:0] | input | VDDL logic | driver current code in normal mode, 8 is mid-scale |
+| DONE, TRIM_OUT[3:0] | output | VDDL logic | end of the trim search and the code on the DACs |
 
 ## Cells
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`.
 The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) and `spice/enarep.sp`
-(the macro).
+(the macro). The control logic enters as the kit's standard cells: `make build` maps
+`rtl/enarep_ctrl.sv` with Yosys (`spice/enarep_ctrl_synth.tcl`, typical 1.2 V Liberty, tie cells
+for constants) and `spice/gates_to_spice.py` types the gate netlist out as SPICE of the kit's
+cells, 56 cells and 772 transistors.
+
+`spice/enarep.sp` holds two versions of the macro. `enarep` has the whole gate netlist and is
+used where the logic acts: the trim search in tester mode, the power-down current with CLK
+running, and the loss of VDDL. In normal mode TM low holds every flop in reset, so `enarep_normal`
+keeps only the seven output cells between the pins and the shifters, with one tie cell at the
+flops' reset level (`gates_to_spice.py --normal-mode`). The prbs, wake, powerup and dyncm benches
+and the model's whole-chain run use it, since the whole netlist would nearly treble their run
+time.
 
 | cell | contents |
 |---|---|
@@ -143,25 +156,29 @@ The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) an
 | drv_predrv | gate drives of the four bridge switches, every switch off in sleep |
 | drv_core | H-bridge, cascoded top PMOS and bottom NMOS trim DACs from one reference, CMFB sink, rppd sense legs with MIM capacitors |
 | cmfb_amp | error amplifier between the sense midpoint and vref, driving the CMFB sink |
+| enarep_ctrl | control logic on VDDL, the kit's standard cells from `rtl/enarep_ctrl.sv` |
 
 The trim DAC adds equal units, so |VOD| = I_u·(19 + code)·(100 Ω ∥ 20 kΩ) with I_u about 130 µA.
 Code 8 gives about 350 mV and the code range covers 350 mV ± 25 %.
 
 ## Trim procedure
 
-TRIM[3:0] is a plain input today. The production trim runs on the tester:
+The production trim runs on the tester, with the search in enarep_ctrl:
 
-1. Hold the macro awake with static data and code 1000.
-2. For each bit from the MSB down, set the bit, let the output settle, compare the mean |VOD| of
-   output A with 350 mV, and clear the bit if |VOD| is above it.
-3. After the fourth step the code is final. The host stores it and drives it on TRIM[3:0].
+1. Hold the macro in tester mode (TM high) with static data in state 1 and CLK at 50 MHz. The
+   logic keeps the macro awake and starts from code 1000.
+2. Drive CMP high while |VOD| of output A is above 350 mV. For each bit from the MSB down the
+   logic sets the bit, waits, samples CMP and clears the bit if CMP is high.
+3. After DONE rises, read TRIM_OUT[3:0]. The host stores the code and drives it on TRIM_IN[3:0]
+   before TM falls.
 
 The trim bench does what production does, in one deck. At 3.3 V, VDDL 1.2 V and 27 C on the
-corner's process it steps the code table with both data states at each code and runs this search
-in the deck's control block. It then holds the found code at the corner's own supplies and
-temperature, reads it there, and reads codes 0, 8 and 15 for the step and the spans. The run log
-shows both temperatures. `measure/trim.py` writes the stimulus, repeats the search on the table
-and fails the run if the deck held another code.
+corner's process, the logic's gate netlist runs the search in tester mode, with CMP from a
+comparator in the bench. The deck reads the code on TRIM_OUT after DONE, holds it on TRIM_IN in
+normal mode at the corner's own supplies and temperature, reads it there, and then reads codes 0,
+8 and 15 for the step and the spans. The run log shows both temperatures. `measure/trim.py`
+writes the stimulus, rebuilds each of the logic's four steps from TRIM_OUT and |VOD|, and fails
+the run if a step went against its |VOD| by more than 2 mV or the deck held another code.
 
 ## Control logic
 

@@ -290,8 +290,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   wake-up as in CI (10:31 UTC). A 10 GOhm shunt instead of 100 GOhm also converged (141.96 ns).
 - **The powerup bench stopped at the wake.** With the logic's output cells in front of ls_pd, the
   run at ss_3v0_m40 in order 0 stopped with "timestep too small" on the IBIAS node at t_pd, as
-  SLEEP fell (powerup, 10:39 UTC). With trtol 1 it repeats PRBS7 with no error (222 CPU-s on a
-  loaded machine, 10:45 UTC), and so it does with reltol 1e-4 (261 CPU-s). The deck takes trtol 1.
+  SLEEP fell (powerup, 10:39 UTC). trtol 1 mended that run (10:45 UTC) but not tt_3v3_27, where
+  both orders stopped the same way (10:48 UTC), as they did with reltol 1e-4 or 1 pF on IBIAS.
+  The same deck with the logic replaced by wires passed, so the cells' sharp edge on ls_pd's
+  input sets it off. With 100 GOhm from every node to ground (rshunt), as in the wake and trim
+  benches, the tt run repeats PRBS7 with no error (132 CPU-s, 10:52 UTC).
 
 ## Logic
 
