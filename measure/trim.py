@@ -20,7 +20,7 @@ TARGET_MV = 350.0
 KEYS = (("a", 1), ("a", 0), ("b", 1), ("b", 0))
 
 # Search in tester mode through the logic
-SEARCH_STOP = 0.86e-6  # s of tester mode: the reset is released at 5 ns and DONE rises near 831 ns
+SEARCH_STOP = 0.70e-6  # s of tester mode: the reset is released at 5 ns and DONE rises near 671 ns
 CLOCK_PERIOD = 20e-9   # s, 50 MHz
 DECISION_LEAD = 2 * CLOCK_PERIOD  # the CMP that decides a step is taken this long before the code moves
 LOGIC_HIGH = 0.6       # V, half of VDDL

@@ -288,7 +288,7 @@ endmodule
 
 
 module enarep #(
-  parameter int SETTLE_CYCLES = 8
+  parameter int SETTLE_CYCLES = 6
 ) (
   input  real        inp,
   input  real        inn,

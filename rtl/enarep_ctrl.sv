@@ -1,6 +1,6 @@
 // Trim search and mode control of the enarep drivers.
 `timescale 1ns / 1ps
-module enarep_ctrl #(parameter int SETTLE_CYCLES = 8) (
+module enarep_ctrl #(parameter int SETTLE_CYCLES = 6) (
   input  logic       clk,       // tester clock, 50 MHz
   input  logic       rst_n,     // asynchronous reset, active low
   input  logic       tm,        // tester mode

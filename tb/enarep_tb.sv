@@ -8,7 +8,7 @@ module enarep_tb;
   // The schedule is counted in CLK rising edges from the moment TM rises, or RST_N is released with
   // TM high. The reset synchroniser takes two edges, every step takes the settle count and two
   // synchroniser edges, and CMP is taken at the settle count.
-  localparam int  SETTLE      = 8;
+  localparam int  SETTLE      = 6;
   localparam int  STEP        = SETTLE + 2;
   localparam int  START_EDGE  = 2;
   localparam int  DONE_EDGE   = START_EDGE + 4 * STEP;

@@ -212,13 +212,14 @@ clock, so a search never starts on a reset that ends close to an edge.
 | event | CLK rising edge | time at 50 MHz |
 |---|---|---|
 | search reset released | 2nd after TM rises, or RST_N rises with TM high | |
-| CMP taken into the first synchroniser flop (SETTLE_CYCLES) | 8th after the trial code | 160 ns after it |
-| next trial code, or the last decision | 10th after the trial code | 200 ns after it |
-| DONE rises | 42nd after TM rises | 820 to 840 ns after it |
+| CMP taken into the first synchroniser flop (SETTLE_CYCLES) | 6th after the trial code | 120 ns after it |
+| next trial code, or the last decision | 8th after the trial code | 160 ns after it |
+| DONE rises | 34th after TM rises | 660 to 680 ns after it |
 
-The driver settles in about 60 ns, so a trial code drives the outputs for 160 ns, less the
-level shifter's 5 ns, before CMP is taken. 120 ns are required, which leaves the tester's
-comparator 60 ns after the driver has settled.
+The driver settles in about 60 ns, so a trial code drives the outputs for 120 ns, less the
+level shifter's 5 ns, before CMP is taken, which leaves the tester's comparator about 55 ns
+after the driver has settled. The settle count is six rather than eight because every clock
+edge of the search costs the transistor-level trim bench about 1.6 CPU-s.
 The first step has 20 to 40 ns more, since code 1000 is on TRIM_OUT from the moment TM rises.
 
 | register | bits | reset | function |
@@ -227,7 +228,7 @@ The first step has 20 to 40 ns more, since code 1000 is on TRIM_OUT from the mom
 | cmp_sync | 2 | 00 | CMP synchroniser |
 | code | 4 | 1000 | trial and final code |
 | trial_bit | 2 | 3 | bit under trial |
-| count | 4 | 0 | CLK periods in the step |
+| count | 3 | 0 | CLK periods in the step |
 | finished | 1 | 0 | DONE in tester mode |
 
 RST_N low, or TM falling in the middle of a search, abandons it. TRIM_OUT returns to 1000 in
@@ -241,7 +242,7 @@ CLK runs at 50 MHz, the inputs carry static data at 1.2 V common mode, and CMP i
 comparator on |VOD| of output A against 350 mV. Before each search the testbench reads |VOD|
 against code from the model in normal mode and runs its own MSB-first search on that table. The
 search in tester mode must then step through the same trial codes at exactly the edges of the
-timing table, raise DONE on the 42nd edge and keep PD low. Every output is checked 1 ns after
+timing table, raise DONE on the 34th edge and keep PD low. Every output is checked 1 ns after
 every CLK edge.
 
 The model runs on the parameters of one fit of the model bench at tt_3v3_27, copied into

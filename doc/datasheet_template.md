@@ -130,7 +130,7 @@ drives CMP. The procedure is:
 2. Release RST_N and raise TM with CLK running at 50 MHz. The macro wakes, and the search starts
    from code 1000.
 3. Drive CMP high while \|VOD\| of output A is above 350 mV. At each of four steps, MSB first, the
-   logic sets the trial bit, waits eight periods of CLK (SETTLE_CYCLES), samples CMP through a
+   logic sets the trial bit, waits six periods of CLK (SETTLE_CYCLES), samples CMP through a
    two-flop synchroniser and clears the bit if CMP was high.
 4. When DONE rises, read TRIM_OUT[3:0]. The host stores that code and drives it on
    TRIM_IN[3:0] before TM falls, since normal mode passes TRIM_IN to the DACs.
