@@ -56,7 +56,8 @@ def failures(log):
 class Runner:
     """Runs decks of benches/model in one folder and keeps the CPU time of each."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, decks=DECKS):
+        self.decks = pathlib.Path(decks)
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(header)
         self.netlist = pathlib.Path(netlist)
@@ -69,7 +70,10 @@ class Runner:
 
     def run(self, deck, tag=None, **params):
         tag = tag or deck
-        text = compose((DECKS / f"{deck}.sp").read_text(), self.header, self.netlist, params)
+        try:
+            text = compose((self.decks / f"{deck}.sp").read_text(), self.header, self.netlist, params)
+        except OSError as error:
+            raise SimulationError(f"cannot read deck {deck}: {error}")
         run_folder = self.folder / tag
         run_folder.mkdir(exist_ok=True)
         (run_folder / ".spiceinit").write_text(spiceinit())

@@ -247,3 +247,42 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   "timestep too small" in cmref's Q1 at 1.78 ms with VDD first, while VDDL ramped. The 10 us ramps
   passed in both orders (07:33 UTC), and so do the 1 us ramps of CI. This is open and listed with
   the crossings.
+
+## Model
+
+- **A DC sweep over the trim codes was slow and failed.** The first code deck of the fit swept the
+  code in one `dc` analysis with the trim lines as functions of the swept source. The code steps
+  needed gmin stepping, source stepping failed seven times, two sweeps aborted, and the run took 114
+  CPU-s (benches/model/drv_codes.sp, ss_3v0_m40, 10:05 UTC). Each point is now an operating point of
+  its own, and only codes 0, 8 and 15 at 20 µA and codes 0 and 15 at 15 and 25 µA are run, in 4 to 8
+  CPU-s. Codes 0, 4, 8, 12 and 15 lay on a line within 0.1 mV in the run of 10:06 UTC, so three
+  codes fit it.
+- **Vectors of the code deck vanished after each operating point.** Each `op` opens a new plot, so
+  the supply voltage and the loop index kept as vectors were gone at the second point and every
+  point read the first code (the same deck at ss_3v0_m40, 10:03 and 10:06 UTC). They are now string
+  variables.
+- **The receiver's sleep current read 20 µA.** The trip-point deck's ideal 20 µA source kept sinking
+  current from IREF after PD_H rose (benches/model/rx_trip.sp, ss_3v0_m40, 10:02 UTC). The source
+  now stops with the sleep step, as the bias block's sinks do, and rx_core draws 0.05 µA.
+- **The driver's time constant read 6 % low.** The first fit took the level at the next input edge
+  as the final level, but 2.5 ns is only 4.4 time constants, and a synthetic record with a 0.5 ns
+  constant gave 0.471 ns (tests/test_model_driver.py). The fit now solves for the constant from the
+  zero crossing, the 80 % point and the level at the next edge.
+- **The model ran slowly in Icarus.** One 5 ps step cost about 10 µs, so a 10 µs record took 29
+  CPU-s (ss_3v0_m40 parameters, 10:20 UTC). The model now keeps every per-step quantity in static
+  variables, and the testbench crosses flat stretches of its input table in one wait. A 10 µs record
+  takes 18 CPU-s (10:23 UTC). The records run with 10 ps steps, which moved no delay of the model
+  bench's stretch at ss_3v0_m40 by more than 1 ps.
+- **Two planted faults broke the fit before the one kept.** The base group of the top DAC with its
+  width digits swapped (380.75 µm for 308.75 µm) saturated the CMFB loop, VOCM sat at 1.32 V, and
+  the fit's wake run never found a valid output (model bench on a patched copy, ss_3v0_m40, 10:31
+  UTC). The DAC reference drawn twice as wide halved |VOD|, the wake run again ended invalid and the
+  trim bench found no operating point in cmref's PNP (runs started 10:32 UTC). The fault kept copies
+  the code-4 unit onto the code-2 unit. On a patched copy the trim bench gave trim_lsb 14.23 mV
+  against 14 mV and the fit's vod_unit_mv rose from 12.91 to 14.46 mV (ss_3v0_m40, runs started
+  10:34 UTC).
+- **The whole-chain run stopped in cmref's PNP under the kept fault.** With the copied DAC unit, the
+  model bench's chain run at vcm 2.4 found no operating point ("timestep too small" in xcmref.xq1,
+  ss_3v0_m40, 10:36 UTC), as the prbs bench does at the crossings. Without KLU, or at reltol 1e-4,
+  the same deck ran. The chain deck keeps the prbs bench's options, so it fails where that bench
+  fails, and the case stays under cmref_convergence in the pending list.
