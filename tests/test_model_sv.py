@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 
 import pytest
 
@@ -147,3 +148,21 @@ def test_parameter_file_round_trip_and_garbled_line(tmp_path):
         handle.write("wake_ns 100\n")
     with pytest.raises(simulate.ModelError):
         simulate.read_parameters(tmp_path / "params.txt")
+
+
+def test_wrapper_follows_the_fixed_ports(tmp_path):
+    cases = simulate.ROOT / "tests" / "cases"
+    simulate.write_parameters(tmp_path / "params.txt", parameters(), [])
+    binary = tmp_path / "wrapper.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "enarep_wrapper_tb", "-o", str(binary),
+                            str(simulate.ROOT / "model" / "enarep.sv"), str(cases / "enarep_ctrl_stub.sv"),
+                            str(cases / "enarep_wrapper_tb.sv")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+enarep_params={tmp_path / 'params.txt'}"],
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    printed = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
+    assert float(printed["vod_a"]) == pytest.approx(0.0129 * 27, abs=1e-4)
+    assert float(printed["vod_b"]) == pytest.approx(0.0129 * 27, abs=1e-4)
+    assert printed["trim_out"] == "8"
+    assert float(printed["idd_sleep"]) == pytest.approx(0.05e-6, rel=1e-3)
