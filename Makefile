@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard sign
 CORNER ?= tt_3v3_27
 
 .PHONY: all build netlist stimuli layout extracted prbs powerup-slow plots dev crossings measure-test test clean
-.PHONY: model-fit model-prbs model-trim model-hyst model-records
+.PHONY: model-fit model-params model-prbs model-trim model-hyst model-records
 all: prbs
 
 build: netlist stimuli layout extracted
@@ -120,6 +120,10 @@ MODEL_FITS ?= build/model/fit/spec/model
 
 model-fit: build
 	signoff sim signoff/enarep.toml model --out build/model/fit -j 2
+
+# The fit at tt_3v3_27 is kept in model/params for the logic testbench.
+model-params:
+	cp $(MODEL_FITS)/tt_3v3_27/params.txt model/params/tt_3v3_27.txt
 
 model-prbs model-trim model-hyst: model-%:
 	python3 -m model.records $* $(MODEL_FITS) --out build/model/$*.md

@@ -55,7 +55,7 @@ its distance to the limit. What is not built yet, and the open cmref convergence
 | ipd: power-down current | ≤ 2 µA | 0.038 µA | ff_3v6_85 | 1.96 µA | extracted rx_core | met |
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core | met |
 | hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
-| model_tpd | ≤ 15 % | | | | | pending: no model yet |
+| model_tpd | ≤ 15 % | | | | | not in that run, see Real-number model |
 | logic_bench, logic_reset | 0 | | | | | pending: no logic yet |
 | flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | pending: no logic yet |
 | vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core | met |
@@ -183,6 +183,34 @@ CLK is gated by TM ahead of the clock tree, so the flops do not toggle in normal
 clock left running in sleep draws no dynamic current. The power-down row will count the logic's
 transistor-level current at ff_3v6_85 with CLK running.
 
+## Real-number model
+
+`model/enarep.sv` holds two modules. enarep_analog is the macro without its logic: real pins in
+volts and amperes, PD and TRIM[3:0], and the supply current as an output. enarep wraps it with
+enarep_ctrl and has the pins of the transistor macro with its logic. The model is written for Icarus
+(`iverilog -g2012`) and reads its parameters from the file named by `+enarep_params=FILE`.
+
+It holds the receiver's delay against common mode and input amplitude, its trip points, |VOD|
+against code and bias current (|VOD| = I_u·(19 + code)·R, with the unit and the 19 fitted), VOCM,
+the output time constant, the wake time after PD falls and the supply current awake and asleep. The
+equations, the fitted values and the records run on the model are in doc/model.md.
+
+The model bench fits it at a corner in one run. It simulates rx_core alone at five common modes and
+two amplitudes, one driver with bias and cmref at codes 0, 8 and 15 and at three bias currents, and
+the driver path from sleep through wake-up, all through the corner's header. It writes `params.txt`
+in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
+1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
+run of its own. model_tpd holds the worst error to 15 %. One run takes 134 CPU-s at ss_3v0_m40, the
+slowest corner. `model/params/tt_3v3_27.txt` is the fit at tt_3v3_27, kept for the logic testbench.
+The model bench needs Icarus (iverilog and vvp) on the PATH.
+
+```
+signoff sim signoff/enarep.toml model --corner tt_3v3_27   # one fit and comparison
+make model-fit                                             # all five corners into build/model/fit
+make model-params                                          # copies the fit at tt_3v3_27 into model/params
+make model-records                                         # PRBS15, trim and hysteresis records on those fits
+```
+
 ## Building and checking
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest
@@ -225,7 +253,9 @@ make plots                               # doc/trim.png and doc/eye.png (install
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
 | measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches |
 | layout | rx_core drawing script and the finger merge of its extraction |
-| tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
+| model | real-number model, its testbench, fit and records, and the fit at tt_3v3_27 |
+| benches/model | block and whole-chain decks of the model bench |
+| tests | tests of `measure`, of the model and its fit, and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |
 | crossings | configuration of the crossing corners |
-| doc | design review, failures, crossings |
+| doc | design review, failures, crossings, real-number model |
