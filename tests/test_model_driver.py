@@ -101,3 +101,39 @@ def test_edges_of_a_dead_output_fail():
     record["vod"] = [0.35] * len(record["vod"])
     with pytest.raises(driver.FitError):
         driver.fit_edges(record)
+
+
+def wake_record(settle_ns=40.0, pd_fall=20 * NS, stop=300 * NS, step=50e-12):
+    """Sleep until pd_fall, then VOCM rising as 1.2 (1 - exp(-t / settle_ns)) and a 200 MHz clock."""
+    columns = {name: [] for name in ("time", "pd", "vin", "vod", "vocm", "idd", "idrv")}
+    for index in range(int(stop / step) + 1):
+        now = index * step
+        awake = now > pd_fall
+        high = (int((now - 1 * NS) / (2.5 * NS)) % 2 == 0) if now > 1 * NS else False
+        columns["time"].append(now)
+        columns["pd"].append(0.0 if awake else 1.2)
+        columns["vin"].append(3.0 if high else -3.0)
+        level = 0.35 if awake else 0.0
+        lagged = (int((now - 1.7 * NS) / (2.5 * NS)) % 2 == 0) if now > 1.7 * NS else False
+        columns["vod"].append(level if lagged else -level)
+        columns["vocm"].append(1.2 * (1 - math.exp(-(now - pd_fall) / (settle_ns * NS))) if awake else 0.0)
+        columns["idd"].append(5e-3 if awake else 2e-8)
+        columns["idrv"].append(4e-3 if awake else 1e-8)
+    return columns
+
+
+CODES = {"code8_idd_ma": 4.5, "code8_idrv_ma": 3.8, "code8_irx_line_ma": 0.02}
+
+
+def test_wake_and_currents_known_answer():
+    fit = driver.wake_and_currents(wake_record(), CODES, 2.5, 0.3, 0.05, 400e6)
+    # VOCM enters 1.14 V at 40 ns ln 20 = 119.8 ns, and validity is read at bit centres 2.5 ns apart
+    assert 119.8 <= fit["wake_ns"] <= 119.8 + 2.5 + 1.8
+    assert fit["ipd_ua"] == pytest.approx(0.02 + 0.01 + 0.05, rel=1e-6)
+    assert fit["edge_charge_pc"] == pytest.approx((0.5 + 0.2) / 0.4 + 0.3, rel=1e-6)
+    assert fit["idd_fixed_ma"] == pytest.approx(4.5 - 3.8 - 0.02 + 2.5, rel=1e-9)
+
+
+def test_wake_that_never_settles_fails():
+    with pytest.raises(driver.FitError):
+        driver.wake_and_currents(wake_record(settle_ns=400.0), CODES, 2.5, 0.3, 0.05, 400e6)
