@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard sign
 CORNER ?= tt_3v3_27
 
 .PHONY: all build netlist gates stimuli layout extracted prbs powerup-slow plots datasheet dev crossings measure-test test clean
-.PHONY: model-fit model-prbs model-trim model-hyst model-records
+.PHONY: model-fit model-params model-prbs model-trim model-hyst model-records
 all: prbs
 
 build: netlist stimuli layout extracted gates
@@ -158,6 +158,10 @@ MODEL_FITS ?= build/model/fit/spec/model
 model-fit: build
 	signoff sim signoff/enarep.toml model --out build/model/fit -j 2
 
+# The fit at tt_3v3_27 is kept in model/params for the logic testbench.
+model-params:
+	cp $(MODEL_FITS)/tt_3v3_27/params.txt model/params/tt_3v3_27.txt
+
 model-prbs model-trim model-hyst: model-%:
 	python3 -m model.records $* $(MODEL_FITS) --out build/model/$*.md
 
@@ -165,7 +169,7 @@ model-records: model-prbs model-trim model-hyst
 
 # LOGIC
 # Icarus is on PATH in the machine image. A plain Debian host gets Debian's package.
-.PHONY: logic flow iverilog logic-params
+.PHONY: logic flow iverilog
 test: iverilog
 
 iverilog:
@@ -176,12 +180,3 @@ logic: iverilog
 
 flow:
 	signoff sim signoff/enarep.toml flow --out build/signoff/flow
-
-# MODEL PARAMETERS OF THE LOGIC TESTBENCH
-# One fit of the model bench at tt_3v3_27, copied into tb/ because benches share no results.
-LOGIC_FIT := build/model/logic_fit/spec/model/tt_3v3_27/params.txt
-
-logic-params: build
-	signoff sim signoff/enarep.toml model --corner tt_3v3_27 --out build/model/logic_fit -j 1
-	{ grep '^#' $(LOGIC_FIT); echo '# Copied into tb/ by make logic-params for the logic testbench.'; \
-	  grep -v '^#' $(LOGIC_FIT); } > tb/model_params_tt_3v3_27.txt

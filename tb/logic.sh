@@ -5,7 +5,7 @@ work=$(realpath -m "${SIGNOFF_DIR:-$root/build/logic}")
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 cell_models=("$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v")
 liberty=$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-model_params=tb/model_params_tt_3v3_27.txt
+model_params=model/params/tt_3v3_27.txt
 export TMPDIR=/tmp
 mkdir -p "$work"
 cd "$root"

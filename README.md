@@ -245,8 +245,8 @@ search in tester mode must then step through the same trial codes at exactly the
 timing table, raise DONE on the 34th edge and keep PD low. Every output is checked 1 ns after
 every CLK edge.
 
-The model runs on the parameters of one fit of the model bench at tt_3v3_27, copied into
-`tb/model_params_tt_3v3_27.txt` by `make logic-params`, because benches share no results. The
+The model runs on the parameters of one fit of the model bench at tt_3v3_27, kept in
+`model/params/tt_3v3_27.txt` (`make model-fit model-params`), because benches share no results. The
 search figures do not hang on that fit, since the testbench takes |VOD| against code from the
 model itself. The testbench sets the model's time step to 0.1 ns (5 ps in the model) with a
 defparam, which cuts the run from about 6 minutes to 15 s. The inputs hold static data, so only
@@ -326,6 +326,34 @@ testbench passed on the Yosys netlist (10:44 UTC) and on the flow's routed netli
 unknown output bit on the routed netlist (10:46 UTC). All of these ran on the kit's zero-delay
 cell models.
 
+## Real-number model
+
+`model/enarep.sv` holds two modules. enarep_analog is the macro without its logic: real pins in
+volts and amperes, PD and TRIM[3:0], and the supply current as an output. enarep wraps it with
+enarep_ctrl and has the pins of the transistor macro with its logic. The model is written for Icarus
+(`iverilog -g2012`) and reads its parameters from the file named by `+enarep_params=FILE`.
+
+It holds the receiver's delay against common mode and input amplitude, its trip points, |VOD|
+against code and bias current (|VOD| = I_u·(19 + code)·R, with the unit and the 19 fitted), VOCM,
+the output time constant, the wake time after PD falls and the supply current awake and asleep. The
+equations, the fitted values and the records run on the model are in doc/model.md.
+
+The model bench fits it at a corner in one run. It simulates rx_core alone at five common modes and
+two amplitudes, one driver with bias and cmref at codes 0, 8 and 15 and at three bias currents, and
+the driver path from sleep through wake-up, all through the corner's header. It writes `params.txt`
+in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
+1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
+run of its own. model_tpd holds the worst error to 15 %. One run takes 134 CPU-s at ss_3v0_m40, the
+slowest corner. `model/params/tt_3v3_27.txt` is the fit at tt_3v3_27, kept for the logic testbench.
+The model bench needs Icarus (iverilog and vvp) on the PATH.
+
+```
+signoff sim signoff/enarep.toml model --corner tt_3v3_27   # one fit and comparison
+make model-fit                                             # all five corners into build/model/fit
+make model-params                                          # copies the fit at tt_3v3_27 into model/params
+make model-records                                         # PRBS15, trim and hysteresis records on those fits
+```
+
 ## Building and checking
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest
@@ -372,7 +400,9 @@ make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff a
 | tb | logic testbench around the model, reset test, the logic bench's script and its model parameters |
 | flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |
 | layout | rx_core drawing script and the finger merge of its extraction |
-| tests | tests of `measure` and of the finger merge, with their inputs in tests/cases |
+| model | real-number model, its testbench, fit and records, and the fit at tt_3v3_27 |
+| benches/model | block and whole-chain decks of the model bench |
+| tests | tests of `measure`, of the model and its fit, and of the finger merge, with their inputs in tests/cases |
 | signoff | configuration, the locked limits, the pending list |
 | crossings | configuration of the crossing corners |
-| doc | design review, failures, crossings |
+| doc | design review, failures, crossings, real-number model |
