@@ -34,8 +34,10 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures.
-.options method=gear klu
+* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures. With the
+* logic's output cells in the macro, the operating point at ss_3v0_m40 and vcm 0.2 stops in
+* cmref's PNP unless every node has 100 GOhm to ground, as in the wake bench.
+.options method=gear klu rshunt=1e11
 .tran 100p {prbs_t0+254/rate+5n} 0 100p
 .csparam t_second={prbs_t0+127/rate}
 .csparam t_end={prbs_t0+254/rate}

@@ -67,7 +67,6 @@ alterparam vsup=3.3
 alterparam vlog=1.2
 reset
 option temp=27
-option reltol=2e-3
 tran 1n $&search_stop
 let voa = v(oap) - v(oan)
 let cma = (v(oap) + v(oan)) / 2
@@ -108,7 +107,6 @@ alterparam hold1=$held1
 alterparam hold0=$held0
 reset
 option temp=$temp_corner
-option reltol=1e-3
 tran 1n $&trim_corner_stop
 let voa = v(oap) - v(oan)
 let cma = (v(oap) + v(oan)) / 2

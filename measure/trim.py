@@ -9,9 +9,10 @@ from measure.waveform import WaveformError, mean_between, read_table
 
 CODES = 16
 CORNER_CODES = (0, 8, 15)  # read at the corner after the held code
-SETTLE_WINDOWS = 1  # windows each code settles at the corner before the one that is read
 START = 20e-9       # s before the first window
-WINDOW = 120e-9     # s per code: data 1 in the first half, data 0 in the second
+STATE1 = 100e-9     # s of data 1 at the start of each window, where a new code settles
+STATE0 = 60e-9      # s of data 0 at the end of each window
+WINDOW = STATE1 + STATE0
 AVERAGE = 20e-9     # s averaged near the end of each half
 GUARD = 2e-9        # s left out before the data edge that ends the half
 EDGE_LOGIC = 1e-9
@@ -29,9 +30,9 @@ MARGIN_MV = 2.0        # levels this close to the target may be decided either w
 
 
 def half_end(window, state):
-    """End of the half of a window in data state 1 (first half) or 0 (second half)."""
+    """End of the part of a window in data state 1 (the first) or 0 (the second)."""
     begin = START + window * WINDOW
-    return begin + (WINDOW / 2 if state else WINDOW)
+    return begin + (STATE1 if state else WINDOW)
 
 
 def step_points(levels, edge):
@@ -45,19 +46,15 @@ def step_points(levels, edge):
 
 
 def corner_windows():
-    """Windows of the corner's record that are read: the held code's, then those of CORNER_CODES.
-
-    The record starts from an operating point at the held code, so only the other codes get
-    settling windows.
-    """
-    return [0] + [1 + (1 + SETTLE_WINDOWS) * index + SETTLE_WINDOWS for index in range(len(CORNER_CODES))]
+    """Windows of the corner's record: the held code's, then one for each of CORNER_CODES."""
+    return list(range(1 + len(CORNER_CODES)))
 
 
 def trim_level(bit, window):
-    """TRIM_IN in the corner's record: the held code, then CORNER_CODES, each for 1 + SETTLE_WINDOWS windows."""
+    """TRIM_IN in the corner's record: the held code, then CORNER_CODES, a window each."""
     if window == 0:
         return f"{{hold{bit}*vlog}}"
-    return "{vlog}" if CORNER_CODES[(window - 1) // (1 + SETTLE_WINDOWS)] >> bit & 1 else "0"
+    return "{vlog}" if CORNER_CODES[window - 1] >> bit & 1 else "0"
 
 
 def source_lines():
@@ -79,7 +76,7 @@ def source_lines():
             begin = START + window * WINDOW
             if window:
                 levels.append((begin, high))
-            levels.append((begin + WINDOW / 2, low))
+            levels.append((begin + STATE1, low))
         lines.append(f"vdata_{name} data_{name} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
         lines.append("+ )")
@@ -104,7 +101,7 @@ def sweep_lines():
             begin = START + window * WINDOW
             if window:
                 levels.append((begin, high))
-            levels.append((begin + WINDOW / 2, low))
+            levels.append((begin + STATE1, low))
         lines.append(f"vdata_{name} data_{name} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
         lines.append("+ )")

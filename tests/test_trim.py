@@ -8,24 +8,35 @@ from tests.synth import write_table
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
+SETTLING = 60e-9  # s after a window starts in which the synthetic records carry dirt
+
+
 def trim_record(path, law_a, law_b, vocm_a=lambda window: 1.2, vocm_b=lambda window: 1.2, sign=1,
-                windows=trim.CODES):
-    """Outputs step to law(window) mV in each window, positive in the first half."""
+                windows=trim.CODES, dirt=(0.0, 0.0, 0.0)):
+    """Outputs step to law(window) mV in each window, positive in data state 1. The first SETTLING
+    of every window but the first is off by dirt (mV of A, mV of B, V of common mode), which a
+    reading must miss."""
     def window_at(when):
         return min(windows - 1, max(0, int((when - trim.START) // trim.WINDOW)))
 
-    def diff(law):
+    def settling(when):
+        window = window_at(when)
+        return window > 0 and when - trim.START - window * trim.WINDOW < SETTLING
+
+    def diff(law, error):
         def level(when):
             window = window_at(when)
-            first_half = when < trim.START + window * trim.WINDOW + trim.WINDOW / 2
-            return sign * (1 if first_half else -1) * law(window) * 1e-3
+            state1 = when < trim.START + window * trim.WINDOW + trim.STATE1
+            wrong = error if settling(when) else 0.0
+            return sign * (1 if state1 else -1) * (law(window) + wrong) * 1e-3
         return level
 
     def common(law):
-        return lambda when: law(window_at(when))
+        return lambda when: law(window_at(when)) + (dirt[2] if settling(when) else 0.0)
 
     stop = trim.START + windows * trim.WINDOW
-    write_table(path, {"voa": diff(law_a), "cma": common(vocm_a), "vob": diff(law_b), "cmb": common(vocm_b)},
+    write_table(path, {"voa": diff(law_a, dirt[0]), "cma": common(vocm_a), "vob": diff(law_b, dirt[1]),
+                       "cmb": common(vocm_b)},
                 stop, step=1e-9)
 
 
@@ -74,19 +85,8 @@ def run_folder(folder, search_law, held=None, corner_a=None, corner_b=None, vocm
     (folder / "held_code.txt").write_text(f"{held}\n")
     codes = (held, *trim.CORNER_CODES)
     corner_a = corner_a or (lambda index: search_law(codes[index]))
-    settled = trim.SETTLE_WINDOWS + 1
-
-    def unsettled(law, dirt):
-        # settling windows carry a wrong level, which must not be read
-        def level(window):
-            if window == 0:
-                return law(0)
-            index, place = divmod(window - 1, settled)
-            return law(1 + index) + (0 if place == trim.SETTLE_WINDOWS else dirt)
-        return level
-
-    trim_record(folder / "trim.txt", unsettled(corner_a, 37.0), unsettled(corner_b or corner_a, -23.0),
-                vocm_b=unsettled(vocm_b, 0.05), windows=trim.corner_windows()[-1] + 1)
+    trim_record(folder / "trim.txt", corner_a, corner_b or corner_a, vocm_b=vocm_b,
+                windows=len(trim.corner_windows()), dirt=(37.0, -23.0, 0.05))
     return folder
 
 
@@ -241,11 +241,13 @@ def test_stimulus_holds_the_code_then_steps(tmp_path):
     assert "+ 0 {hold3*vlog}" in msb
     held_to_zero = trim.START + trim.WINDOW - trim.EDGE_LOGIC / 2
     assert f"+ {held_to_zero:.6g} {{hold3*vlog}}" in msb
-    to_eight = trim.START + 3 * trim.WINDOW + trim.EDGE_LOGIC / 2
+    to_eight = trim.START + 2 * trim.WINDOW + trim.EDGE_LOGIC / 2
     assert f"+ {to_eight:.6g} {{vlog}}" in msb and msb.count("{vlog}") == 1
     data = text.split("vdata_p")[1].split("vdata_n")[0]
     assert "{hold ? vcm-vid/2 : vcm+vid/2}" in data
-    assert trim.corner_windows() == [0, 2, 4, 6]
+    assert trim.corner_windows() == [0, 1, 2, 3]
+    to_zero = trim.START + trim.STATE1 + trim.EDGE_DATA / 2
+    assert f"+ {to_zero:.6g} {{hold ? vcm-vid/2 : vcm+vid/2}}" in data
     assert f".csparam search_stop={trim.SEARCH_STOP:.6g}" in text
 
 

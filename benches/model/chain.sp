@@ -28,7 +28,9 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-.options method=gear klu
+* 100 GOhm from every node to ground, as in the wake bench: without it the operating point at
+* ss_3v0_m40 and vcm 0.2 stops in cmref's PNP.
+.options method=gear klu rshunt=1e11
 .tran 100p {prbs_t0+bits/rate+5n} 0 100p
 .csparam t_first={prbs_t0+7/rate}
 .csparam t_end={prbs_t0+bits/rate}

@@ -295,6 +295,19 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   The same deck with the logic replaced by wires passed, so the cells' sharp edge on ls_pd's
   input sets it off. With 100 GOhm from every node to ground (rshunt), as in the wake and trim
   benches, the tt run repeats PRBS7 with no error (132 CPU-s, 10:52 UTC).
+- **The prbs bench and the model's chain lost their operating point.** At ss_3v0_m40 and vcm 0.2
+  the whole chain behind the logic's output cells stopped in cmref's PNP before the transient
+  (model bench, 11:15 UTC, and prbs, 11:19 UTC). Both decks now put 100 GOhm from every node to
+  ground, which brought the chain through in 22 CPU-s (11:17 UTC).
+- **The trim bench ran for nearly five minutes.** With the logic searching at the transistor
+  level, trim at ss_3v0_m40 took 291 s on the loaded machine (10:33 to 10:38 UTC), near the
+  5-minute limit of a run. Each CLK edge costs about 1.6 CPU-s (14,449 iterations for 84 edges
+  against 2,252 with CLK stopped, 10:55 to 11:03 UTC), and neither a 2 or 5 ns maximum step,
+  500 ps clock edges, a looser reltol, abstol or vntol, nor the trapezoidal method cut it without
+  losing edges or convergence. KLU cut the run to 169 s but lost the corner's operating point in
+  cmref's PNP (11:12 UTC). The settle count went from eight to six clocks, the search record from
+  1 us to 0.7 us, and the corner's record from eight windows to four, each with a longer data-1
+  part in which a new code settles.
 
 ## Logic
 
@@ -348,7 +361,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   trim bench found no operating point in cmref's PNP (runs started 10:32 UTC). The fault kept copies
   the code-4 unit onto the code-2 unit. On a patched copy the trim bench gave trim_lsb 14.23 mV
   against 14 mV and the fit's vod_unit_mv rose from 12.91 to 14.46 mV (ss_3v0_m40, runs started
-  10:34 UTC).
+  10:34 UTC). Once the logic ran the search, a trim run cost over four minutes, so the fault now
+  fails the own row dac_step, the same step on one driver with its bias and cmref: 14.50 mV
+  against 14 mV at ss_3v0_m40, 5 s a run (11:02 UTC).
 - **The whole-chain run stopped in cmref's PNP under the kept fault.** With the copied DAC unit, the
   model bench's chain run at vcm 2.4 found no operating point ("timestep too small" in xcmref.xq1,
   ss_3v0_m40, 10:36 UTC), as the prbs bench does at the crossings. Without KLU, or at reltol 1e-4,
