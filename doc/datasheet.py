@@ -83,8 +83,6 @@ PINS = {
     "OBP": ("output", "LVDS", "driver B, high impedance in sleep"),
     "OBN": ("output", "LVDS", "driver B, high impedance in sleep"),
     "IBIAS": ("input", "20 µA into the pin", "bias current from the host, shunted to VSS in sleep"),
-    "PD": ("input", "VDDL logic", "1 = sleep; the macro also sleeps without VDDL"),
-    "TRIM[3:0]": ("input", "VDDL logic", "driver current code, 8 is mid-scale"),
     "CLK": ("input", "VDDL logic", "tester clock, 50 MHz, gated by TM"),
     "RST_N": ("input", "VDDL logic", "asynchronous reset, active low"),
     "TM": ("input", "VDDL logic", "tester mode: awake, runs the trim search"),
@@ -481,9 +479,6 @@ class Datasheet:
             text.append(f"| {name} | " + " | ".join(PINS[name]) + " |")
         return "\n".join(text)
 
-    def has_pin(self, name):
-        return name in pin_groups(subckt_pins(self.netlist))
-
     def operating(self):
         config = self.configs["enarep"]
         text = ["| Condition | Min | Typ | Max | Unit |", "|---|---|---|---|---|"]
@@ -651,27 +646,7 @@ def pin_groups(pins):
 
 # TEMPLATE
 def render(template, sheet, runs):
-    lines = []
-    stack = []
-    for line_number, line in enumerate(template.splitlines(), start=1):
-        condition = re.match(r"^<!-- (if pin (\S+)|else|end) -->$", line.strip())
-        if condition:
-            if condition[2]:
-                stack.append(sheet.has_pin(condition[2]))
-            elif condition[1] == "else":
-                if not stack:
-                    raise DatasheetError(f"template line {line_number}: else without if")
-                stack[-1] = not stack[-1]
-            else:
-                if not stack:
-                    raise DatasheetError(f"template line {line_number}: end without if")
-                stack.pop()
-            continue
-        if all(stack):
-            lines.append(line)
-    if stack:
-        raise DatasheetError("template: if without end")
-    text = "\n".join(lines) + "\n"
+    text = template if template.endswith("\n") else template + "\n"
 
     # Tables first, so that the table of other rows knows what the others used.
     def fill(match, late):

@@ -115,8 +115,7 @@ def test_known_answer(tmp_path):
     assert "IBIAS at 1.28 to 1.41 V (run A, extracted rx_core, other blocks schematic)." in text
 
     # pins, conditions, optional rows, verdict
-    assert "| TRIM[3:0] | input |" in text and "| PD | input |" in text
-    assert "Plain trim pins." in text and "Logic pins present." not in text
+    assert "| TRIM_IN[3:0] | input |" in text and "| DONE | output |" in text and "| PD |" not in text
     assert "| Supply VDD | 3 | 3.3 | 3.3 | V |" in text
     assert "| Temperature | -40 | 27 | 27 | °C |" in text
     assert "No run holds a value yet for model_tpd, flow_setup_slow." in text
@@ -167,14 +166,6 @@ def test_first_run_wins(tmp_path, run):
     code, text = generate(tmp_path, [(run, "first"), (extra, "second")])
     assert code == 0
     assert table_line(text, "\\|VOD\\| after trim")[2:5] == ["330", "340", "340"]
-
-
-def test_logic_pins(tmp_path, run):
-    code, text = generate(tmp_path, [(run, "logic run")], netlist="enarep_logic.sp")
-    assert code == 0
-    assert "Logic pins present." in text and "Plain trim pins." not in text
-    assert "| TRIM_IN[3:0] | input |" in text and "| DONE | output |" in text
-    assert "| PD |" not in text
 
 
 def drop_line(path, start):
@@ -243,7 +234,7 @@ def test_unnamed_run_and_unknown_pin_fail(tmp_path, run):
 
 
 def test_bad_template_fails(tmp_path, run):
-    for text in ("{{table no_such_row}}\n", "{{frobnicate}}\n", "<!-- if pin TM -->\nopen\n", "{{max model_tpd}}\n",
+    for text in ("{{table no_such_row}}\n", "{{frobnicate}}\n", "{{max model_tpd}}\n",
                  "{{run cmfb other.txt}}\n", "{{run no_bench}}\n"):
         template = tmp_path / "bad.md"
         template.write_text(text)

@@ -16,15 +16,12 @@ control inputs, and the macro sleeps between bursts.
 - Receiver hysteresis of about 30 mV from positive feedback in the first comparator stage
 - Output common mode of 1.2 V held by a CMFB loop in each driver, with a bandgap-referenced target
 - 4-bit trim of about 13 mV a step, covering ±25 % around 350 mV
-<!-- if pin TM -->
 - Production trim by an on-chip four-step binary search in tester mode, with a compare bit from
   the tester
-<!-- end -->
 - Power-down below 2 µA, and a valid output within 200 ns of wake-up
 
 ## Block diagram
 
-<!-- if pin TM -->
 ```
  VDDL                                         VDD (sg13_hv)
  CLK, RST_N, TM, CMP, SLEEP, TRIM_IN[3:0]
@@ -40,21 +37,6 @@ control inputs, and the macro sleeps between bursts.
                                         └─► drv B (same) ► OBP/OBN
  cmref ── vref 1.20 V ──► cmfb_amp of each driver
 ```
-<!-- else -->
-```
- VDDL                          VDD (sg13_hv)
- PD ───────► ls_pd ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
- TRIM[3:0] ► ls_up ×4 ── trim_h[3:0] ─────────────► DACs of drv A and drv B
-                   IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
- INP/INN ─► rx_core ─┬─ N pair ─┐
-                     └─ P pair ─┴► max-current selectors ► diode loads
-                                   ► hysteresis comparator ► rx_out, rx_outb
-                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
-                                        │          cmfb_amp ◄── rppd sense, vref
-                                        └─► drv B (same) ► OBP/OBN
- cmref ── vref 1.20 V ──► cmfb_amp of each driver
-```
-<!-- end -->
 
 ## Pins
 
@@ -77,7 +59,7 @@ the error. We take ±25 % as the tolerance of IBIAS. The code sweeps below run t
 each corner's own supplies and temperature with 15, 20 and 25 µA into IBIAS (run
 {{run dev:trim_sweep trim_sweep.txt}}). The search on each sweep still ends inside 300 to 400 mV,
 and VOCM stays inside 1.2 V ± 60 mV at every code. Each column gives the range over the five
-corners, for output A and the mean of both data states. Every other figure in this datasheet was
+corners, for output A in data state 1, as the tester compares it. Every other figure in this datasheet was
 simulated at 20 µA exactly.
 
 {{bias_table}}
@@ -121,7 +103,6 @@ only drawn block.
 
 ## Production trim
 
-<!-- if pin TM -->
 The trim search runs on the chip in tester mode. The tester must provide the comparator that
 drives CMP. The procedure is:
 
@@ -134,15 +115,6 @@ drives CMP. The procedure is:
    two-flop synchroniser and clears the bit if CMP was high.
 4. When DONE rises, read TRIM_OUT[3:0]. The host stores that code and drives it on
    TRIM_IN[3:0] before TM falls, since normal mode passes TRIM_IN to the DACs.
-<!-- else -->
-TRIM[3:0] is a plain input, and the search runs on the tester:
-
-1. Power the macro with IBIAS at 20 µA, hold PD low and static data at INP/INN, load output A with
-   100 Ω and start from code 1000.
-2. For each bit from the MSB down, set the bit, let the output settle, compare the mean \|VOD\| of
-   output A over both data states with 350 mV, and clear the bit if \|VOD\| is above it.
-3. After the fourth step the code is final. The host stores it and drives it on TRIM[3:0].
-<!-- end -->
 
 The search ends on the highest code whose \|VOD\| is not above 350 mV, so the trimmed \|VOD\|
 lies up to one step below 350 mV. The trim bench runs it at 3.3 V, VDDL 1.2 V and 27 °C on each

@@ -6,11 +6,6 @@
 
 {{conditions}}
 
-<!-- if pin TM -->
-Logic pins present.
-<!-- else -->
-Plain trim pins.
-<!-- end -->
 
 {{runs}}
 
