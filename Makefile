@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias cmref ls_up ls_pd rx_core drv_predrv drv_core cmfb_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-STIMULI := build/stim/prbs2.inc build/stim/trim.inc build/stim/trim_sweep.inc
+STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/trim.inc build/stim/trim_sweep.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
@@ -65,9 +65,9 @@ build/layout/rx_core_merged.spice: build/layout/rx_core.gds layout/merge_fingers
 	python3 layout/merge_fingers.py $(MAGIC)/rx_core.spice $@
 
 # BENCH STIMULI
-build/stim/prbs2.inc: measure/prbs.py
+build/stim/prbs%.inc: measure/prbs.py
 	@mkdir -p $(@D)
-	python3 -m measure.prbs --periods 2 $@
+	python3 -m measure.prbs --periods $* $@
 
 build/stim/trim.inc: measure/trim.py
 	@mkdir -p $(@D)

@@ -42,8 +42,8 @@ cload_bn obn 0 10p
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
 * maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster. With
 * the logic's output cells in front of ls_pd, the wake at t_pd stops on the IBIAS node unless
-* every node has 100 GOhm to ground, as in the wake bench.
-.options method=gear klu rshunt=1e11
+* every node has 1 GOhm to ground, a nanoampere or so against the 20 uA of IBIAS.
+.options method=gear klu rshunt=1e9
 .csparam t_stop={prbs_t0+254/rate+5n}
 .csparam t_step={t_max}
 

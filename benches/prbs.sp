@@ -18,8 +18,9 @@ vtrim2 trim_in2 0 0
 vtrim1 trim_in1 0 0
 vtrim0 trim_in0 0 0
 
-* PRBS7 THROUGH 50 OHM PER SIDE, NO TERMINATION
-.include $ROOT/build/stim/prbs2.inc
+* ONE PRBS7 PERIOD THROUGH 50 OHM PER SIDE, NO TERMINATION
+* The operating point holds the first bit's level, so every bit of the period is checked.
+.include $ROOT/build/stim/prbs1.inc
 rsrc_p prbs_p inp 50
 rsrc_n prbs_n inn 50
 
@@ -38,15 +39,15 @@ cload_bn obn 0 10p
 * logic's output cells in the macro, the operating point at ss_3v0_m40 and vcm 0.2 stops in
 * cmref's PNP unless every node has 100 GOhm to ground, as in the wake bench.
 .options method=gear klu rshunt=1e11
-.tran 100p {prbs_t0+254/rate+5n} 0 100p
-.csparam t_second={prbs_t0+127/rate}
-.csparam t_end={prbs_t0+254/rate}
+.tran 100p {prbs_t0+127/rate+5n} 0 100p
+.csparam t_first={prbs_t0}
+.csparam t_end={prbs_t0+127/rate}
 
 .control
 save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl)
 run
-meas tran ivdd avg i(vvdd) from=$&t_second to=$&t_end
-meas tran ivddl avg i(vvddl) from=$&t_second to=$&t_end
+meas tran ivdd avg i(vvdd) from=$&t_first to=$&t_end
+meas tran ivddl avg i(vvddl) from=$&t_first to=$&t_end
 let idd_ma = -1e3 * (ivdd + ivddl)
 echo "idd_ma = $&idd_ma"
 let vin = v(inp) - v(inn)

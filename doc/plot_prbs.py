@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/eye.png, the eye of both outputs over the second PRBS7 period of one prbs bench run."""
+"""Writes doc/eye.png, the eye of both outputs over the PRBS7 period of one prbs bench run."""
 
 import argparse
 import pathlib
@@ -47,7 +47,7 @@ def main(argv=None):
         return 2
 
     # ONE TRACE EACH TWO UNIT INTERVALS
-    origin = start + 127 * interval + latency - interval / 2
+    origin = start + latency - interval / 2
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
     for name, colour in (("voa", "tab:blue"), ("vob", "tab:orange")):
         phase, level = [], []

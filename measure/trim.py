@@ -57,29 +57,36 @@ def trim_level(bit, window):
     return "{vlog}" if CORNER_CODES[window - 1] >> bit & 1 else "0"
 
 
-def source_lines():
-    windows = corner_windows()[-1] + 1
-    lines = ["* Trim stimulus: TRIM_IN holds the searched code and then codes "
-             + ", ".join(map(str, CORNER_CODES)) + ", with both data states at each. Before the hold",
-             "* (hold=0) the data input stays in state 1 for the tester's search.",
-             "* Written by measure/trim.py; needs the parameters vlog, vcm, vid, hold and hold0 to hold3."]
+def window_sources(windows, trim_of, data_low):
+    """PWL sources of TRIM_IN (trim_of(bit, window) in each window) and of the data, which is in
+    state 1 for STATE1 from the start of each window and at data_low[name] after it."""
+    lines = []
     for bit in range(4):
-        levels = [(START + window * WINDOW if window else 0.0, trim_level(bit, window)) for window in range(windows)]
+        levels = [(START + window * WINDOW if window else 0.0, trim_of(bit, window)) for window in range(windows)]
         lines.append(f"vtrim{bit} trim_in{bit} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
         lines.append("+ )")
-    for name, sign in (("p", 1), ("n", -1)):
-        high = "{vcm+vid/2}" if sign > 0 else "{vcm-vid/2}"
-        low = "{hold ? vcm-vid/2 : vcm+vid/2}" if sign > 0 else "{hold ? vcm+vid/2 : vcm-vid/2}"
+    for name, high in (("p", "{vcm+vid/2}"), ("n", "{vcm-vid/2}")):
         levels = [(0.0, high)]
         for window in range(windows):
             begin = START + window * WINDOW
             if window:
                 levels.append((begin, high))
-            levels.append((begin + STATE1, low))
+            levels.append((begin + STATE1, data_low[name]))
         lines.append(f"vdata_{name} data_{name} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
         lines.append("+ )")
+    return lines
+
+
+def source_lines():
+    windows = len(corner_windows())
+    lines = ["* Trim stimulus: TRIM_IN holds the searched code and then codes "
+             + ", ".join(map(str, CORNER_CODES)) + ", with both data states at each. Before the hold",
+             "* (hold=0) the data input stays in state 1 for the tester's search.",
+             "* Written by measure/trim.py; needs the parameters vlog, vcm, vid, hold and hold0 to hold3."]
+    lines += window_sources(windows, trim_level, {"p": "{hold ? vcm-vid/2 : vcm+vid/2}",
+                                                  "n": "{hold ? vcm+vid/2 : vcm-vid/2}"})
     for name, value in (("trim_corner_stop", START + windows * WINDOW), ("search_stop", SEARCH_STOP)):
         lines.append(f".csparam {name}={value:.6g}")
     return lines
@@ -89,22 +96,8 @@ def sweep_lines():
     """TRIM_IN stepping through every code, with both data states at each, for a code sweep."""
     lines = ["* Code sweep stimulus: TRIM_IN steps from 0 to 15, with both data states at each.",
              "* Written by measure/trim.py; needs the parameters vlog, vcm and vid."]
-    for bit in range(4):
-        levels = [(START + window * WINDOW if window else 0.0, "{vlog}" if window >> bit & 1 else "0")
-                  for window in range(CODES)]
-        lines.append(f"vtrim{bit} trim_in{bit} 0 pwl(")
-        lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
-        lines.append("+ )")
-    for name, high, low in (("p", "{vcm+vid/2}", "{vcm-vid/2}"), ("n", "{vcm-vid/2}", "{vcm+vid/2}")):
-        levels = [(0.0, high)]
-        for window in range(CODES):
-            begin = START + window * WINDOW
-            if window:
-                levels.append((begin, high))
-            levels.append((begin + STATE1, low))
-        lines.append(f"vdata_{name} data_{name} 0 pwl(")
-        lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_DATA)]
-        lines.append("+ )")
+    lines += window_sources(CODES, lambda bit, window: "{vlog}" if window >> bit & 1 else "0",
+                            {"p": "{vcm-vid/2}", "n": "{vcm+vid/2}"})
     lines.append(f".csparam trim_stop={START + CODES * WINDOW:.6g}")
     return lines
 

@@ -261,6 +261,13 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 
 ## Logic in the transistor runs
 
+- **CI over its CPU budget.** The CI run of be004d8 (11:23 UTC) took 9,070 CPU-s in make test,
+  over the 150 CPU-minutes that CI may use, with the prbs bench alone at 2,716 s over 18 runs
+  against 1,561 s before the logic. The prbs bench now runs one PRBS7 period and checks every bit
+  of it, since its operating point already holds the first bit's level, in place of two periods
+  of which the first was left unchecked. At tt_3v3_27 and vcm 1.2 the two runs (400 and 622 Mb/s)
+  took 105 CPU-s with no error, tpd 2.057 ns and 10.81 mA (11:47 UTC).
+
 - **The whole gate netlist made every bench three to four times slower.** With the 56 cells of
   enarep_ctrl (772 transistors, against about 400 in the analog blocks) in front of the shifters,
   the prbs bench at tt_3v3_27 and vcm 0.2 took 372 s against 89 s in CI (`signoff sim`, 09:48 to
@@ -294,7 +301,14 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   both orders stopped the same way (10:48 UTC), as they did with reltol 1e-4 or 1 pF on IBIAS.
   The same deck with the logic replaced by wires passed, so the cells' sharp edge on ls_pd's
   input sets it off. With 100 GOhm from every node to ground (rshunt), as in the wake and trim
-  benches, the tt run repeats PRBS7 with no error (132 CPU-s, 10:52 UTC).
+  benches, the tt run repeats PRBS7 with no error (132 CPU-s, 10:52 UTC), and so did both orders
+  at ss_3v0_m40 (10:53 UTC). The CI run of be004d8 (11:23 UTC), on a netlist of the logic
+  synthesised with the settle count of six, stopped the same way at ff_3v6_85 in both orders and
+  at ss_3v0_m40 in order 1. rshunt with trtol 1 passed those three (11:46 UTC), but all ten runs
+  with it (11:51 UTC) stopped at tt_3v3_27 in both orders, ff_3v6_85 in order 1 and ff_3v6_m40 in
+  order 0. On those four, 1 GOhm shunts passed at half the CPU of trtol 1, while 100 GOhm with
+  itl4 100 lost one (11:59 UTC). The deck takes 1 GOhm shunts, a nanoampere or so at each node
+  against the 20 uA of IBIAS.
 - **The prbs bench and the model's chain lost their operating point.** At ss_3v0_m40 and vcm 0.2
   the whole chain behind the logic's output cells stopped in cmref's PNP before the transient
   (model bench, 11:15 UTC, and prbs, 11:19 UTC). Both decks now put 100 GOhm from every node to
