@@ -28,13 +28,14 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 ## Results
 
 Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
-83141ea, started at 09:01 UTC on 2026-12-25. It ended SIGNOFF OPEN for enarep and SIGNOFF PASS for
-rx_core, and its spec table is the same to the digit as that of the run of fb5fa0a at 08:47 UTC.
-rx_core is drawn, so every bench that
-holds it runs its extracted netlist (Magic's capacitance, parallel fingers merged), with every other block on its
-schematic. "Source" says which. "Worst" is the figure nearest its limit over every corner, common
-mode, load and mismatch sample that the row runs, "where" is the run that gave it, and "margin" is
-its distance to the limit. What is not built yet, and the open cmref convergence, stand in
+35ddfca with an empty HOME, started at 12:12 UTC on 2026-12-25. It ended SIGNOFF PASS for enarep
+and for rx_core. rx_core is drawn, so every bench that holds it runs its extracted netlist
+(Magic's capacitance, parallel fingers merged), with every other analog block on its schematic.
+Benches that hold the whole macro run the logic as the kit's standard cells, the whole gate
+netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells elsewhere (see
+Cells). "Source" says which. "Worst" is the figure nearest its limit over every corner, common
+mode, load and mismatch sample that the row runs, "where" is the run that gave it, and "margin"
+is its distance to the limit. The open cmref convergence at the crossings stands in
 `signoff/pending`.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum,
@@ -43,44 +44,53 @@ and the plots. `make datasheet` types its tables out from a run's values.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core | met |
-| prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | | extracted rx_core | met |
-| prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | | extracted rx_core | met |
-| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.675 ns | ss_3v0_85, vcm 0.2 | 0.83 ns | extracted rx_core | met |
-| idd_400: supply current, tt | ≤ 20 mA | 10.82 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core | met |
-| vod_trimmed: \|VOD\| at the held code | 300 to 400 mV | 336.1 mV | ss_3v0_85 | 36.1 mV | extracted rx_core | met |
-| vocm: common mode at the held code | 1.14 to 1.26 V | 1.1953 V | ff_3v6_85 | 55 mV | extracted rx_core | met |
-| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | extracted rx_core | met |
-| trim_span_up | ≥ 25 % | 25.67 % | ss_3v0_m40 | 0.67 % | extracted rx_core | met |
-| trim_span_down | ≥ 25 % | 29.22 % | ss_3v0_m40 | 4.2 % | extracted rx_core | met |
-| vod_code8: untrimmed \|VOD\| at code 8 | none | 347.1 to 355.6 mV | all corners | | extracted rx_core | measured |
+| repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core, normal-mode logic | met |
+| prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | | extracted rx_core, normal-mode logic | met |
+| prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | | extracted rx_core, normal-mode logic | met |
+| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.675 ns | ss_3v0_85, vcm 0.2 | 0.83 ns | extracted rx_core, normal-mode logic | met |
+| idd_400: supply current, tt | ≤ 20 mA | 10.81 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core, normal-mode logic | met |
+| vod_trimmed: \|VOD\| at the code the logic found | 300 to 400 mV | 336.1 mV | ss_3v0_85 | 36.1 mV | extracted rx_core, whole logic | met |
+| vocm: common mode at that code | 1.14 to 1.26 V | 1.1953 V | ff_3v6_85 | 55 mV | extracted rx_core, whole logic | met |
+| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | extracted rx_core, whole logic | met |
+| trim_span_up | ≥ 25 % | 25.63 % | ss_3v0_m40 | 0.63 % | extracted rx_core, whole logic | met |
+| trim_span_down | ≥ 25 % | 29.17 % | ss_3v0_m40 | 4.2 % | extracted rx_core, whole logic | met |
+| vod_code8: untrimmed \|VOD\| at code 8 | none | 346.8 to 355.6 mV | all corners | | extracted rx_core, whole logic | measured |
 | cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.7° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
-| wakeup | ≤ 200 ns | 144.5 ns | ss_3v0_m40 | 55.5 ns | extracted rx_core | met |
-| ipd: power-down current | ≤ 2 µA | 0.038 µA | ff_3v6_85 | 1.96 µA | extracted rx_core | met |
-| startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core | met |
+| wakeup | ≤ 200 ns | 144.5 ns | ss_3v0_m40 | 55.5 ns | extracted rx_core, normal-mode logic | met |
+| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 1.288 µA | ff_3v6_85 | 0.71 µA | extracted rx_core, whole logic | met |
+| startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
 | hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
-| model_tpd | ≤ 15 % | | | | | pending: no model yet |
-| logic_bench, logic_reset | 0 | | | | | not yet in a CI run, see Control logic |
-| flow_drc, flow_antenna, flow setup and hold slack | 0 violations, slack ≥ 0 | | | | | not yet in a CI run, see Control logic |
-| vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core | met |
-| vocm_code15 (own) | 1.14 to 1.26 V | 1.1953 V | ss_3v0_85 | 55 mV | extracted rx_core | met |
+| model_tpd: model against transistors | ≤ 15 % | 4.71 % | ff_3v6_85 | 10.3 % | model, against extracted rx_core and normal-mode logic | met |
+| logic_bench: failures | 0 | 0 | 28 cases | | RTL with the model, Icarus | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | RTL and gate netlist | | RTL and Yosys netlist, Icarus | met |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | routed block | met |
+| flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.22 ns, 11.67 ns | | 11.22 ns | routed block, 5 % derate | met |
+| flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.297 ns, 0.125 ns | | 0.125 ns | routed block, 5 % derate | met |
+| dac_step (own): one driver, codes 0 to 15 | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | schematic | met |
+| vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core, whole logic | met |
+| vocm_code15 (own) | 1.14 to 1.26 V | 1.1933 V | ss_3v0_85 | 53 mV | extracted rx_core, whole logic | met |
 | vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1483 V | ff_3v6_85, sample 5 | 8.3 mV | schematic | met |
 | vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.1584 V | tt_3v3_27 | 18 mV | schematic | met |
 | offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | 22.7 mV | tt_3v3_27, vcm 0.2 | 7.3 mV | extracted rx_core | met |
 | hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 18.7 mV | ff_3v6_85, vcm 2.4 | 3.7 mV | extracted rx_core | met |
-| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.018 µA | ff_3v6_85 | 1.98 µA | extracted rx_core | met |
-| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | 1.0 µA | extracted rx_core | met |
+| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.018 µA | ff_3v6_85 | 1.98 µA | extracted rx_core, whole logic | met |
+| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | 1.0 µA | extracted rx_core, whole logic | met |
+| flow_gds_drc (own): KLayout DRC of the block | 0 | 0 | | | routed block | met |
+| dyncm_pp (own, stretch): common mode peak-to-peak | none | 282.5 to 397.4 mV at 0 pF, 62.3 to 92.1 at 2 pF, 14.8 to 20.9 at 10 pF | all corners | | extracted rx_core, normal-mode logic | measured |
+| wake_vod_peak, wake_vocm_peak (own, stretch) | none | 449 to 706 mV, 1.197 to 1.286 V | all corners | | extracted rx_core, normal-mode logic | measured |
 | rx_core: hysteresis_alone, vcm 0.2, 1.2, 2.4 | 15 to 45 mV | 35.8 mV | ss_3v0_85, vcm 2.4 | 9.2 mV | extracted rx_core | met |
 
 rx_core alone (`signoff run signoff/rx_core.toml` in the same CI run) passes DRC with zero errors
-and LVS, and its area is 10,167 µm². The planted faults are caught: the CMFB sink drawn ten times
-too wide fails cmfb_pm, and a dummy left on its neighbour's drain in the layout fails LVS.
+and LVS, and its area is 10,167 µm². Each of the five planted faults is caught in that run: the
+CMFB sink drawn ten times too wide fails cmfb_pm, the code-2 DAC unit copied from the code-4 unit
+fails dac_step, a settle count one clock short and a decision taken from the first synchroniser
+flop each fail logic_bench, and a dummy left on its neighbour's drain in the layout fails LVS.
 
-That CI run took 12.0 minutes of wall time on 8 cores and 92 CPU-minutes (`make test`: 719 s wall,
-5484 s user and 29 s system), with the longest single simulation the prbs bench at ss_3v0_m40 and
-vcm 2.4 (94 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran at ss_3v0_m40 at
-08:48 UTC. With VDDL first it repeated PRBS7 with no error, and with VDD first ngspice
-stopped in cmref's PNP at 1.78 ms, which is listed as open.
+That CI run took 16.1 minutes of wall time on 8 cores and 117 CPU-minutes (`make test`: 964 s
+wall, 6985 s user and 51 s system), with the longest single simulation the trim bench at
+ss_3v0_m40 (174 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran at ss_3v0_m40 at
+08:48 UTC, before the logic was in the macro. With VDDL first it repeated PRBS7 with no error, and
+with VDD first ngspice stopped in cmref's PNP at 1.78 ms, which is listed as open.
 
 ![Eye of both outputs](doc/eye.png)
 
@@ -101,11 +111,22 @@ channels face each other.
 
 These do not fail a row today, and each is described with its cause in doc/failures.md.
 
-- cmref's substrate PNP stops ngspice at some operating points and transitions. Three benches
-  carry solver settings for it (wake and trim with 100 GOhm shunts to ground, vddl_off at
-  reltol 1e-5 and trtol 1). At three crossings a bench found no operating point
-  (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is listed in
-  `signoff/pending`.
+- cmref's substrate PNP stops ngspice at some operating points and transitions, more often since
+  the logic's cells sit in front of the shifters. Benches carry solver settings for it: 100 GOhm
+  shunts to ground in wake, trim, prbs and the model's chain, 1 GOhm in powerup, a nodeset of the
+  sleep line in wake, and reltol 1e-5 with trtol 1 in vddl_off. At three crossings a bench found
+  no operating point (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is
+  listed in `signoff/pending`.
+- ipd is 1.288 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA. 1.272 µA of it flows
+  from VDDL into the logic and the shifters' inputs, against 0.3 µA budgeted for the logic, and
+  0.016 µA from VDD. Before the logic was in the macro, ipd was 0.038 µA.
+- The prbs, wake, powerup and dyncm benches and the model's chain run only the logic's
+  normal-mode output cells, with the flops as tie cells at their reset level, because the whole
+  gate netlist nearly trebles their run time. TM low holds every flop in reset, so the cells left
+  out do not switch in those runs, but a fault in the flops' reset would show only in trim, ipd
+  and vddl_off.
+- The trim bench is the longest run of CI (174 s at ss_3v0_m40), since every clock edge of the
+  search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
   (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
 - cmref settles in 103 to 121 ns alone against its 80 ns budget and draws about 130 µA against
@@ -300,27 +321,29 @@ rule in `gds_drc_violations` (own row flow_gds_drc).
 
 ### Logic results
 
-| row | limit | figure | run |
-|---|---|---|---|
-| logic_bench | 0 failures | 0, 28 cases | logic bench, 10:42 UTC, 15.5 CPU-s |
-| logic_reset | 0 unknown output bits | 0 on the RTL and on the Yosys netlist, 30,259 samples each | the same run |
-| flow_drc | 0 routing violations | 0 | flow bench, 10:44 UTC, 92 CPU-s, 78 s wall on 2 cores |
-| flow_antenna | 0 | 0 | the same run |
-| flow_setup_slow | ≥ 0 ns | 11.111 ns | the same run |
-| flow_hold_slow | ≥ 0 ns | 0.274 ns | the same run |
-| flow_setup_fast | ≥ 0 ns | 11.629 ns | the same run |
-| flow_hold_fast | ≥ 0 ns | 0.115 ns | the same run |
-| flow_gds_drc (own) | 0 | 0 | the same run |
+| row | limit | figure |
+|---|---|---|
+| logic_bench | 0 failures | 0, 28 cases |
+| logic_reset | 0 unknown output bits | 0 on the RTL and on the Yosys netlist |
+| flow_drc | 0 routing violations | 0 |
+| flow_antenna | 0 | 0 |
+| flow_setup_slow | ≥ 0 ns | 11.220 ns |
+| flow_hold_slow | ≥ 0 ns | 0.297 ns |
+| flow_setup_fast | ≥ 0 ns | 11.674 ns |
+| flow_hold_fast | ≥ 0 ns | 0.125 ns |
+| flow_gds_drc (own) | 0 | 0 |
 
-Both runs were `signoff sim signoff/enarep.toml BENCH` on 2026-12-25, and neither is a CI run yet.
-The worst setup path at both corners runs from TM through the TRIM_OUT multiplexer to a pin,
-inside the 4 ns port budgets on either side. The worst hold path is the reset synchroniser's
-own flop-to-flop path. The routed block is 100.6 µm square and holds 83 cells with 1,450 µm² of
-cell area, fill aside.
+The figures are from the CI run of 35ddfca named under Results, where the logic bench took 16 s
+and the flow bench 63 s of wall time. The worst setup path at both corners runs from TM through
+the TRIM_OUT multiplexer to a pin, inside the 4 ns port budgets on either side. The worst hold
+path is the reset synchroniser's own flop-to-flop path. In the run of 10:44 UTC the routed block
+was 100.6 µm square and held 83 cells with 1,450 µm² of cell area, fill aside, with a settle count
+of eight.
 
 The planted fault settle_count, applied to a copy, failed 25 of the 28 cases with 416 failed
-checks (logic bench script, 10:43 UTC). A decision taken from the first synchroniser flop,
-tried the same way, failed the two strobed cases alone (104 checks). Outside the benches, the
+checks (logic bench script, 10:43 UTC, settle count of eight), and 406 checks with the settle
+count of six (11:05 UTC). The planted fault sync_stage, a decision taken from the first
+synchroniser flop, failed the two strobed cases alone (104 checks at 10:43 UTC, 92 at 11:05 UTC). Outside the benches, the
 testbench passed on the Yosys netlist (10:44 UTC) and on the flow's routed netlist `6_final.v`
 (10:46 UTC), each with the parameter declaration added by hand, and the reset test found no
 unknown output bit on the routed netlist (10:46 UTC). All of these ran on the kit's zero-delay
@@ -343,8 +366,8 @@ two amplitudes, one driver with bias and cmref at codes 0, 8 and 15 and at three
 the driver path from sleep through wake-up, all through the corner's header. It writes `params.txt`
 in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
 1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
-run of its own. model_tpd holds the worst error to 15 %. One run takes 134 CPU-s at ss_3v0_m40, the
-slowest corner. `model/params/tt_3v3_27.txt` is the fit at tt_3v3_27, kept for the logic testbench.
+run of its own. model_tpd holds the worst error to 15 %. In the CI run of 35ddfca a run took 96 to
+113 s of wall time, and the worst error was 4.71 % at ff_3v6_85. `model/params/tt_3v3_27.txt` is the fit at tt_3v3_27, kept for the logic testbench.
 The model bench needs Icarus (iverilog and vvp) on the PATH.
 
 ```
@@ -356,8 +379,10 @@ make model-records                                         # PRBS15, trim and hy
 
 ## Building and checking
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest
-and the `signoff` command. `signoff` is the project's sign-off: only a last line of
+The project needs ngspice, xschem, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, KLayout,
+Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, python3 with NumPy, pytest and the `signoff`
+command. `make test` installs pytest with pip and Icarus from Debian where they are missing, and
+`make plots` installs matplotlib. `signoff` is the project's sign-off: only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list in `signoff/pending`.
 
@@ -383,7 +408,7 @@ their results are recorded in the files named:
 
 ```
 make crossings                           # block benches at the crossings, prbs and trim at two (doc/crossings.md)
-make powerup-slow                        # powerup with 10 us ramps at ss_3v0_m40 (doc/failures.md)
+make powerup-slow                        # powerup with 1 ms ramps at ss_3v0_m40 (doc/failures.md)
 make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
 make plots                               # the datasheet's plots in doc/, with the code sweeps (installs matplotlib)
 make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff and build/plots
@@ -392,12 +417,12 @@ make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff a
 | folder | contents |
 |---|---|
 | xschem | leaf cells |
-| spice | driver and macro levels |
+| spice | driver and macro levels, the logic's synthesis script and its SPICE writer |
 | benches | ngspice decks, one for each bench of the specification's rows |
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
 | measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, and the report readers of the logic bench and the flow |
 | rtl | enarep_ctrl |
-| tb | logic testbench around the model, reset test, the logic bench's script and its model parameters |
+| tb | logic testbench around the model, reset test and the logic bench's script |
 | flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |
 | layout | rx_core drawing script and the finger merge of its extraction |
 | model | real-number model, its testbench, fit and records, and the fit at tt_3v3_27 |

@@ -135,7 +135,7 @@ toward sleep when its input supply is absent. With VDD on and VDDL at 0 V for 1 
 current stays at {{max vddl_off_idd}} and each output takes at most {{max vddl_off_hiz}}.
 
 Ramps slower than 1 µs were run outside CI only. With 1 ms ramps at ss_3v0_m40 (make
-powerup-slow, 08:48 UTC on 2026-12-25) the macro repeated PRBS7 with no error with VDDL first,
+powerup-slow, 08:48 UTC on 2026-12-25, before the logic was in the macro) the macro repeated PRBS7 with no error with VDDL first,
 and the simulation stopped in cmref's substrate PNP at 1.78 ms with VDD first. That case is open.
 
 ## Dynamic common mode
@@ -159,7 +159,7 @@ corner, so a far-end receiver should ignore the outputs for 200 ns after the mac
 
 ![Eye of both outputs at tt_3v3_27](eye.png)
 
-The eye is both outputs of the prbs bench at tt_3v3_27, 400 Mb/s and VCM 1.2 V, over the second
+The eye is both outputs of the prbs bench at tt_3v3_27, 400 Mb/s and VCM 1.2 V, over its
 PRBS7 period (run {{run prbs prbs.txt}}, extracted rx_core with schematic drivers).
 
 ![|VOD| and VOCM against trim code](trim.png)
