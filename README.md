@@ -29,7 +29,8 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 
 Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
 35ddfca with an empty HOME, started at 12:12 UTC on 2026-12-25. It ended SIGNOFF PASS for enarep
-and for rx_core. rx_core is drawn, so every bench that holds it runs its extracted netlist
+and for rx_core. The run of 0d2e086, which changed only documents, at 12:42 UTC gave the same
+spec table to the digit (15.4 minutes, 112 CPU-minutes, longest run trim at ss_3v0_m40, 189 s). rx_core is drawn, so every bench that holds it runs its extracted netlist
 (Magic's capacitance, parallel fingers merged), with every other analog block on its schematic.
 Benches that hold the whole macro run the logic as the kit's standard cells, the whole gate
 netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells elsewhere (see
