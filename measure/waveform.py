@@ -8,8 +8,8 @@ class WaveformError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, names):
+    """Columns of a table of numbers under a header line, as ngspice's wrdata and echo write them."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -18,7 +18,7 @@ def read_table(path, names):
     if not lines:
         raise WaveformError(f"{path} is empty")
     header = [name.lower() for name in lines[0]]
-    missing = [name for name in ["time", *names] if name not in header]
+    missing = [name for name in names if name not in header]
     if missing:
         raise WaveformError(f"{path} has no column {', '.join(missing)}")
     columns = {name: [] for name in header}
@@ -33,6 +33,12 @@ def read_table(path, names):
             raise WaveformError(f"{path} line {number}: not finite")
         for name, value in zip(header, values):
             columns[name].append(value)
+    return columns
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    columns = read_columns(path, ["time", *names])
     time = columns["time"]
     if len(time) < 2:
         raise WaveformError(f"{path} holds fewer than two points")

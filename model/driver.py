@@ -4,7 +4,7 @@ import math
 import statistics
 
 from measure.wake import wake_time
-from measure.waveform import WaveformError, crossings, match_edges, mean_between, value_at
+from measure.waveform import WaveformError, crossings, match_edges, mean_between, read_columns, value_at
 
 OUTPUT_HYSTERESIS = 0.05   # V
 FINAL_SHARE = 0.8          # the time constant is read from zero to this share of the next level
@@ -19,29 +19,12 @@ class FitError(Exception):
 
 def read_codes(path):
     """Rows of the drv_codes table as dictionaries of numbers."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}")
-    if not lines:
-        raise FitError(f"{path} is empty")
-    header = lines[0]
     needed = ["ibias_ua", "code", "vod_mv", "vocm_v", "idrv_ma", "idd_ma", "irx_line_ma"]
-    if any(name not in header for name in needed):
-        raise FitError(f"{path} lacks one of {', '.join(needed)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise FitError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path} line {number}: not finite")
-        rows.append(dict(zip(header, values)))
-    return rows
+    try:
+        columns = read_columns(path, needed)
+    except WaveformError as error:
+        raise FitError(str(error))
+    return [dict(zip(columns, values)) for values in zip(*columns.values())]
 
 
 def _row(rows, bias, code):
