@@ -69,16 +69,15 @@ def hold_sequential(module):
             wanted += [b for pin, bits in info["connections"].items()
                        if info["port_directions"][pin] == "input" for b in bits]
 
-    result = {name: cells[name] for name in sorted(kept)}
-    tie_bits = {}
-    for level in sorted(used_levels):
-        tie_bits[level] = f"held{level}"
+    tie_bits = {level: f"held{level}" for level in sorted(used_levels)}
+    result = {}
+    for name in sorted(kept):
+        info = cells[name]
+        result[name] = dict(info, connections={pin: [tie_bits[held[b]] if b in held else b for b in bits]
+                                               for pin, bits in info["connections"].items()})
+    for level, bit in tie_bits.items():
         kind, pin = TIE_CELLS[level]
-        result[f"tie{level}"] = {"type": kind, "port_directions": {pin: "output"},
-                                 "connections": {pin: [tie_bits[level]]}}
-    for info in result.values():
-        info["connections"] = {pin: [tie_bits[held[b]] if b in held else b for b in bits]
-                               for pin, bits in info["connections"].items()}
+        result[f"tie{level}"] = {"type": kind, "port_directions": {pin: "output"}, "connections": {pin: [bit]}}
     return dict(module, cells=result)
 
 

@@ -40,7 +40,9 @@ def test_whole_netlist():
 
 
 def test_normal_mode_ties_the_flops_and_drops_their_logic():
-    lines = gates_to_spice.convert(netlist(), "ctrl", ORDERS, normal_mode=True)
+    source = netlist()
+    lines = gates_to_spice.convert(source, "ctrl", ORDERS, normal_mode=True)
+    assert source == netlist()
     assert lines[0].startswith(".subckt ctrl_normal ")
     kinds = sorted(line.split()[-1] for line in lines[1:-1])
     assert kinds == ["sg13g2_mux2_1", "sg13g2_mux2_1", "sg13g2_tielo"]
