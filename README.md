@@ -118,16 +118,17 @@ These do not fail a row today, and each is described with its cause in doc/failu
   sleep line in wake, and reltol 1e-5 with trtol 1 in vddl_off. At three crossings a bench found
   no operating point (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is
   listed in `signoff/pending`.
-- ipd is 1.288 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA. 1.272 µA of it flows
-  from VDDL into the logic and the shifters' inputs, against 0.3 µA budgeted for the logic, and
-  0.016 µA from VDD. Before the logic was in the macro, ipd was 0.038 µA.
+- ipd is 1.288 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (CI run of 35ddfca, with
+  extracted rx_core and the whole logic). 1.272 µA of it flows from VDDL into the logic and the
+  shifters' inputs, against 0.3 µA budgeted for the logic, and 0.016 µA from VDD. Before the logic
+  was in the macro, ipd was 0.038 µA.
 - The prbs, wake, powerup and dyncm benches and the model's chain run only the logic's
   normal-mode output cells, with the flops as tie cells at their reset level, because the whole
   gate netlist nearly trebles their run time. TM low holds every flop in reset, so the cells left
   out do not switch in those runs, but a fault in the flops' reset would show only in trim, ipd
   and vddl_off.
-- The trim bench is the longest run of CI (174 s at ss_3v0_m40), since every clock edge of the
-  search at the transistor level costs about 1.6 CPU-s.
+- The trim bench is the longest run of CI (174 s at ss_3v0_m40 in the CI run of 35ddfca), since
+  every clock edge of the search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
   (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
 - cmref settles in 103 to 121 ns alone against its 80 ns budget and draws about 130 µA against
