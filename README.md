@@ -29,8 +29,10 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
 
 Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
 35ddfca with an empty HOME, started at 12:12 UTC on 2026-12-25. It ended SIGNOFF PASS for enarep
-and for rx_core. The run of 0d2e086, which changed only documents, at 12:42 UTC gave the same
-spec table to the digit (15.4 minutes, 112 CPU-minutes, longest run trim at ss_3v0_m40, 189 s). rx_core is drawn, so every bench that holds it runs its extracted netlist
+and for rx_core. The last CI run, of 15e8201 at 13:04 UTC, gave the same spec table and values to
+the digit and ended SIGNOFF PASS for both: 14.2 minutes of wall time on 8 cores, 102 CPU-minutes
+(`make test`: 850 s wall, 6055 s user and 46 s system), longest run the trim bench at ss_3v0_m40
+(141 s). rx_core is drawn, so every bench that holds it runs its extracted netlist
 (Magic's capacitance, parallel fingers merged), with every other analog block on its schematic.
 Benches that hold the whole macro run the logic as the kit's standard cells, the whole gate
 netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells elsewhere (see
