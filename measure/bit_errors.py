@@ -6,7 +6,7 @@ import statistics
 import sys
 
 from measure.prbs import PERIOD, prbs7, transitions
-from measure.waveform import WaveformError, crossings, fit_grid, read_table, value_at
+from measure.waveform import WaveformError, crossings, fit_grid, read_table, rises, value_at
 
 INPUT_HYSTERESIS = 0.02    # V, against the 100 mV input
 OUTPUT_HYSTERESIS = 0.05   # V, against the 350 mV output
@@ -79,10 +79,13 @@ def main(argv=None):
     parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "prbs.txt"),
                         help="wrdata file with time, vin, voa and vob")
     parser.add_argument("--skip-periods", type=int, default=1, help="PRBS7 periods before the checked ones")
+    parser.add_argument("--failsafe", action="store_true", help="count rises of FAILSAFE (column fs, over VDDL)")
     args = parser.parse_args(argv)
     try:
-        table = read_table(args.table, ["vin", "voa", "vob"])
+        table = read_table(args.table, ["vin", "voa", "vob"] + (["fs"] if args.failsafe else []))
         time = table["time"]
+        if args.failsafe:
+            print(f"fs_rises = {rises(time, table['fs'])}")
         start, interval, bits, edges = bit_clock(time, table["vin"])
         first_bit = args.skip_periods * PERIOD
         if first_bit >= len(bits):

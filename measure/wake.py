@@ -5,7 +5,7 @@ import os
 import statistics
 import sys
 
-from measure.waveform import WaveformError, crossings, fit_grid, match_edges, read_table, value_at
+from measure.waveform import WaveformError, crossings, fit_grid, match_edges, read_table, rises, value_at
 
 INPUT_HYSTERESIS = 0.02
 OUTPUT_HYSTERESIS = 0.05
@@ -85,9 +85,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"),
                         help="wrdata file with time, pd, vin, voa, cma, vob and cmb")
+    parser.add_argument("--failsafe", action="store_true", help="count rises of FAILSAFE (column fs, over VDDL)")
     args = parser.parse_args(argv)
     try:
-        columns = read_table(args.table, ["pd", "vin", "voa", "cma", "vob", "cmb"])
+        columns = read_table(args.table, ["pd", "vin", "voa", "cma", "vob", "cmb"] + (["fs"] if args.failsafe else []))
+        if args.failsafe:
+            print(f"fs_rises = {rises(columns['time'], columns['fs'])}")
         t_wake = wake_time(columns)
         vod_peak, vocm_peak = wake_peaks(columns)
     except WaveformError as error:

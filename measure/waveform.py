@@ -99,6 +99,11 @@ def crossings(time, values, hysteresis, level=0.0):
     return edges
 
 
+def rises(time, level):
+    """Rising edges of a logic signal given as a share of its supply, with 10 % hysteresis about half."""
+    return sum(1 for _, sense in crossings(time, level, 0.1, 0.5) if sense > 0)
+
+
 def fit_grid(edge_times, indices):
     """Least-squares start and unit interval of edges that fall on bit boundaries."""
     count = len(edge_times)

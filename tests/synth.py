@@ -45,7 +45,7 @@ def write_table(path, columns, stop, step=STEP):
 
 
 def prbs_record(path, delays_a=(1.7e-9, 1.7e-9), delays_b=(2.1e-9, 2.1e-9), invert_b=False, flip_a=(),
-                vid=0.1, vod=0.35, invert_input=False, interval=UI):
+                vid=0.1, vod=0.35, invert_input=False, interval=UI, fs=None):
     bits = prbs7(254)
     sign = -1 if invert_input else 1
     initial, edges = data_edges(bits, sign * vid / 2 * 2, start=T0, interval=interval)
@@ -54,8 +54,11 @@ def prbs_record(path, delays_a=(1.7e-9, 1.7e-9), delays_b=(2.1e-9, 2.1e-9), inve
     voa = ramp_wave(edges_a, initial_a, 500e-12)
     initial_b, edges_b = data_edges(bits, -vod if invert_b else vod, *delays_b, start=T0, interval=interval)
     vob = ramp_wave(edges_b, initial_b, 500e-12)
-    write_table(path, {"vin": vin, "voa": voa, "vob": vob}, T0 + 254 * interval + 5e-9)
+    columns = {"vin": vin, "voa": voa, "vob": vob}
+    if fs is not None:
+        columns["fs"] = fs
+    write_table(path, columns, T0 + 254 * interval + 5e-9)
     return bits
 
 
-__all__ = ["prbs_record", "ramp_wave", "write_table", "transitions"]
+__all__ = ["data_edges", "prbs_record", "ramp_wave", "write_table", "transitions"]

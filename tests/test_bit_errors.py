@@ -8,8 +8,8 @@ from tests.synth import prbs_record
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-def figures(capsys, path):
-    code = bit_errors.main([str(path)])
+def figures(capsys, path, *options):
+    code = bit_errors.main([str(path), *options])
     out = capsys.readouterr().out
     values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     return code, {name: float(value) for name, value in values.items()}
@@ -84,3 +84,19 @@ def test_inverted_input_fails(tmp_path, capsys):
 @pytest.mark.parametrize("name", ["garbled_prbs.txt", "prbs_missing_column.txt", "no_such_file.txt"])
 def test_bad_input_fails(name, capsys):
     assert bit_errors.main([str(CASES / name)]) == 2
+
+
+@pytest.mark.parametrize("pulses,count", [((), 0), (((100e-9, 110e-9),), 1), (((100e-9, 110e-9), (300e-9, 302e-9)), 2)])
+def test_failsafe_rises_are_counted(tmp_path, capsys, pulses, count):
+    path = tmp_path / "prbs.txt"
+    prbs_record(path, fs=lambda when: 1.0 if any(a < when < b for a, b in pulses) else 0.0)
+    code, values = figures(capsys, path, "--failsafe")
+    assert code == 0
+    assert values["fs_rises"] == count and values["errors"] == 0
+
+
+def test_failsafe_column_missing_fails(tmp_path, capsys):
+    path = tmp_path / "prbs.txt"
+    prbs_record(path)
+    code, _ = figures(capsys, path, "--failsafe")
+    assert code == 2

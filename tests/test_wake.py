@@ -17,7 +17,7 @@ def bump(when, centre, width):
 
 
 def wake_record(path, settle_a=120e-9, settle_b=150e-9, vocm_settle=80e-9, delay=1.5e-9,
-                overshoot_a=0.0, overshoot_b=0.0, vocm_overshoot=0.0, asleep_glitch=0.0):
+                overshoot_a=0.0, overshoot_b=0.0, vocm_overshoot=0.0, asleep_glitch=0.0, fs=None):
     edges = [(1e-9 + k * UI, 0.05 if k % 2 else -0.05) for k in range(1, 320)]
     vin = ramp_wave(edges, 0.05, 375e-12)
 
@@ -38,12 +38,15 @@ def wake_record(path, settle_a=120e-9, settle_b=150e-9, vocm_settle=80e-9, delay
             when, PD_FALL + vocm_settle, vocm_settle)
 
     pd = lambda when: 1.2 if when < PD_FALL else 0.0
-    write_table(path, {"pd": pd, "vin": vin, "voa": output(settle_a, overshoot_a), "cma": common,
-                       "vob": output(settle_b, overshoot_b), "cmb": common}, PD_FALL + 500e-9, step=50e-12)
+    columns = {"pd": pd, "vin": vin, "voa": output(settle_a, overshoot_a), "cma": common,
+               "vob": output(settle_b, overshoot_b), "cmb": common}
+    if fs is not None:
+        columns["fs"] = fs
+    write_table(path, columns, PD_FALL + 500e-9, step=50e-12)
 
 
-def figures(capsys, path):
-    code = wake.main([str(path)])
+def figures(capsys, path, *options):
+    code = wake.main([str(path), *options])
     out = capsys.readouterr().out
     if code:
         return code, {}
@@ -102,3 +105,26 @@ def test_dead_output_fails(tmp_path, capsys):
 @pytest.mark.parametrize("name", ["garbled_prbs.txt", "no_such_file.txt"])
 def test_bad_input_fails(name):
     assert wake.main([str(CASES / name)]) == 2
+
+
+def test_failsafe_rises_through_the_wake(tmp_path, capsys):
+    path = tmp_path / "wake.txt"
+    wake_record(path, fs=lambda when: 1.0 if PD_FALL + 30e-9 < when < PD_FALL + 40e-9 else 0.0)
+    code, printed = figures(capsys, path, "--failsafe")
+    assert code == 0
+    assert printed["fs_rises"] == 1
+
+
+def test_failsafe_quiet_through_the_wake(tmp_path, capsys):
+    path = tmp_path / "wake.txt"
+    wake_record(path, fs=lambda when: 0.0)
+    code, printed = figures(capsys, path, "--failsafe")
+    assert code == 0
+    assert printed["fs_rises"] == 0
+
+
+def test_failsafe_column_missing_fails(tmp_path, capsys):
+    path = tmp_path / "wake.txt"
+    wake_record(path)
+    code, _ = figures(capsys, path, "--failsafe")
+    assert code == 2
