@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias cmref ls_up ls_pd rx_core drv_predrv drv_core cmfb_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/trim.inc build/stim/trim_sweep.inc
+STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/prbs5.inc build/stim/trim.inc build/stim/trim_sweep.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
@@ -140,10 +140,13 @@ clean:
 
 # CROSSINGS
 # Outside CI: block benches at the crossings of the ranges, then prbs and trim at the two worst.
+# The crossings configuration includes the sign-off one, so its corners are named here.
+CROSS_CORNERS := ss_3v0_m40_bcs,ff_3v6_m40_wcs,ff_3v0_85,sf_3v6_m40,fs_3v0_85
 CROSS_WORST ?= ss_3v0_m40_bcs fs_3v0_85
 CROSS_BLOCKS := bias_tran cmref_wake ls_tran ls_keeper rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair
 crossings: build
-	signoff sim crossings/crossings.toml $(CROSS_BLOCKS) --out build/crossings/blocks -j $(or $(JOBS),4)
+	signoff sim crossings/crossings.toml $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) \
+	  --out build/crossings/blocks -j $(or $(JOBS),4)
 	for corner in $(CROSS_WORST); do \
 	  signoff sim crossings/crossings.toml prbs trim --corner $$corner --at vcm=0.2,2.4 \
 	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
