@@ -27,7 +27,7 @@ UNITS = {"uA": "µA", "deg": "°", "bits": "bits", "": ""}
 
 # SOURCES OF COMMAND BENCHES
 # Command benches write no cells.spice, so their source is named here.
-COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "logic layout"}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL and gate netlists", "flow": "logic layout"}
 
 # DATASHEET WORDING OF EACH ROW
 LABELS = {
@@ -60,8 +60,10 @@ LABELS = {
     "vddl_off_idd": ("Supply current with VDDL at 0 V", "VDD on for 1 ms"),
     "vddl_off_hiz": ("Output current with VDDL at 0 V", "each output held at 1.2 V through 50 Ω"),
     "model_tpd": ("Model against transistors, delay error", "receiver to output"),
+    "model_vod_step": ("Model's \\|VOD\\| step of one code", "fitted at codes 0, 8 and 15"),
     "logic_bench": ("Logic bench failures", "self-checking, around the model"),
     "logic_reset": ("Unknown outputs after reset", "Icarus"),
+    "normal_mode_netlist": ("Normal-mode logic against the whole netlist, outputs that differ", "TM low, Yosys proof"),
     "flow_drc": ("Routing violations of the logic", "stock OpenROAD flow"),
     "flow_antenna": ("Antenna violations of the logic", "stock OpenROAD flow"),
     "flow_setup_slow": ("Setup slack, slow Liberty", "5 % derate"),

@@ -164,7 +164,8 @@ circuit, and the last column names the row or bench of this project that covers 
        of the same synthesis with the flops as tie cells (enarep_normal). The trim search, the
        power-down current with CLK running and VDDL loss run the whole netlist (enarep).
      - trim rows (search through the logic in tester mode), ipd, vddl_off_idd, vddl_off_hiz;
-       every other transistor row on enarep_normal
+       every other transistor row on enarep_normal, which normal_mode_netlist proves equal to
+       the whole netlist with TM low
    * - 19
      - The tester's compare bit is asynchronous to CLK and, near 350 mV, can stop the transient
        or leave the first synchroniser flop between levels, so a trim run can fail for the bench

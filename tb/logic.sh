@@ -5,6 +5,7 @@ work=$(realpath -m "${SIGNOFF_DIR:-$root/build/logic}")
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 cell_models=("$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v")
 liberty=$cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+netlists=build/netlist
 model_params=model/params/tt_3v3_27.txt
 export TMPDIR=/tmp
 mkdir -p "$work"
@@ -48,3 +49,8 @@ simulate reset_rtl tb/reset_test.sv rtl/enarep_ctrl.sv "${cell_models[@]}"
 simulate reset_netlist tb/reset_test.sv "$work/enarep_ctrl_netlist.v" "${cell_models[@]}"
 
 python3 -m measure.logic_report "$work/enarep_tb.log" "$work/reset_rtl.log" "$work/reset_netlist.log"
+
+# NORMAL-MODE NETLIST
+# The proof reads the SPICE that the transistor benches simulate, not a fresh synthesis.
+python3 -m measure.normal_mode "$netlists/enarep_ctrl.spice" "$netlists/enarep_ctrl_normal.spice" \
+  --kit-spice "$cells/spice/sg13g2_stdcell.spice" --liberty "$liberty" --work "$work/normal_mode"

@@ -124,11 +124,6 @@ These do not fail a row today, and each is described with its cause in doc/failu
   extracted rx_core and the whole logic). 1.272 µA of it flows from VDDL into the logic and the
   shifters' inputs, against 0.3 µA budgeted for the logic, and 0.016 µA from VDD. Before the logic
   was in the macro, ipd was 0.038 µA.
-- The prbs, wake, powerup and dyncm benches and the model's chain run only the logic's
-  normal-mode output cells, with the flops as tie cells at their reset level, because the whole
-  gate netlist nearly trebles their run time. TM low holds every flop in reset, so the cells left
-  out do not switch in those runs, but a fault in the flops' reset would show only in trim, ipd
-  and vddl_off.
 - The trim bench is the longest run of CI (174 s at ss_3v0_m40 in the CI run of 35ddfca), since
   every clock edge of the search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
@@ -161,15 +156,21 @@ The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) an
 (the macro). The control logic enters as the kit's standard cells: `make build` maps
 `rtl/enarep_ctrl.sv` with Yosys (`spice/enarep_ctrl_synth.tcl`, typical 1.2 V Liberty, tie cells
 for constants) and `spice/gates_to_spice.py` types the gate netlist out as SPICE of the kit's
-cells, 56 cells and 772 transistors.
+cells, 50 cells and 706 transistors.
 
 `spice/enarep.sp` holds two versions of the macro. `enarep` has the whole gate netlist and is
 used where the logic acts: the trim search in tester mode, the power-down current with CLK
 running, and the loss of VDDL. In normal mode TM low holds every flop in reset, so `enarep_normal`
-keeps only the seven output cells between the pins and the shifters, with one tie cell at the
+keeps only the nine output cells between the pins and the shifters, with one tie cell at the
 flops' reset level (`gates_to_spice.py --normal-mode`). The prbs, wake, powerup and dyncm benches
 and the model's whole-chain run use it, since the whole netlist would nearly treble their run
 time.
+
+The logic bench proves with Yosys that the two netlists agree in normal mode. With TM low, every
+output of `build/netlist/enarep_ctrl_normal.spice` equals the same output of
+`build/netlist/enarep_ctrl.spice` for every input and every state of the flops and the clock
+gate, whatever their reset did. The proof is on logic levels, so the leakage and pin loads of the
+cells left out are missing from the benches that run `enarep_normal`.
 
 | cell | contents |
 |---|---|
@@ -305,6 +306,27 @@ The `logic` bench runs `tb/logic.sh`, which compiles and runs both with Icarus (
 compile error, a simulator error or a log that stops early fails the bench. The planted fault
 `settle_count` (`tests/faults/settle_count.patch`) shortens every step by one CLK period.
 
+### Normal-mode proof
+
+The same bench proves the normal-mode gate netlist against the whole one (`measure/normal_mode.py`),
+on the SPICE files that the transistor benches simulate rather than on a new synthesis. The script
+reads both subcircuits, and every line must be a comment, the `.subckt` or `.ends` line or a call of
+one of the kit's cells with its supplies on VDD and VSS. It writes each call as an instance of that
+cell in Verilog with the kit's SPICE pin names, so the Verilog view holds exactly the cells and nets
+of the SPICE. Each output of a flop or of the clock gate (cells with `ff`, `latch` or `statetable`
+in the kit's typical Liberty) becomes a free input, so the proof holds for every flop state. A net
+with two drivers or a loop through gates fails the script, because either would let the SAT solver
+prove anything.
+
+Yosys reads the Liberty's cell functions, joins both netlists with TM tied low and their other
+inputs shared, and runs `sat -prove` on the exclusive OR of each pair of outputs (PD, DONE and
+TRIM_OUT[3:0]). The bench prints `normal_mode_differing_outputs`, the number of outputs with a
+counterexample, which the own row normal_mode_netlist holds to 0. An unreadable line, a missing
+netlist, a failed Yosys run or a log without one verdict for each output exits non-zero, so the row
+has no figure. `tests/test_normal_mode.py` runs the proof on copies of both netlists, and on a
+normal-mode netlist whose TRIM_OUT[2] multiplexer takes TRIM_IN[1] in place of TRIM_IN[2], which
+must give one differing output.
+
 ### Flow
 
 `flow/run.sh` runs the kit's stock ORFS flow once in `build/flow/run`, with `flow/config.mk` and
@@ -336,9 +358,14 @@ rule in `gds_drc_violations` (own row flow_gds_drc).
 | flow_setup_fast | ≥ 0 ns | 11.674 ns |
 | flow_hold_fast | ≥ 0 ns | 0.125 ns |
 | flow_gds_drc (own) | 0 | 0 |
+| normal_mode_netlist (own) | 0 outputs that differ | 0 |
 
 The figures are from the CI run of 35ddfca named under Results, where the logic bench took 16 s
-and the flow bench 63 s of wall time. The worst setup path at both corners runs from TM through
+and the flow bench 63 s of wall time. normal_mode_netlist is newer and comes from the logic bench
+run at 14:36 UTC on 2026-12-25 (`signoff sim`, 17 s of wall time, of which the proof took under
+1 s). With the normal-mode netlist's TRIM_OUT[2] multiplexer moved to TRIM_IN[1] in the build
+folder, the row failed with 1 (14:36 UTC), and with a resistor line added the bench exited with
+an error and gave no figure. The worst setup path at both corners runs from TM through
 the TRIM_OUT multiplexer to a pin, inside the 4 ns port budgets on either side. The worst hold
 path is the reset synchroniser's own flop-to-flop path. In the run of 10:44 UTC the routed block
 was 100.6 µm square and held 83 cells with 1,450 µm² of cell area, fill aside, with a settle count
@@ -371,7 +398,26 @@ the driver path from sleep through wake-up, all through the corner's header. It 
 in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
 1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
 run of its own. model_tpd holds the worst error to 15 %. In the CI run of 35ddfca a run took 96 to
-113 s of wall time, and the worst error was 4.71 % at ff_3v6_85. `model/params/tt_3v3_27.txt` is the fit at tt_3v3_27, kept for the logic testbench.
+113 s of wall time, and the worst error was 4.71 % at ff_3v6_85. `model/params/tt_3v3_27.txt` is
+the fit at tt_3v3_27, kept for the logic testbench.
+
+The own row model_vod_step holds the fitted |VOD| step of one code (`vod_unit_mv`) to the
+specification's 10 to 14 mV at every corner, so a fault in the trim DAC moves a figure of the model
+as well as the transistor row dac_step. The planted fault dac_copied_unit names both rows, in two
+entries. The model bench fitted these steps in runs started from 14:34 to 14:46 UTC on 2026-12-25,
+with extracted rx_core and every other block on its schematic, the patched ones on a copy of the
+project with the patch applied and `make netlist` rerun.
+
+| corner | step (mV) | with dac_copied_unit (mV) | CPU of the run (s) |
+|---|---|---|---|
+| tt_3v3_27 | 13.019 | 14.535 | 91 |
+| ss_3v0_m40 | 12.908 | 14.458 | 111 |
+| ss_3v0_85 | 12.876 | 14.318 | 83 |
+| ff_3v6_m40 | 13.161 | 14.726 | 100 |
+| ff_3v6_85 | 13.120 | 14.589 | 93 |
+
+The fault therefore adds about 8 CPU-minutes to CI, five model runs of at most 111 CPU-s each. With the patch every chain run converged.
+
 The model bench needs Icarus (iverilog and vvp) on the PATH.
 
 ```
@@ -424,7 +470,7 @@ make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff a
 | spice | driver and macro levels, the logic's synthesis script and its SPICE writer |
 | benches | ngspice decks, one for each bench of the specification's rows |
 | benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
-| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, and the report readers of the logic bench and the flow |
+| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, the report readers of the logic bench and the flow, and the normal-mode proof |
 | rtl | enarep_ctrl |
 | tb | logic testbench around the model, reset test and the logic bench's script |
 | flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |

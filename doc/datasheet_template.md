@@ -95,7 +95,7 @@ only drawn block.
 
 ### Model and logic
 
-{{table model_tpd? logic_bench? logic_reset? flow_*?}}
+{{table model_tpd? model_vod_step? logic_bench? logic_reset? normal_mode_netlist? flow_*?}}
 
 ### Other rows
 

@@ -377,7 +377,10 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   against 14 mV and the fit's vod_unit_mv rose from 12.91 to 14.46 mV (ss_3v0_m40, runs started
   10:34 UTC). Once the logic ran the search, a trim run cost over four minutes, so the fault now
   fails the own row dac_step, the same step on one driver with its bias and cmref: 14.50 mV
-  against 14 mV at ss_3v0_m40, 5 s a run (11:02 UTC).
+  against 14 mV at ss_3v0_m40, 5 s a run (11:02 UTC). The model's own row model_vod_step now
+  holds the fitted step to the same limits, and the fault names it as well: 14.458 mV at
+  ss_3v0_m40 (model bench on a patched copy, started 14:36 UTC), and the chain run at vcm 2.4
+  converged there.
 - **The whole-chain run stopped in cmref's PNP under the kept fault.** With the copied DAC unit, the
   model bench's chain run at vcm 2.4 found no operating point ("timestep too small" in xcmref.xq1,
   ss_3v0_m40, 10:36 UTC), as the prbs bench does at the crossings. Without KLU, or at reltol 1e-4,
