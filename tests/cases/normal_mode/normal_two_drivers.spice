@@ -1,4 +1,4 @@
-* The normal-mode netlist with the NOR gate of TRIM_OUT[1] driving TRIM_OUT[3] as well.
+* The normal-mode netlist with the NOR gate of TRIM_OUT[1] driving TRIM_OUT[3] in place of its own net.
 .subckt enarep_ctrl_normal clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 pd done trim_out3 trim_out2 trim_out1 trim_out0 VDD VSS
 x0 n24 held0 VDD VSS sg13g2_inv_1
 x1 trim_out2 trim_in2 held0 tm VDD VSS sg13g2_mux2_1
