@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias cmref ls_up ls_pd rx_core drv_predrv drv_core cmfb_amp
+CELLS := bias cmref ls_up ls_pd ls_down failsafe rx_core drv_predrv drv_core cmfb_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/trim.inc build/stim/trim_sweep.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))

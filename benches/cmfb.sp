@@ -10,7 +10,7 @@ vpdb pdb_h 0 {vdd}
 
 * BIAS AND REFERENCE
 * Bias outputs of the receiver and the other driver see the pin voltage of a PMOS diode.
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd vss bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b i_fs vdd vss bias
 xcmref vref i_cmref pd_h pdb_h vdd vss cmref
 rspare_rx vdd i_rx 50k
 rspare_dac vdd i_dac_b 50k
@@ -34,7 +34,7 @@ vtb1 trimb1 0 {vdd*(1-bit1)}
 vtb0 trimb0 0 {vdd*(1-bit0)}
 
 * DRIVER, LOOP BROKEN AT THE SINK GATE
-xpredrv in inb highp highn lowp lown pd_h pdb_h vdd vss drv_predrv
+xpredrv in inb highp highn lowp lown pd_h pdb_h vss vdd vss drv_predrv
 xcore op on highp highn lowp lown trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0
 + sense sink_gate i_dac pd_h pdb_h vdd vss drv_core
 xamp sense vref amp_out i_cmfb pd_h pdb_h vdd vss cmfb_amp

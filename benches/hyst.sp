@@ -9,7 +9,7 @@ vpdb_h pdb_h 0 {vdd}
 
 * BIAS
 * Outputs that feed other blocks in the macro see a resistor to VDD, as a mirror's drain would.
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd 0 bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd 0 bias
 rspare_cmref vdd i_cmref 50k
 rspare_dac_a vdd i_dac_a 50k
 rspare_cmfb_a vdd i_cmfb_a 50k
@@ -27,8 +27,8 @@ xrx inp inn out outb i_rx pd_h pdb_h vdd 0 rx_core
 
 * LOAD
 * Both predrivers hang on the receiver outputs as in the macro.
-xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vdd 0 drv_predrv
-xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vdd 0 drv_predrv
+xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
+xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
 * The input moves 0.4 mV in a 4 ns step and the crossing is interpolated. Against a 1 ns step the
 * trip points move by less than 0.3 mV at under half the CPU time. A tight trtol makes the step

@@ -21,7 +21,7 @@ vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
 xdut vdd vddl 0 inp inn oap oan obp obn ibias
-+ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 failsafe enarep
 
 * LOADS
 rload_a oap oan 100

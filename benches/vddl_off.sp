@@ -17,9 +17,9 @@ vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
 xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late 0 0 0 0 0 0 0 0 0
-+ late_done late_trim3 late_trim2 late_trim1 late_trim0 enarep
++ late_done late_trim3 late_trim2 late_trim1 late_trim0 late_failsafe enarep
 xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost 0 trim_lost 0 0 0
-+ trim_lost 0 0 0 lost_done lost_trim3 lost_trim2 lost_trim1 lost_trim0 enarep
++ trim_lost 0 0 0 lost_done lost_trim3 lost_trim2 lost_trim1 lost_trim0 lost_failsafe enarep
 
 * OUTPUTS HELD AT 1.2 V TO SHOW HIGH IMPEDANCE
 vlate_ap late_hold_ap 0 1.2

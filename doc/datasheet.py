@@ -91,6 +91,7 @@ PINS = {
     "TRIM_IN[3:0]": ("input", "VDDL logic", "code stored by the host, used in normal mode"),
     "DONE": ("output", "VDDL logic", "the search has ended and TRIM_OUT holds its code"),
     "TRIM_OUT[3:0]": ("output", "VDDL logic", "the code that drives the DACs"),
+    "FAILSAFE": ("output", "VDDL logic", "1 = input lines open, both outputs forced to state 1; low in sleep"),
 }
 
 # CONDITIONS NOT SET BY THE CORNERS

@@ -13,6 +13,7 @@ C {opin.sym} -600 -250 0 0 {name=p6 lab=IDACA}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=ICMFBA}
 C {opin.sym} -600 -190 0 0 {name=p8 lab=IDACB}
 C {opin.sym} -600 -160 0 0 {name=p9 lab=ICMFBB}
+C {opin.sym} -600 -145 0 0 {name=p12 lab=IFS}
 C {iopin.sym} -600 -130 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -216,3 +217,17 @@ C {lab_pin.sym} 280 1540 0 0 {name=l158 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 520 1540 0 0 {name=CW7 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 520 1510 0 0 {name=l159 lab=BOOST}
 C {lab_pin.sym} 520 1570 0 0 {name=l160 lab=VSS}
+T {fail-safe line, no boost, so the threshold leaves VDD slowly after wake} 980 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1540 0 0 {name=MT7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1510 0 0 {name=l161 lab=IFS}
+C {lab_pin.sym} 1020 1540 0 0 {name=l162 lab=IBIAS}
+C {lab_pin.sym} 1060 1570 0 0 {name=l163 lab=MID7}
+C {lab_pin.sym} 1060 1540 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1540 0 0 {name=MB7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1510 0 0 {name=l165 lab=MID7}
+C {lab_pin.sym} 1280 1540 0 0 {name=l166 lab=IBIAS}
+C {lab_pin.sym} 1320 1570 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 1320 1540 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=CW8 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 0 {name=l169 lab=IFS}
+C {lab_pin.sym} 0 1790 0 0 {name=l170 lab=VSS}

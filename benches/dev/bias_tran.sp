@@ -15,7 +15,7 @@ vddo vddo 0 {vdd}
 vpd pd_h 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0 2u 0 2.0002u {vdd})
 vpdb pdb_h 0 pwl(0 0 1u 0 1.0002u {vdd} 2u {vdd} 2.0002u 0)
 
-x1 ibias pd_h pdb_h irx icmref idaca icmfba idacb icmfbb vdd vss bias
+x1 ibias pd_h pdb_h irx icmref idaca icmfba idacb icmfbb i_fs vdd vss bias
 
 * LOADS
 * four lines held vdrop below VDD, two lines into the consumer diode and its 2.5 pF gate line

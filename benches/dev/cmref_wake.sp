@@ -8,7 +8,7 @@ ibias 0 ibias 20u
 vpd pd 0 pwl(0 {vddl} 15u {vddl} 15.001u 0)
 
 xls pd pd_h pdb_h vddl vdd vss ls_up
-xbias ibias pd_h pdb_h irx icmref idaca icmfba idacb icmfbb vdd vss bias
+xbias ibias pd_h pdb_h irx icmref idaca icmfba idacb icmfbb i_fs vdd vss bias
 xcmref vref icmref pd_h pdb_h vdd vss cmref
 cload vref 0 0.1p
 vl1 vdd irx 1

@@ -9,7 +9,7 @@ ibias 0 ibias 20u
 vpd pd_h 0 pwl(0 0 90n 0 91n {vdd})
 vpdb pdb_h 0 pwl(0 {vdd} 90n {vdd} 91n 0)
 
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd vss bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b i_fs vdd vss bias
 xcmref vref i_cmref pd_h pdb_h vdd vss cmref
 
 * RECEIVER, 1010 AT 400 MB/S FROM 30 NS
@@ -20,11 +20,11 @@ rsn sn inn 50
 xrx inp inn rx_out rx_outb i_rx pd_h pdb_h vdd vss rx_core
 
 * DRIVER UNDER TEST WITH ITS OWN PREDRIVER SUPPLY, AND THE OTHER PREDRIVER AS LOAD
-xpredrv rx_out rx_outb highp highn lowp lown pd_h pdb_h vdd_pre vss drv_predrv
+xpredrv rx_out rx_outb highp highn lowp lown pd_h pdb_h vss vdd_pre vss drv_predrv
 xcore op on highp highn lowp lown vdd vss vss vss vss vdd vdd vdd
 + sense sink_gate i_dac pd_h pdb_h vdd vss drv_core
 xamp sense vref sink_gate i_cmfb pd_h pdb_h vdd vss cmfb_amp
-xpredrv_b rx_out rx_outb highp_b highn_b lowp_b lown_b pd_h pdb_h vdd vss drv_predrv
+xpredrv_b rx_out rx_outb highp_b highn_b lowp_b lown_b pd_h pdb_h vss vdd vss drv_predrv
 xcore_b op_b on_b highp_b highn_b lowp_b lown_b vdd vss vss vss vss vdd vdd vdd
 + sense_b sink_gate_b i_dac_b pd_h pdb_h vdd vss drv_core
 xamp_b sense_b vref sink_gate_b i_cmfb_b pd_h pdb_h vdd vss cmfb_amp

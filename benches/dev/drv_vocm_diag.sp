@@ -10,7 +10,7 @@ vpdb_h pdb_h 0 {vdd}
 
 * BIAS AND REFERENCE
 * Bias outputs of the receiver and the other driver see the pin voltage of a PMOS diode.
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd 0 bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b i_fs vdd 0 bias
 xcmref vref i_cmref pd_h pdb_h vdd 0 cmref
 rspare_rx vdd i_rx 50k
 rspare_dac vdd i_dac_b 50k
@@ -22,7 +22,7 @@ vtrimb trimb 0 pwl(0 {vdd} 299.9n {vdd} 300.1n 0)
 vin in 0 pwl(0 {vdd} 149.95n {vdd} 150.05n 0 299.95n 0 300.05n {vdd} 449.95n {vdd} 450.05n 0)
 vinb inb 0 pwl(0 0 149.95n 0 150.05n {vdd} 299.95n {vdd} 300.05n 0 449.95n 0 450.05n {vdd})
 
-xdrv in inb op on trim trim trim trim trimb trimb trimb trimb vref i_dac i_cmfb pd_h pdb_h vdd 0 drv
+xdrv in inb op on trim trim trim trim trimb trimb trimb trimb vref i_dac i_cmfb pd_h pdb_h 0 vdd 0 drv
 
 * LOAD
 rload op on 100

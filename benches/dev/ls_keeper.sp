@@ -14,7 +14,7 @@ vpd pd 0 pwl(0 {vddl} 2u {vddl} 2.01u 0 12u 0 12.01u {vddl})
 
 * PD SHIFTER ON ITS OWN BIAS AND REFERENCE
 xls pd pd_h pdb_h i_cmref vddl vdd_pd vss ls_pd
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd vss bias
 xcmref vref i_cmref pd_h pdb_h vdd vss cmref
 rspare_rx vdd i_rx 50k
 rspare_dac_a vdd i_dac_a 50k

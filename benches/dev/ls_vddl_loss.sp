@@ -11,7 +11,7 @@ ibias 0 ibias 20u
 vpd pd 0 pwl(0 {vddl} 1u {vddl} 1.01u 0)
 
 xls pd pd_h pdb_h i_cmref vddl vdd_pd vss ls_pd
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd vss bias
 xcmref vref i_cmref pd_h pdb_h vdd vss cmref
 rspare_rx vdd i_rx 50k
 rspare_dac_a vdd i_dac_a 50k

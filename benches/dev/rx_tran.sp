@@ -9,7 +9,7 @@ vpdb pdb_h 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 
 * HOST BIAS AND BIAS CELL
 ibias 0 ibias 20u
-xbias ibias pd_h pdb_h iref i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd vss bias
+xbias ibias pd_h pdb_h iref i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd vss bias
 rspare_cmref vdd i_cmref 50k
 rspare_dac_a vdd i_dac_a 50k
 rspare_cmfb_a vdd i_cmfb_a 50k
@@ -28,8 +28,8 @@ vrxdd vdd vdd_rx 0
 x1 inp inn out outb iref pd_h pdb_h vdd_rx vss rx_core
 
 * LOAD
-xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vdd vss drv_predrv
-xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vdd vss drv_predrv
+xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vss vdd vss drv_predrv
+xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vss vdd vss drv_predrv
 
 .option method=gear reltol=1e-4
 .tran 5p 620n 0 20p

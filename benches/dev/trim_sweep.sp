@@ -23,7 +23,7 @@ rsrc_p data_p inp 50
 rsrc_n data_n inn 50
 
 xdut vdd vddl 0 inp inn oap oan obp obn ibias
-+ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 enarep_normal
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 failsafe enarep_normal
 
 * LOADS
 rload_a oap oan 100

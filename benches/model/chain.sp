@@ -18,7 +18,7 @@ rsrc_n prbs_n inn 50
 
 * Normal mode, awake, trim code 8.
 xdut vdd vddl 0 inp inn oap oan obp obn ibias low high low low low high low low low
-+ done trim_out3 trim_out2 trim_out1 trim_out0 enarep_normal
++ done trim_out3 trim_out2 trim_out1 trim_out0 failsafe enarep_normal
 
 * LOADS
 rload_a oap oan 100

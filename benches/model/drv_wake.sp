@@ -28,10 +28,10 @@ rinb inb_src inb 100
 
 * BLOCKS
 xls_pd pd pd_h pdb_h i_cmref vddl vdd 0 ls_pd
-xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b vdd 0 bias
+xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd 0 bias
 xcmref vref i_cmref pd_h pdb_h vdd 0 cmref
 xdrv in inb oap oan trim_h3 trim_h2 trim_h1 trim_h0 trimb_h3 trimb_h2 trimb_h1 trimb_h0
-+ vref i_dac_a i_cmfb_a pd_h pdb_h vdd_drv 0 drv
++ vref i_dac_a i_cmfb_a pd_h pdb_h 0 vdd_drv 0 drv
 
 * The lines of the receiver and the second driver end in resistors to VDD.
 rspare_rx vdd i_rx 50k

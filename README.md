@@ -153,6 +153,7 @@ These do not fail a row today, and each is described with its cause in doc/failu
 | SLEEP | input | VDDL logic | 1 = sleep in normal mode; the macro also sleeps whenever VDDL is absent |
 | TRIM_IN[3:0] | input | VDDL logic | driver current code in normal mode, 8 is mid-scale |
 | DONE, TRIM_OUT[3:0] | output | VDDL logic | end of the trim search and the code on the DACs |
+| FAILSAFE | output | VDDL logic | 1 = input lines open and both outputs forced to state 1 (OAP above OAN), low in sleep |
 
 ## Cells
 
@@ -173,18 +174,53 @@ time.
 
 | cell | contents |
 |---|---|
-| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls (not on cmref's line) |
+| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls (not on the lines of cmref and the fail-safe) |
 | cmref | bandgap-referenced 1.20 V common-mode target with its amplifier and start-up path |
 | ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter, latched at the rails without VDDL (trim bits) |
 | ls_pd | the PD shifter: ls_up with a weak pull-up toward sleep, gated by cmref's bias line so that it draws about 7 nA while awake and nothing asleep |
 | rx_core | complementary pairs, max-current selectors, hysteresis comparator, output inverters; drawn by `layout/rx_core.py` |
-| drv_predrv | gate drives of the four bridge switches, every switch off in sleep |
+| drv_predrv | gate drives of the four bridge switches, every switch off in sleep, the bridge held in state 1 while FS_H is high |
+| failsafe | switched 170 kΩ rppd pull-ups on INP and INN, and a comparator of the pins' common mode against VDD less I·R with switched-tap hysteresis, giving fs_h |
+| ls_down | fs_h down to VDDL as FAILSAFE: an hv inverter on VDDL and an sg13_lv inverter |
 | drv_core | H-bridge, cascoded top PMOS and bottom NMOS trim DACs from one reference, CMFB sink, rppd sense legs with MIM capacitors |
 | cmfb_amp | error amplifier between the sense midpoint and vref, driving the CMFB sink |
 | enarep_ctrl | control logic on VDDL, the kit's standard cells from `rtl/enarep_ctrl.sv` |
 
 The trim DAC adds equal units, so |VOD| = I_u·(19 + code)·(100 Ω ∥ 20 kΩ) with I_u about 130 µA.
 Code 8 gives about 350 mV and the code range covers 350 mV ± 25 %.
+
+## Open-line fail-safe
+
+When the far-end driver is absent, in high impedance or unplugged, the fail-safe pulls both pins
+up to VDD through 170 kΩ of rppd and compares their common mode with a threshold
+V_T = VDD − I·R. The current is 16 µA of a 20 µA line of the bias cell, and the other 4 µA are the
+comparator's tail. The line carries nothing in sleep, so V_T starts at VDD after every wake and
+cannot trip while the bias settles. A PMOS pair selects the threshold resistor's upper tap until
+fs_h rises and the lower tap after, which sets about 40 mV of hysteresis. fs_h forces both
+predrivers to data state 1 in their first gates, and ls_down carries it to the FAILSAFE pin. The
+logic is not involved. The design follows the pull-up fail-safe of "1-Gb/s CMOS Low-Voltage
+Differential Signaling Receiver and Fail-Safe Circuit for Display Applications" (section 2.2).
+
+The figures below are from runs of single benches in the working tree, not yet from a CI run.
+fs_threshold is schematic. fs_detect holds the fail-safe, the bias cell, ls_down and the extracted
+rx_core on the pins.
+
+| figure | limit | worst | where | run |
+|---|---|---|---|---|
+| fs_vt: rising threshold | ≥ 2.55 V | 2.585 V | ss_3v0_85 | fs_threshold, 15:00 UTC |
+| fs_vt_margin: VDD − 0.3 V − V_T | ≥ 0 | 40 mV | ff_3v6_m40 | fs_threshold, 15:00 UTC |
+| fs_hyst | 20 to 60 mV | 41.5 to 49.9 mV | all corners | fs_threshold, 15:00 UTC |
+| fs_vt_3sigma, 30 samples | ≥ 2.55 V | 2.895 V | tt_3v3_27 | fs_threshold, 15:00 UTC |
+| fs_vt_margin_3sigma, 30 samples | ≥ 0 | 51 mV | tt_3v3_27 | fs_threshold, 15:00 UTC |
+| detection, 2 pF a pin | leaves room under 1 µs | 839 ns | ss_3v0_85 | benches/dev/fs_detect.sp, 15:00 UTC |
+| detection, 0.5 pF a pin (80 ns in the reference) | none | 285 ns | ss_3v0_85 | benches/dev/fs_detect.sp, 15:15 UTC |
+| pull-up current a pin, pins at 0.2 V | ≤ 25 µA | 22.5 µA | ff_3v6_m40 | benches/dev/fs_detect.sp, 15:00 UTC |
+| fail-safe supply current awake, pins at 0.2 V | ≤ 70 µA | 65.1 µA | ff_3v6_m40 | benches/dev/fs_detect.sp, 15:00 UTC |
+
+The 30-sample runs of the same bench at the other four corners also hold both limits at three
+sigma (2.557 V at ss_3v0_85 and 13 mV of margin at ff_3v6_m40). The force adds at most 15 ps to
+the predriver's gate delays at ss_3v0_85 (benches/dev/drv_predrv.sp, 14:31 UTC before and
+14:43 UTC after).
 
 ## Trim procedure
 

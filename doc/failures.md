@@ -198,6 +198,34 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   bit errors in either.
 
 
+## Fail-safe
+
+- **Threshold moved with temperature.** The first cut took a 10 µA bias line made with twice the
+  channel length of the reference and split it 4:1 between the threshold resistor and the
+  comparator tail. The line gave 9.8 to 10.9 µA over the corners and the splitter passed about
+  70 % to the resistor, so the drop I·R ran from 0.29 V at ff_3v6_m40 to 0.42 V at ss_3v0_85.
+  fs_vt_margin was −8.8 mV at ff_3v6_m40 (fs_threshold, all five corners, 14:35 UTC, schematic).
+  The line is now made exactly as the others (20 µA) and split 8:1, which gave 0.33 to 0.40 V.
+- **Threshold spread over mismatch.** With the comparator pair at 8 µm² a device and its mirrors
+  at 4 µm², V_T had a sigma of 11.3 mV at tt_3v3_27 (fs_threshold, 30 samples, 14:51 UTC,
+  schematic). A copy of the deck that also read the resistor tap put 7.2 mV of it on the bias line
+  and the splitter. Mean less three sigma of the margin was −2.2 mV at ff_3v6_m40, where the
+  nominal margin is smallest. The pair and the output mirrors now have four times the gate area,
+  and the sigma is 9.1 mV. Every corner then
+  holds both limits at three sigma (2.557 V at ss_3v0_85, 13 mV of margin at ff_3v6_m40, 15:00
+  UTC).
+- **Detection too close to 1 µs.** The larger comparator lags the common mode by about 70 mV
+  while the lines rise, and with rx_core on the pins, 2 pF a pin and 180 kΩ pull-ups, FAILSAFE
+  rose 885 ns after the lines opened at ss_3v0_85 (benches/dev/fs_detect.sp, 14:59 UTC,
+  schematic fail-safe, extracted rx_core). That left about 115 ns for the force through the
+  drivers and the macro's wiring. The splitter now passes 4 µA to the tail (4:1) and the
+  pull-ups are 170 kΩ, which gives 839 ns at ss_3v0_85 and 820 ns at ss_3v0_m40 (15:00 UTC). The
+  pull-ups then source 22.5 µA a pin at ff_3v6_m40 and the whole fail-safe 65.1 µA.
+- **Detection deck read parameters in its control block.** The first run of
+  benches/dev/fs_detect.sp found no pull-up or sleep current (ss_3v0_m40 and ss_3v0_85, 14:37 UTC),
+  because `.param` values are not vectors inside `.control`. The times are now typed into the
+  measures.
+
 ## Benches
 
 - **The prbs bench took over 20 minutes.** With no maximum step given, ngspice held the step at the
