@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias cmref ls_up ls_pd ls_down failsafe rx_core drv_predrv drv_core cmfb_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/prbs5.inc build/stim/trim.inc build/stim/trim_sweep.inc
+STIMULI := build/stim/prbs1.inc build/stim/prbs2.inc build/stim/prbs_pause.inc build/stim/trim.inc build/stim/trim_sweep.inc
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNER ?= tt_3v3_27
 
@@ -69,6 +69,10 @@ build/stim/prbs%.inc: measure/prbs.py
 	@mkdir -p $(@D)
 	python3 -m measure.prbs --periods $* $@
 
+build/stim/prbs_pause.inc: measure/prbs.py
+	@mkdir -p $(@D)
+	python3 -m measure.prbs --periods 1 --pause-after 24 $@
+
 build/stim/trim.inc: measure/trim.py
 	@mkdir -p $(@D)
 	python3 -m measure.trim stimulus $@
@@ -117,6 +121,7 @@ plots: build build/dev.toml
 	python3 doc/plot_wake.py $(SIGNOFF_RUN)/enarep/spec/wake --title "wake bench, 200 MHz clock data, 10 pF per output"
 	python3 doc/plot_cmfb.py $(SIGNOFF_RUN)/enarep/spec/cmfb --title "cmfb bench, code 8, data 1: solid 2 pF, dashed 10 pF per output"
 	python3 doc/plot_hyst.py $(SIGNOFF_RUN)/rx_core/spec/hyst --title "hyst bench on rx_core alone, extracted, tt_3v3_27"
+	python3 doc/plot_failsafe.py $(SIGNOFF_RUN)/enarep/spec/failsafe --title "failsafe bench, vcm 0.2 V, 2 pF per pin"
 
 # DATASHEET
 # RUN_NAME names the run in SIGNOFF_RUN, for example RUN_NAME="CI run of commit 7c0ce91, 2026-12-25 09:01 UTC".

@@ -26,6 +26,7 @@ rsrc_n prbs_n inn 50
 
 xdut vdd vddl 0 inp inn oap oan obp obn ibias
 + clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 failsafe enarep_normal
+cfailsafe failsafe 0 0.5p
 
 * LOADS
 rload_a oap oan 100
@@ -44,7 +45,7 @@ cload_bn obn 0 10p
 .csparam t_end={prbs_t0+127/rate}
 
 .control
-save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl)
+save v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) i(vvdd) i(vvddl) v(failsafe) v(vddl)
 run
 meas tran ivdd avg i(vvdd) from=$&t_first to=$&t_end
 meas tran ivddl avg i(vvddl) from=$&t_first to=$&t_end
@@ -55,6 +56,7 @@ let voa = v(oap) - v(oan)
 let vob = v(obp) - v(obn)
 set wr_singlescale
 set wr_vecnames
-wrdata prbs.txt vin voa vob
+let fs = v(failsafe) / v(vddl)
+wrdata prbs.txt vin voa vob fs
 .endc
 .end

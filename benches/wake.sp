@@ -26,6 +26,7 @@ rsrc_n clk_n inn 50
 
 xdut vdd vddl 0 inp inn oap oan obp obn ibias
 + clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 done trim_out3 trim_out2 trim_out1 trim_out0 failsafe enarep_normal
+cfailsafe failsafe 0 0.5p
 
 * LOADS
 * The far-end receiver's termination is split, with its centre tap to ground through 100 kOhm,
@@ -53,7 +54,7 @@ cload_bn obn 0 10p
 .tran 50p {t_wake+t_after} 0 100p
 
 .control
-save v(sleep) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn)
+save v(sleep) v(inp) v(inn) v(oap) v(oan) v(obp) v(obn) v(failsafe) v(vddl)
 run
 let pd = v(sleep)
 let vin = v(inp) - v(inn)
@@ -63,6 +64,7 @@ let vob = v(obp) - v(obn)
 let cmb = (v(obp) + v(obn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt pd vin voa cma vob cmb
+let fs = v(failsafe) / v(vddl)
+wrdata wake.txt pd vin voa cma vob cmb fs
 .endc
 .end

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. They worked concrete cases through it by hand and reported faults they could show. Nothing
 was simulated at review. The first table is the result of that review, the second holds the cases
 of a later reading of the plan, the third the repairs found in a reading of the first landed
-circuit, and the last column names the row or bench of this project that covers each case.
+circuit, the fourth a reading of the plan for the steps after the first release, and the fifth the
+repairs found in a reading of the third landing. The last column names the row or bench of this
+project that covers each case.
 
 .. list-table:: First review
    :header-rows: 1
@@ -174,3 +176,102 @@ circuit, and the last column names the row or bench of this project that covers 
      - The bench comparator is 2 mV wide behind 1 kOhm and 1 pF. The trim judge rebuilds every
        step from TRIM_OUT and |VOD| and accepts either decision within 2 mV of 350 mV.
      - measure/trim.py tests, trim rows at every corner
+
+.. list-table:: Reading of the plan after the first release
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Fail-safe pull-ups of rhigh. Its worst-case sheet and temperature coefficient make 220 kOhm
+       into 320 kOhm at ss and -40 C, so detection from 0.2 V takes 2.1 us, and 150 kOhm falls to
+       98 kOhm at ff and 85 C and sources 35 uA a pin. No rhigh value passes both.
+     - major
+     - Pull-ups of about 180 kOhm of rppd (170 kOhm as built), V_T at most VDD - 0.3 V, detection
+       stated at every corner from 0.2 V with worst-case resistors, pull-ups at most 25 uA a pin.
+     - fs_detect at every corner and common mode, fs_vt_margin, idd_400 with the fail-safe in the
+       macro
+   * - 21
+     - VDDL lost while awake with both output enables high, if each driver's sleep comes from its
+       own copy of the PD shifter: the first copy to flip stops the bias and every keeper, and a
+       lagging copy leaves its driver awake with floating DAC gates.
+     - major
+     - ENA and ENB through plain ls_up, each driver asleep on pd_h OR NOT ena_h from one hv gate,
+       ls_pd keeping the only keeper.
+     - not built yet, because the output enables belong to the next step of the plan.
+       vddl_off_idd and vddl_off_hiz hold the macro as it stands.
+   * - 22
+     - A driver woken by its enable alone gets no bias boost, since the one-shot starts only from
+       pd_h, and its 6 pF DAC gate line recharges in about 160 ns, so enable to valid output at
+       ss_3v0_m40 is about 205 ns against 200 ns.
+     - major
+     - Each driver's boost fires from the falling edge of its own sleep signal.
+     - not built yet, because the output enables belong to the next step of the plan
+   * - 23
+     - Output legs and supply straps sized for 3.5 mA and 12 mA, while code 15 with the host bias
+       25 % high carries 5.5 mA a leg, held one way while the fail-safe forces state 1, and code 15
+       at tt draws about 13 mA. The kit's DRC does not check current density.
+     - minor
+     - Legs sized for 5.5 mA DC at 85 C, straps for 14 mA with IR drop within 10 mV.
+     - not built yet, because the drivers are drawn in the next step of the plan and the macro
+       after it
+   * - 24
+     - A fail-safe threshold from the bandgap sits below the common mode for the 125 ns that cmref
+       takes after a wake, so FAILSAFE rises and forces state 1 at each burst.
+     - minor
+     - V_T tracks VDD as VDD less I*R from a line that carries nothing in sleep, so it starts at
+       VDD and cannot trip during a wake.
+     - fs_asserts_wake (FAILSAFE rises counted through the wake bench at every corner) and
+       fs_asserts_prbs
+
+.. list-table:: Reading of the third landing
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The pending row blamed cmref's substrate PNP for every convergence stop, while the cold
+       crossing's driver deck also failed with cmref replaced by a source, and the power-up runs
+       stopped at the SLEEP edge driven by ideal 1 ns ramps straight on the logic's inputs.
+     - major
+     - One setting in every bench that holds a driver or the macro (gear, 1 TOhm shunts), logic
+       pins through 1 kOhm with 0.5 pF, IBIAS from a current source with 10 MOhm and 1 pF. Any
+       other aid only with a failure note that names its device.
+     - every bench of signoff/enarep.toml, make crossings and make powerup-slow (doc/crossings.md,
+       doc/failures.md)
+   * - 26
+     - make crossings no longer ran the macro: its configuration listed no logic cells and its
+       prbs post skipped a period that the deck no longer had.
+     - major
+     - The crossings configuration includes the sign-off one for its cells, benches and rows and
+       adds only its corners and the block benches.
+     - doc/crossings.md from a run of the current macro
+   * - 27
+     - The normal-mode logic netlist that most transistor benches run was trusted, not proven, to
+       equal the whole one with TM low.
+     - minor
+     - The logic bench proves with Yosys, on the two gate netlists that the benches simulate, that
+       with TM low every output is the same for every input and flop state. An undecided proof
+       fails the bench.
+     - normal_mode_netlist, with test cases of changed netlists in tests/test_normal_mode.py
+   * - 28
+     - The pending list did not hold the fail-safe detector while it was unbuilt.
+     - minor
+     - The fail-safe is built, and signoff/pending lists whatever of the specification is still
+       unbuilt.
+     - fs_detect, fs_release, fs_vt, fs_vt_margin, fs_hyst, their 3 sigma rows, fs_asserts_prbs,
+       fs_asserts_wake
+   * - 29
+     - The planted fault dac_copied_unit moved the model's fitted step from 12.91 to 14.46 mV at
+       ss_3v0_m40 but was caught only by a transistor row.
+     - minor
+     - An own row on the model's fitted step, 10 to 14 mV at every corner, named by the fault.
+     - model_vod_step, fault dac_copied_unit

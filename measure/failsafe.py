@@ -27,19 +27,24 @@ def line_events(time, line):
     return opened, closed
 
 
-def source_clock(time, vsrc):
-    """Bit clock and pattern of the far-end source, which runs on through the open lines."""
+def source_clock(time, vsrc, after):
+    """Bit clock and pattern of the far-end source after a time, from its edges there.
+
+    The source may pause while the lines are open, so its edges are matched to the pattern in
+    order and only the later ones set the clock.
+    """
     edges = crossings(time, vsrc, bit_errors.INPUT_HYSTERESIS)
-    periods = len(edges) // PERIOD + 2
+    periods = 2 * len(edges) // PERIOD + 2    # a PRBS7 period holds 64 edges
     bits = prbs7(periods * PERIOD)
     expected = transitions(bits)[:len(edges)]
-    if len(edges) < 2:
-        raise WaveformError("the source has too few edges for a bit clock")
     for (when, direction), index in zip(edges, expected):
         if direction != (1 if bits[index] else -1):
             raise WaveformError(f"source edge at {when:.4g} s has the wrong sign for the pattern")
-    start, interval = fit_grid([when for when, _ in edges], expected)
-    return start, interval, bits, edges
+    late = [(edge, index) for edge, index in zip(edges, expected) if edge[0] > after]
+    if len(late) < 2:
+        raise WaveformError("the source has too few edges after reconnection for a bit clock")
+    start, interval = fit_grid([edge[0] for edge, _ in late], [index for _, index in late])
+    return start, interval, bits, [edge for edge, _ in late]
 
 
 def detection_time(time, columns, opened, closed):
@@ -102,7 +107,7 @@ def main(argv=None):
         columns = read_table(args.table, ["line", "vsrc", "voa", "vob", "fs"])
         time = columns["time"]
         opened, closed = line_events(time, columns["line"])
-        start, interval, bits, edges = source_clock(time, columns["vsrc"])
+        start, interval, bits, edges = source_clock(time, columns["vsrc"], closed)
         before = bisect.bisect_left(time, opened)
         print(f"fs_rises_connected = {rises(time[:before], columns['fs'][:before])}")
         print(f"detect_ns = {1e9 * detection_time(time, columns, opened, closed):.2f}")

@@ -22,8 +22,12 @@ def transitions(bits):
     return [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
 
 
-def pwl_points(bits, sign):
-    """PWL pairs in ngspice parameter form; sign +1 for the P pin, -1 for the N pin."""
+def pwl_points(bits, sign, pause_after=None):
+    """PWL pairs in ngspice parameter form; sign +1 for the P pin, -1 for the N pin.
+
+    With pause_after = P the source holds bit P - 1 for a further t_pause, so bit P and every
+    later bit start t_pause late.
+    """
     def level(bit):
         polarity = sign if bit else -sign
         return "{vcm+vid/2}" if polarity > 0 else "{vcm-vid/2}"
@@ -31,20 +35,23 @@ def pwl_points(bits, sign):
     half = EDGE_FULL / 2
     points = [("0", level(bits[0]))]
     for index in transitions(bits):
-        points.append((f"{{prbs_t0+{index}/rate-{half:.4g}}}", level(bits[index - 1])))
-        points.append((f"{{prbs_t0+{index}/rate+{half:.4g}}}", level(bits[index])))
+        late = "+t_pause" if pause_after is not None and index >= pause_after else ""
+        points.append((f"{{prbs_t0+{index}/rate{late}-{half:.4g}}}", level(bits[index - 1])))
+        points.append((f"{{prbs_t0+{index}/rate{late}+{half:.4g}}}", level(bits[index])))
     return points
 
 
-def source_lines(periods):
+def source_lines(periods, pause_after=None):
     bits = prbs7(periods * PERIOD)
     lines = [
         f"* PRBS7 (x^7 + x^6 + 1, seed all ones), {periods} periods, written by measure/prbs.py",
         "* Needs the parameters rate, vcm, vid and prbs_t0. Edges are 300 ps from 10 to 90 %.",
     ]
+    if pause_after is not None:
+        lines.append(f"* Bit {pause_after} and every later bit start t_pause late (parameter t_pause).")
     for name, node, sign in (("vprbs_p", "prbs_p", 1), ("vprbs_n", "prbs_n", -1)):
         lines.append(f"{name} {node} 0 pwl(")
-        for time, value in pwl_points(bits, sign):
+        for time, value in pwl_points(bits, sign, pause_after):
             lines.append(f"+ {time} {value}")
         lines.append("+ )")
     return lines
@@ -54,11 +61,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the PRBS7 PWL source for the benches.")
     parser.add_argument("output")
     parser.add_argument("--periods", type=int, default=2)
+    parser.add_argument("--pause-after", type=int, help="bits before a pause of t_pause")
     args = parser.parse_args(argv)
     if args.periods < 1:
         parser.error("--periods must be at least 1")
+    if args.pause_after is not None and not 0 < args.pause_after < args.periods * PERIOD:
+        parser.error("--pause-after must fall inside the pattern")
     with open(args.output, "w") as handle:
-        handle.write("\n".join(source_lines(args.periods)) + "\n")
+        handle.write("\n".join(source_lines(args.periods, args.pause_after)) + "\n")
     return 0
 
 

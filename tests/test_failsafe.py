@@ -10,13 +10,22 @@ T0 = 2e-9
 OPEN = 100e-9
 CLOSE = 700e-9
 STOP = CLOSE + 240e-9
+PAUSE_AFTER = 40
 DELAY = 1.7e-9
 VOD = 0.35
 
 
-def output_wave(bits, forced_at, resume=5e-9, forced_level=VOD, flip=()):
+def paused_edges(bits, amplitude, pause, delay=0.0, flip=()):
+    """Data edges of a source that holds the bit before PAUSE_AFTER for a further pause."""
+    initial, early = data_edges(bits, amplitude, delay, delay, start=T0, interval=UI, flip=flip)
+    _, late = data_edges(bits, amplitude, delay, delay, start=T0 + pause, interval=UI, flip=flip)
+    split = T0 + PAUSE_AFTER * UI + delay
+    return initial, [edge for edge in early if edge[0] < split] + [edge for edge in late if edge[0] > split + pause]
+
+
+def output_wave(bits, forced_at, pause, resume=5e-9, forced_level=VOD, flip=()):
     """Follows the data until the lines open, holds, goes to the forced level and follows again."""
-    initial, data = data_edges(bits, VOD, DELAY, DELAY, start=T0, interval=UI, flip=flip)
+    initial, data = paused_edges(bits, VOD, pause, DELAY, flip)
     edges = [edge for edge in data if edge[0] < OPEN + DELAY]
     edges.append((OPEN + forced_at, forced_level))
     edges += [edge for edge in data if edge[0] > CLOSE + resume]
@@ -24,9 +33,9 @@ def output_wave(bits, forced_at, resume=5e-9, forced_level=VOD, flip=()):
 
 
 def record(path, fs_at=400e-9, a_at=402e-9, b_at=403e-9, fs_fall=20e-9, b_level=VOD, flip_a=(),
-           glitch=False, reconnect=True):
+           glitch=False, reconnect=True, pause=0.0):
     bits = prbs7(int(STOP / UI) + 2)
-    initial, edges = data_edges(bits, 0.1, start=T0, interval=UI)
+    initial, edges = paused_edges(bits, 0.1, pause)
     vsrc = ramp_wave(edges, initial, 375e-12)
     line = ramp_wave([(OPEN, 0.0)] + ([(CLOSE, 1.0)] if reconnect else []), 1.0, 1e-9)
     fs_edges = [(OPEN + fs_at, 1.0), (CLOSE + fs_fall, 0.0)]
@@ -35,8 +44,8 @@ def record(path, fs_at=400e-9, a_at=402e-9, b_at=403e-9, fs_fall=20e-9, b_level=
     columns = {
         "line": line,
         "vsrc": vsrc,
-        "voa": output_wave(bits, a_at, flip=flip_a),
-        "vob": output_wave(bits, b_at, forced_level=b_level),
+        "voa": output_wave(bits, a_at, pause, flip=flip_a),
+        "vob": output_wave(bits, b_at, pause, forced_level=b_level),
         "fs": ramp_wave(fs_edges, 0.0, 200e-12),
     }
     write_table(path, columns, STOP, step=20e-12)
@@ -59,6 +68,15 @@ def test_clean_open_and_reconnect(tmp_path, capsys):
     assert values["release_errors"] == 0
     assert values["fs_rises_connected"] == 0
     assert values["release_bits"] >= 32
+
+
+def test_source_paused_while_open(tmp_path, capsys):
+    path = tmp_path / "failsafe.txt"
+    record(path, pause=580e-9, flip_a=(330 - 232,))
+    code, values = figures(capsys, path)
+    assert code == 0
+    assert values["detect_ns"] == pytest.approx(403, abs=0.5)
+    assert values["errors_a"] == 1 and values["release_errors"] == 1
 
 
 @pytest.mark.parametrize("fs_at,a_at,b_at,later", [(300e-9, 450e-9, 310e-9, 450),
@@ -142,3 +160,14 @@ def test_rises_counts_each_rising_edge():
     assert rises(time, [0, 1, 1, 0, 0, 1, 0, 0]) == 2
     assert rises(time, [1, 1, 0, 0, 0, 0, 0, 0]) == 0
     assert rises(time, [0, 0.55, 0.45, 0.55, 0, 0, 0, 0]) == 0
+
+
+def test_clock_of_a_long_source():
+    bits = prbs7(5 * 127)
+    initial, edges = data_edges(bits, 0.1, start=T0, interval=UI)
+    wave = ramp_wave(edges, initial, 375e-12)
+    time = [index * 100e-12 for index in range(int((T0 + len(bits) * UI) / 100e-12))]
+    start, interval, _, late = failsafe.source_clock(time, [wave(when) for when in time], 1.2e-6)
+    assert interval == pytest.approx(UI, rel=1e-4)
+    assert start == pytest.approx(T0, abs=20e-12)
+    assert all(when > 1.2e-6 for when, _ in late)

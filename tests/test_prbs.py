@@ -34,3 +34,19 @@ def test_bad_seed_fails():
     import pytest
     with pytest.raises(ValueError):
         prbs7(10, seed=0)
+
+
+def test_pause_delays_only_later_bits():
+    bits = prbs7(PERIOD)
+    points = pwl_points(bits, 1, pause_after=14)
+    assert points[1] == ("{prbs_t0+7/rate-1.875e-10}", "{vcm+vid/2}")
+    assert points[4] == ("{prbs_t0+13/rate+1.875e-10}", "{vcm+vid/2}")
+    assert points[6] == ("{prbs_t0+14/rate+t_pause+1.875e-10}", "{vcm-vid/2}")
+    assert all("t_pause" in time for time, _ in points[5:])
+
+
+def test_pause_outside_the_pattern_fails(tmp_path):
+    import pytest
+    from measure import prbs
+    with pytest.raises(SystemExit):
+        prbs.main([str(tmp_path / "p.inc"), "--periods", "1", "--pause-after", str(PERIOD)])

@@ -225,6 +225,20 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   benches/dev/fs_detect.sp found no pull-up or sleep current (ss_3v0_m40 and ss_3v0_85, 14:37 UTC),
   because `.param` values are not vectors inside `.control`. The times are now typed into the
   measures.
+- **No operating point in the macro's fail-safe bench with KLU.** benches/failsafe.sp with
+  `klu` found no operating point at ss_3v0_m40 and vcm 0.2 ("timestep too small", trouble with
+  cmref's xq1, 15:19 UTC), with every host pin driven through its source impedance and 1 TΩ
+  shunts. The same deck with ngspice's default sparse solver converged and detected in 821 ns
+  (15:22 UTC). The bench uses the default solver. One pair of runs does not show that KLU is the
+  cause in other benches.
+- **The open lines cost most of the run.** With the far-end source running through the 1.2 µs
+  that the lines were open, its edges held the time step near 1 ns, and a run took about 100 to
+  120 CPU-s (ss_3v0_m40 and ff_3v6_85, 15:19 to 15:22 UTC). The source now holds its level
+  while the lines are open and runs on 20 ns before they are reconnected, and the lines stay
+  open for 1.05 µs. With a maximum step of one bit time (2.5 ns) the run at ss_3v0_m40 and vcm
+  0.2 stopped with "timestep too small" 778 ns after the lines opened, as the pins reached 2.64 V
+  and FAILSAFE began to rise (trouble named in cmref's xq1, 15:27 UTC). With a 1 ns maximum step
+  the same run detects in 821 ns and takes 59 CPU-s (15:33 UTC).
 
 ## Benches
 
