@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard sign
 CORNER ?= tt_3v3_27
 
 .PHONY: all build netlist gates stimuli layout extracted prbs powerup-slow plots datasheet dev crossings measure-test test clean
-.PHONY: model-fit model-params model-prbs model-trim model-hyst model-records
+.PHONY: model-fit model-params model-prbs model-trim model-hyst model-failsafe model-records
 all: prbs
 
 build: netlist stimuli layout extracted gates
@@ -165,10 +165,10 @@ model-fit: build
 model-params:
 	cp $(MODEL_FITS)/tt_3v3_27/params.txt model/params/tt_3v3_27.txt
 
-model-prbs model-trim model-hyst: model-%:
+model-prbs model-trim model-hyst model-failsafe: model-%:
 	python3 -m model.records $* $(MODEL_FITS) --out build/model/$*.md
 
-model-records: model-prbs model-trim model-hyst
+model-records: model-prbs model-trim model-hyst model-failsafe
 
 # LOGIC
 # Icarus is on PATH in the machine image. A plain Debian host gets Debian's package.

@@ -30,7 +30,7 @@ def line_events(time, line):
 def source_clock(time, vsrc):
     """Bit clock and pattern of the far-end source, which runs on through the open lines."""
     edges = crossings(time, vsrc, bit_errors.INPUT_HYSTERESIS)
-    periods = len(edges) // PERIOD + 2
+    periods = 2 * len(edges) // PERIOD + 2
     bits = prbs7(periods * PERIOD)
     expected = transitions(bits)[:len(edges)]
     if len(edges) < 2:

@@ -13,7 +13,11 @@ module enarep_analog #(
   input  logic       pd,          // 1 = sleep
   input  logic [3:0] trim,
   input  real        ibias,       // A into the IBIAS pin
-  output real        idd          // A from both supplies
+  input  real        vdd,         // V, for the fail-safe's pull-ups and threshold
+  output logic       failsafe,    // 1 = lines open
+  output real        idd,         // A from both supplies
+  output real        ipu_p,       // A sourced into INP by its pull-up
+  output real        ipu_n        // A sourced into INN by its pull-up
 );
 
   localparam int  MAX_POINTS = 9;
@@ -35,6 +39,8 @@ module enarep_analog #(
   real vocm_v;
   real wake_ns;
   real idd_fixed_ma, idd_drv_ma, idd_drv_code_ua, edge_charge_pc, ipd_ua;
+  real fs_pullup_kohm, fs_drop_v, fs_hyst_mv;
+  real fs_detect_ns, fs_release_ns, fs_force_ns, fs_unforce_ns, fs_idd_ua;
 
   int loaded;
 
@@ -77,6 +83,14 @@ module enarep_analog #(
     else if (name == "idd_drv_code_ua")   idd_drv_code_ua = value;
     else if (name == "edge_charge_pc")    edge_charge_pc = value;
     else if (name == "ipd_ua")            ipd_ua = value;
+    else if (name == "fs_pullup_kohm")    fs_pullup_kohm = value;
+    else if (name == "fs_drop_v")         fs_drop_v = value;
+    else if (name == "fs_hyst_mv")        fs_hyst_mv = value;
+    else if (name == "fs_detect_ns")      fs_detect_ns = value;
+    else if (name == "fs_release_ns")     fs_release_ns = value;
+    else if (name == "fs_force_ns")       fs_force_ns = value;
+    else if (name == "fs_unforce_ns")     fs_unforce_ns = value;
+    else if (name == "fs_idd_ua")         fs_idd_ua = value;
     else $fatal(1, "enarep_analog: unknown parameter %s", name);
     loaded = loaded + 1;
   endtask
@@ -109,11 +123,15 @@ module enarep_analog #(
 
     if (vcm_points < 1 || vcm_points > MAX_POINTS)
       $fatal(1, "enarep_analog: vcm_points is %0d in %s", vcm_points, path);
-    if (loaded != 14 + 7 * vcm_points)
-      $fatal(1, "enarep_analog: %s holds %0d parameters, %0d expected", path, loaded, 14 + 7 * vcm_points);
+    if (loaded != 22 + 7 * vcm_points)
+      $fatal(1, "enarep_analog: %s holds %0d parameters, %0d expected", path, loaded, 22 + 7 * vcm_points);
     for (int k = 2; k <= vcm_points; k++)
       if (rx_vcm_v[k] <= rx_vcm_v[k - 1]) $fatal(1, "enarep_analog: rx_vcm_v must rise in %s", path);
     if (drv_tau_ns <= 0.0) $fatal(1, "enarep_analog: drv_tau_ns must be positive in %s", path);
+    if (fs_pullup_kohm <= 0.0) $fatal(1, "enarep_analog: fs_pullup_kohm must be positive in %s", path);
+    if (fs_detect_ns < 0.0 || fs_release_ns < 0.0 || fs_detect_ns + fs_force_ns < 0.0
+        || fs_release_ns + fs_unforce_ns < 0.0)
+      $fatal(1, "enarep_analog: a fail-safe delay in %s ends before its cause", path);
   endtask
 
   // RECEIVER AT THE PRESENT COMMON MODE
@@ -159,6 +177,9 @@ module enarep_analog #(
   real  edge_current_ma;
   logic asleep;
   real  enable_at;
+  logic tripped;              // fail-safe detector
+  logic forced;               // drivers held in data state 1
+  real  failsafe_due, forced_due;
   logic started;
 
   // CODE AND BIAS
@@ -188,7 +209,7 @@ module enarep_analog #(
 
   task set_targets(input real now);
     if (!asleep && now >= enable_at) begin
-      vod_target = data ? vod_now : -vod_now;
+      vod_target = (data || forced) ? vod_now : -vod_now;
       cm_target = vocm_v;
     end else begin
       vod_target = 0.0;
@@ -219,6 +240,47 @@ module enarep_analog #(
       enable_at = $realtime + wake_ns - drv_tau_ns * $ln(SETTLED_SHARE);
     end
   end
+
+  // FAIL-SAFE
+  // The detector compares the pins' common mode with V_T = VDD less a drop that scales with IBIAS,
+  // and V_T less the hysteresis once tripped. FAILSAFE and the force on the drivers follow each
+  // crossing after their fitted delays. A crossing back before a change is due cancels it, as the
+  // comparator would.
+  task fail_safe(input real now);
+    real rise_v, fall_v;
+
+    if (asleep) begin
+      ipu_p = 0.0;
+      ipu_n = 0.0;
+      tripped = 1'b0;
+      failsafe = 1'b0;
+      forced = 1'b0;
+      failsafe_due = -1.0;
+      forced_due = -1.0;
+      return;
+    end
+    ipu_p = (vdd - inp) / (1e3 * fs_pullup_kohm);
+    ipu_n = (vdd - inn) / (1e3 * fs_pullup_kohm);
+    rise_v = vdd - fs_drop_v * ((ibias > 0.0) ? ibias / IBIAS_NOMINAL : 0.0);
+    fall_v = rise_v - 1e-3 * fs_hyst_mv;
+    if (!tripped && 0.5 * (inp + inn) > rise_v) begin
+      tripped = 1'b1;
+      failsafe_due = now + fs_detect_ns;
+      forced_due = failsafe_due + fs_force_ns;
+    end else if (tripped && 0.5 * (inp + inn) < fall_v) begin
+      tripped = 1'b0;
+      failsafe_due = now + fs_release_ns;
+      forced_due = failsafe_due + fs_unforce_ns;
+    end
+    if (failsafe_due >= 0.0 && now > failsafe_due - 1e-6) begin
+      failsafe = tripped;
+      failsafe_due = -1.0;
+    end
+    if (forced_due >= 0.0 && now > forced_due - 1e-6) begin
+      forced = tripped;
+      forced_due = -1.0;
+    end
+  endtask
 
   // RECEIVER
   // The overdrive past the trip point of the present state is integrated and clamped at zero, and
@@ -259,6 +321,13 @@ module enarep_analog #(
     overdrive_last = 0.0;
     edge_current_ma = 0.0;
     enable_at = 0.0;
+    tripped = 1'b0;
+    failsafe = 1'b0;
+    forced = 1'b0;
+    failsafe_due = -1.0;
+    forced_due = -1.0;
+    ipu_p = 0.0;
+    ipu_n = 0.0;
     #(STEP_NS);
 
     // The macro starts settled in the state that its inputs ask for.
@@ -275,11 +344,12 @@ module enarep_analog #(
 
     forever begin
       receive();
+      fail_safe($realtime);
       advance($realtime);
       set_targets($realtime);
       drive_pins();
       edge_current_ma = edge_current_ma * spread_decay;
-      idd = asleep ? 1e-6 * ipd_ua : 1e-3 * (static_ma + edge_current_ma);
+      idd = asleep ? 1e-6 * ipd_ua : 1e-3 * (static_ma + edge_current_ma) + 1e-6 * fs_idd_ua + ipu_p + ipu_n;
       #(STEP_NS);
     end
   end
@@ -305,7 +375,11 @@ module enarep #(
   input  logic [3:0] trim_in,
   output logic       done,
   output logic [3:0] trim_out,
-  output real        idd
+  output logic       failsafe,
+  input  real        vdd,
+  output real        idd,
+  output real        ipu_p,
+  output real        ipu_n
 );
 
   logic pd;
@@ -317,7 +391,8 @@ module enarep #(
 
   enarep_analog analog (
     .inp(inp), .inn(inn), .oap(oap), .oan(oan), .obp(obp), .obn(obn),
-    .pd(pd), .trim(trim_out), .ibias(ibias), .idd(idd)
+    .pd(pd), .trim(trim_out), .ibias(ibias), .vdd(vdd), .failsafe(failsafe), .idd(idd),
+    .ipu_p(ipu_p), .ipu_n(ipu_n)
   );
 
 endmodule

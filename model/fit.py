@@ -8,7 +8,7 @@ import sys
 
 from measure.prbs import prbs7
 from measure.waveform import WaveformError, crossings, mean_between, read_table
-from model import delay, driver, receiver, simulate
+from model import delay, driver, failsafe, receiver, simulate
 from model.spice import Runner, SimulationError
 
 VCM_POINTS = [0.2, 0.7, 1.2, 1.8, 2.4]    # V
@@ -96,6 +96,16 @@ def fit_driver(runner, extras, report):
     return parameters
 
 
+def fit_failsafe(runner, driver_parameters, report):
+    folder, _ = runner.run("fs_trip")
+    columns = read_table(folder / "fs_trip.txt", ["vcm", "fsh", "fail", "ipu_p", "ipu_n", "ifs", "supply", "logic"])
+    parameters, figures = failsafe.fit(columns, driver_parameters["drv_delay_rise_ns"],
+                                       driver_parameters["drv_delay_fall_ns"])
+    report.update(figures)
+    report["fs_cpu_s"] = runner.cpu["fs_trip"]
+    return parameters
+
+
 def chain_run(runner, vcm):
     folder, printed = runner.run("chain", f"chain_{vcm}", vcm=vcm, vid=VID, rate=RATE, prbs_t0=PRBS_T0,
                                  bits=CHAIN_BITS)
@@ -104,13 +114,13 @@ def chain_run(runner, vcm):
     return folder / "chain.txt", printed["idd_ma"]
 
 
-def model_run(folder, binary, parameters_path, vcm):
+def model_run(folder, binary, parameters_path, vcm, vdd):
     folder = pathlib.Path(folder)
     stimulus = folder / f"model_stimulus_{vcm}.txt"
     simulate.write_stimulus(stimulus, simulate.pwl_table(prbs7(CHAIN_BITS), RATE, vcm, VID, PRBS_T0))
     table = folder / f"model_{vcm}.txt"
     stop_ns = 1e9 * (PRBS_T0 + CHAIN_BITS / RATE + 5e-9)
-    simulate.run_model(binary, parameters_path, stimulus, table, stop_ns)
+    simulate.run_model(binary, parameters_path, stimulus, table, stop_ns, vdd=vdd)
     return table
 
 
@@ -137,6 +147,7 @@ def main(argv=None):
         runner = Runner(args.folder, args.header, args.netlist)
         parameters, extras = fit_receiver(runner, args.vdd, report)
         parameters.update(fit_driver(runner, extras, report))
+        parameters.update(fit_failsafe(runner, parameters, report))
 
         path = pathlib.Path(args.folder) / "params.txt"
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -148,12 +159,13 @@ def main(argv=None):
         results = {}
         for vcm in CHAIN_VCMS:
             chain_table, chain_idd = chain_run(runner, vcm)
-            model_table = model_run(args.folder, binary, path, vcm)
+            model_table = model_run(args.folder, binary, path, vcm, args.vdd)
             transistors = delay.read_delays(chain_table, PRBS_T0)
             model = delay.read_delays(model_table, PRBS_T0)
             results[vcm] = (delay.compare(model, transistors), transistors, model, chain_idd,
                             model_supply(model_table))
-    except (SimulationError, receiver.FitError, driver.FitError, simulate.ModelError, WaveformError) as failure:
+    except (SimulationError, receiver.FitError, driver.FitError, failsafe.FitError, simulate.ModelError,
+            WaveformError) as failure:
         print(f"fit: {failure}", file=sys.stderr)
         return 1
 

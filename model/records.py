@@ -1,16 +1,19 @@
 """Records too long for CI, run on the fitted model: PRBS15, trim against bias error, hysteresis
-against common mode. Each takes the parameter files that the model bench wrote, one a corner."""
+against common mode, open-line fail-safe. Each takes the parameter files that the model bench wrote,
+one a corner."""
 
 import argparse
 import bisect
 import datetime
 import pathlib
+import re
 import statistics
 import sys
 import tempfile
 
-from measure.prbs import transitions
-from measure.waveform import WaveformError, crossings, fit_grid, mean_between, read_table, value_at
+from measure import failsafe as open_line
+from measure.prbs import prbs7, transitions
+from measure.waveform import WaveformError, crossings, fit_grid, mean_between, read_table, rises, value_at
 from model import delay, simulate
 
 CORNERS = ["tt_3v3_27", "ss_3v0_m40", "ss_3v0_85", "ff_3v6_m40", "ff_3v6_85"]
@@ -27,6 +30,13 @@ BIAS_FACTORS = [0.75, 0.875, 1.0, 1.125, 1.25]
 HYST_VCMS = [round(0.2 + 0.2 * k, 1) for k in range(12)]
 HYST_SWING = 0.03          # V each way
 HYST_SLOPE = 1e5           # V/s, 0.1 mV/ns as on the transistors
+FS_VCMS = [0.2, 2.4]
+FS_RATE = 400e6
+FS_SOURCE_VID = 0.2        # V open at the far end, 100 mV at the pins across 100 ohm
+FS_OPEN_NS = 300.0
+FS_OPEN_FOR_NS = 1200.0
+FS_AFTER_NS = 400.0
+FS_CPINS_PF = [2.0, 0.5]
 
 
 class RecordError(Exception):
@@ -112,13 +122,13 @@ class Model:
         self.binary = simulate.compile_model(self.folder, step_ns)
         self.count = 0
 
-    def run(self, parameters, points, stop_ns, **options):
+    def run(self, parameters, points, stop_ns, names=("vin", "voa", "vob", "idd"), **options):
         self.count += 1
         stimulus = self.folder / f"stimulus_{self.count}.txt"
         table = self.folder / f"table_{self.count}.txt"
         simulate.write_stimulus(stimulus, points)
         simulate.run_model(self.binary, parameters, stimulus, table, stop_ns, **options)
-        columns = read_table(table, ["vin", "voa", "vob", "idd"])
+        columns = read_table(table, list(names))
         stimulus.unlink()
         table.unlink()
         return columns
@@ -149,6 +159,38 @@ def triangle(vcm):
     ramp_ns = 1e9 * 2 * HYST_SWING / HYST_SLOPE
     low, high = (vcm - HYST_SWING / 2, vcm + HYST_SWING / 2), (vcm + HYST_SWING / 2, vcm - HYST_SWING / 2)
     return [(0.0, *low), (100.0, *low), (100.0 + ramp_ns, *high), (100.0 + 2 * ramp_ns, *low)], 110 + 2 * ramp_ns
+
+
+# OPEN LINES
+def corner_supply(corner):
+    """VDD of a corner named like tt_3v3_27."""
+    match = re.fullmatch(r"[a-z]{2}_(\d)v(\d)_m?\d+", corner)
+    if not match:
+        raise RecordError(f"corner {corner} does not name its supply")
+    return float(f"{match.group(1)}.{match.group(2)}")
+
+
+def open_line_pattern(vcm):
+    """Far-end PRBS7 source for the whole run, and the run's length in ns."""
+    stop_ns = FS_OPEN_NS + FS_OPEN_FOR_NS + FS_AFTER_NS
+    bits = prbs7(int(1e-9 * stop_ns * FS_RATE) + 1)
+    return simulate.pwl_table(bits, FS_RATE, vcm, FS_SOURCE_VID, PRBS_T0), stop_ns
+
+
+def open_line_figures(columns):
+    """Detection and release times (ns), FAILSAFE rises before the opening, and the bit errors of
+    both outputs from 100 ns after reconnection."""
+    time = columns["time"]
+    opened, closed = open_line.line_events(time, columns["line"])
+    start, interval, bits, edges = open_line.source_clock(time, columns["vsrc"])
+    before = bisect.bisect_left(time, opened)
+    figures = {
+        "detect_ns": 1e9 * open_line.detection_time(time, columns, opened, closed),
+        "release_ns": 1e9 * open_line.release_time(time, columns["fs"], closed),
+        "fs_rises_connected": rises(time[:before], columns["fs"][:before]),
+    }
+    figures.update(open_line.release(time, columns, closed, start, interval, bits, edges))
+    return figures
 
 
 # COMMANDS
@@ -203,9 +245,29 @@ def run_hyst(model, files):
     return lines
 
 
+def run_failsafe(model, files):
+    lines = ["| corner | common mode (V) | detection, 2 pF (ns) | release (ns) | bits checked | errors A | errors B "
+             "| FAILSAFE rises before opening | detection, 0.5 pF (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, path in files.items():
+        supply = corner_supply(corner)
+        for vcm in FS_VCMS:
+            points, stop_ns = open_line_pattern(vcm)
+            figures = {}
+            for cpin in FS_CPINS_PF:
+                columns = model.run(path, points, stop_ns, ["line", "vsrc", "voa", "vob", "fs"], print_ns=0.01,
+                                    vdd=supply, lines=(FS_OPEN_NS, FS_OPEN_NS + FS_OPEN_FOR_NS), cpin_pf=cpin)
+                figures[cpin] = open_line_figures(columns)
+            main_run, small = figures[FS_CPINS_PF[0]], figures[FS_CPINS_PF[1]]
+            lines.append(f"| {corner} | {vcm:.1f} | {main_run['detect_ns']:.1f} | {main_run['release_ns']:.1f} "
+                         f"| {main_run['release_bits']} | {main_run['errors_a']} | {main_run['errors_b']} "
+                         f"| {main_run['fs_rises_connected']} | {small['detect_ns']:.1f} |")
+            print(lines[-1], flush=True)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["prbs", "trim", "hyst"])
+    parser.add_argument("record", choices=["prbs", "trim", "hyst", "failsafe"])
     parser.add_argument("fits", help="folder with one folder a corner, each holding params.txt")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--rates", default=",".join(f"{rate:.0f}" for rate in PRBS_RATES), help="bit rates of prbs (b/s)")
@@ -219,7 +281,7 @@ def main(argv=None):
             if args.record == "prbs":
                 lines = run_prbs(model, files, [float(rate) for rate in args.rates.split(",")])
             else:
-                lines = {"trim": run_trim, "hyst": run_hyst}[args.record](model, files)
+                lines = {"trim": run_trim, "hyst": run_hyst, "failsafe": run_failsafe}[args.record](model, files)
     except (simulate.ModelError, RecordError, WaveformError) as failure:
         print(f"records: {failure}", file=sys.stderr)
         return 1

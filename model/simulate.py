@@ -11,7 +11,8 @@ SOURCES = [ROOT / "model" / "enarep.sv", ROOT / "model" / "analog_tb.sv"]
 
 SCALARS = ["drv_delay_rise_ns", "drv_delay_fall_ns", "drv_tau_ns", "vod_unit_mv", "vod_units",
            "vod_bias_exponent", "vocm_v", "wake_ns", "idd_fixed_ma", "idd_drv_ma", "idd_drv_code_ua",
-           "edge_charge_pc", "ipd_ua"]
+           "edge_charge_pc", "ipd_ua", "fs_pullup_kohm", "fs_drop_v", "fs_hyst_mv", "fs_detect_ns", "fs_release_ns",
+           "fs_force_ns", "fs_unforce_ns", "fs_idd_ua"]
 POINT_FIGURES = ["rx_vcm_v", "rx_trip_up_mv", "rx_trip_down_mv", "rx_delay_rise_ns", "rx_delay_fall_ns",
                  "rx_area_rise_mvns", "rx_area_fall_mvns"]
 
@@ -121,14 +122,19 @@ def compile_model(folder, step_ns=None):
 
 
 def run_model(binary, parameters_path, stimulus_path, table_path, stop_ns, print_ns=0.01, code=8,
-              ibias=20e-6, sleep_until_ns=None, band_v=None):
+              ibias=20e-6, sleep_until_ns=None, band_v=None, vdd=3.3, lines=None, cpin_pf=None):
+    """One run; lines = (open_ns, close_ns) makes the table the far-end source behind the lines."""
     command = ["vvp", "-n", str(binary), f"+enarep_params={parameters_path}", f"+stimulus={stimulus_path}",
                f"+table={table_path}", f"+stop_ns={stop_ns}", f"+print_ns={print_ns}", f"+code={code}",
-               f"+ibias={ibias}"]
+               f"+ibias={ibias}", f"+vdd={vdd}"]
     if sleep_until_ns is not None:
         command.append(f"+sleep_until_ns={sleep_until_ns}")
     if band_v is not None:
         command.append(f"+band_v={band_v}")
+    if lines is not None:
+        command += [f"+open_ns={lines[0]}", f"+close_ns={lines[1]}"]
+    if cpin_pf is not None:
+        command.append(f"+cpin_pf={cpin_pf}")
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in log.upper() or "ERROR" in log.upper():

@@ -22,10 +22,11 @@ module enarep_tb;
 
   // PINS
   real        inp, inn, ibias;
-  real        oap, oan, obp, obn, idd;
+  real        oap, oan, obp, obn, idd, ipu_p, ipu_n;
+  real        vdd = 3.3;
   logic       clk, rst_n, tm, cmp, sleep;
   logic [3:0] trim_in;
-  logic       done;
+  logic       done, failsafe;
   logic [3:0] trim_out;
 
   enarep dut (.*);

@@ -3,7 +3,7 @@ import pytest
 from measure.prbs import prbs7
 from measure.waveform import WaveformError, read_table
 from model import records, simulate
-from tests.synth import prbs_record, ramp_wave, write_table
+from tests.synth import data_edges, prbs_record, ramp_wave, write_table
 
 NS = 1e-9
 
@@ -87,3 +87,65 @@ def test_hysteresis_without_a_flip_fails(tmp_path):
 def test_parameter_files_must_exist(tmp_path):
     with pytest.raises(simulate.ModelError):
         records.parameter_files(tmp_path, ["tt_3v3_27"])
+
+
+# OPEN LINES
+OPEN, CLOSE, STOP = 300e-9, 1500e-9, 1900e-9
+
+
+def open_line_record(path, a_at=502e-9, b_at=503e-9, fs_at=500e-9, fs_fall=20e-9, flip_a=(), glitch=False):
+    """Source PRBS7 through the whole run, longer than two periods; outputs follow it but for the open lines."""
+    bits = prbs7(int(STOP / 2.5e-9) + 2)
+    initial, edges = data_edges(bits, 0.2, start=2e-9, interval=2.5e-9)
+    vsrc = ramp_wave(edges, initial, 375e-12)
+
+    def output(forced_at, flip=()):
+        start, data = data_edges(bits, 0.35, 1.7e-9, 1.7e-9, start=2e-9, interval=2.5e-9, flip=flip)
+        kept = [edge for edge in data if edge[0] < OPEN + 1.7e-9]
+        kept.append((OPEN + forced_at, 0.35))
+        kept += [edge for edge in data if edge[0] > CLOSE + 5e-9]
+        return ramp_wave(kept, start, 500e-12)
+
+    fs_edges = [(OPEN + fs_at, 1.0), (CLOSE + fs_fall, 0.0)]
+    if glitch:
+        fs_edges = [(100e-9, 1.0), (110e-9, 0.0)] + fs_edges
+    columns = {"line": ramp_wave([(OPEN, 0.0), (CLOSE, 1.0)], 1.0, 10e-12), "vsrc": vsrc,
+               "voa": output(a_at, flip_a), "vob": output(b_at), "fs": ramp_wave(fs_edges, 0.0, 200e-12)}
+    write_table(path, columns, STOP, step=20e-12)
+    return read_table(path, list(columns))
+
+
+@pytest.mark.parametrize("a_at,b_at", [(502e-9, 503e-9), (505e-9, 501e-9)])
+def test_open_line_detection_waits_for_both_outputs(tmp_path, a_at, b_at):
+    figures = records.open_line_figures(open_line_record(tmp_path / "fs.txt", a_at=a_at, b_at=b_at))
+    assert figures["detect_ns"] == pytest.approx(1e9 * max(a_at, b_at), abs=0.5)
+    assert figures["release_ns"] == pytest.approx(20, abs=0.5)
+    assert figures["errors_a"] == 0 and figures["errors_b"] == 0
+    assert figures["fs_rises_connected"] == 0
+    assert figures["release_bits"] > 100
+
+
+def test_open_line_counts_errors_and_early_rises(tmp_path):
+    flipped = (int((CLOSE + 150e-9) / 2.5e-9), int((CLOSE + 250e-9) / 2.5e-9))
+    figures = records.open_line_figures(open_line_record(tmp_path / "fs.txt", flip_a=flipped, glitch=True))
+    assert figures["errors_a"] == 2
+    assert figures["errors_b"] == 0
+    assert figures["fs_rises_connected"] == 1
+
+
+def test_open_line_without_reconnection_fails(tmp_path):
+    path = tmp_path / "fs.txt"
+    columns = open_line_record(path)
+    columns["line"] = [min(value, 1.0) if when < OPEN else 0.0 for when, value in zip(columns["time"], columns["line"])]
+    with pytest.raises(WaveformError):
+        records.open_line_figures(columns)
+
+
+@pytest.mark.parametrize("corner,supply", [("ss_3v0_m40", 3.0), ("ff_3v6_85", 3.6), ("tt_3v3_27", 3.3)])
+def test_corner_supply(corner, supply):
+    assert records.corner_supply(corner) == supply
+
+
+def test_corner_without_supply_fails():
+    with pytest.raises(records.RecordError):
+        records.corner_supply("nokit_typical")
