@@ -389,12 +389,15 @@ enarep_ctrl and has the pins of the transistor macro with its logic. The model i
 
 It holds the receiver's delay against common mode and input amplitude, its trip points, |VOD|
 against code and bias current (|VOD| = I_u·(19 + code)·R, with the unit and the 19 fitted), VOCM,
-the output time constant, the wake time after PD falls and the supply current awake and asleep. The
-equations, the fitted values and the records run on the model are in doc/model.md.
+the output time constant, the wake time after PD falls, the supply current awake and asleep, and the
+open-line fail-safe (pull-up currents, threshold with hysteresis, FAILSAFE and the force to data
+state 1 after fitted delays). The equations, the fitted values and the records run on the model are
+in doc/model.md.
 
 The model bench fits it at a corner in one run. It simulates rx_core alone at five common modes and
-two amplitudes, one driver with bias and cmref at codes 0, 8 and 15 and at three bias currents, and
-the driver path from sleep through wake-up, all through the corner's header. It writes `params.txt`
+two amplitudes, one driver with bias and cmref at codes 0, 8 and 15 and at three bias currents, the
+driver path from sleep through wake-up, and the fail-safe with the bias cell on a slow common-mode
+ramp and two steps, all through the corner's header. It writes `params.txt`
 in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
 1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
 run of its own. model_tpd holds the worst error to 15 %. In the CI run of 35ddfca a run took 96 to

@@ -386,3 +386,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   ss_3v0_m40, 10:36 UTC), as the prbs bench does at the crossings. Without KLU, or at reltol 1e-4,
   the same deck ran. The chain deck keeps the prbs bench's options, so it fails where that bench
   fails, and the case stays under cmref_convergence in the pending list.
+- **The open-line record found no bit clock.** The fail-safe measure sized the PRBS7 pattern for its
+  source edges as if every bit made an edge, but PRBS7 makes 64 edges in 127 bits, so a record of
+  more than about 256 source edges ran out of pattern and stopped with "too few edges to find the
+  bit clock" (make model-failsafe on trial parameters at tt_3v3_27, 15:06 UTC, a 1.9 µs record with
+  381 edges). The pattern is now sized at two bits for every edge, and the record's tests use a
+  record of that length.

@@ -29,8 +29,20 @@ and both outputs move to VOCM ± VOD/2 with the time constant τ. Outputs A and 
 falls the outputs stay at rest, then settle with τ from the time that puts VOCM inside its 60 mV
 window exactly t_wake after PD.
 
-**Supply current.** Awake, IDD = (I_fixed + 2·(I_drv + code·I_code))·IBIAS/20 µA, plus a charge Q
-for every data edge spread over 10 ns.
+**Fail-safe.** Awake, each pin sources (VDD − v_pin)/R_pu, and nothing in sleep. The detector
+compares the pins' common mode with V_T = VDD − D·IBIAS/20 µA while FAILSAFE is low, and with
+V_T − H once it has tripped. FAILSAFE rises t_det after the common mode passes V_T upward, and falls
+t_rel after it passes V_T − H downward. The drivers take data state 1 a time t_force after FAILSAFE
+rises and follow the receiver again t_unforce after it falls. A crossing back before a change is due
+cancels that change. In sleep FAILSAFE is low and the detector starts again untripped.
+
+The model's pins are voltages, so the pull-ups act only through what drives the pins. The
+testbench `model/analog_tb.sv` can play the far-end source instead of the pins. The source then
+reaches each pin through 50 Ω and a switch that stands for the cable, with 100 Ω across the pins and
+C_pin on each, and the testbench integrates both pin nodes with the model's pull-up currents.
+
+**Supply current.** Awake, IDD = (I_fixed + 2·(I_drv + code·I_code))·IBIAS/20 µA + I_fs plus both
+pull-up currents, plus a charge Q for every data edge spread over 10 ns.
 
 | parameter | meaning | fitted from |
 |---|---|---|
@@ -45,6 +57,11 @@ for every data edge spread over 10 ns.
 | idd_fixed_ma, idd_drv_ma, idd_drv_code_ua | I_fixed, I_drv, I_code | drv_codes, rx_delay |
 | edge_charge_pc | Q | drv_wake, rx_delay |
 | ipd_ua | I_pd | drv_wake, rx_trip |
+| fs_pullup_kohm | R_pu | fs_trip |
+| fs_drop_v, fs_hyst_mv | D and H | fs_trip |
+| fs_detect_ns, fs_release_ns | t_det, t_rel | fs_trip |
+| fs_force_ns, fs_unforce_ns | t_force, t_unforce | fs_trip, drv_wake |
+| fs_idd_ua | I_fs, the fail-safe's own current | fs_trip |
 
 ## Fit
 
@@ -57,12 +74,20 @@ another through the corner's header, then writes `params.txt` in its run folder.
 | benches/model/rx_delay.sp | the same, six edges at 400 Mb/s of 100 and 200 mV, 300 ps edges through 50 Ω | delays to rx_core's output, its edge time, its supply charge |
 | benches/model/drv_codes.sp | one driver with bias and cmref, static data | \|VOD\|, VOCM and currents at codes 0, 8 and 15 and at 15, 20 and 25 µA |
 | benches/model/drv_wake.sp | one driver with bias, cmref and the PD shifter, 200 MHz clock at rx_core's edge time | wake time (as the wake bench measures it), sleep current, driver delay and τ, supply charge |
+| benches/model/fs_trip.sp | failsafe and ls_down with the bias cell, the common mode of both pins through 50 Ω each: held at 0.2 V and VDD − 0.6 V, a ramp of 20 mV/µs to VDD − 0.2 V and back, then a step to VDD − 0.1 V and back | pull-up current, both thresholds, the delays to FAILSAFE and to FS_H, the cell's current |
 | benches/model/chain.sp | the whole enarep, the first 32 bits of the prbs bench's PRBS7, both outputs | delay of every edge, supply current |
 
 The trip points from the triangle include the lag of the receiver on a slow ramp. The fit takes the
 model's own lag on that triangle off them, so the model gives the measured trip points when it runs
 the same triangle. The two amplitudes fix A and t_rx for each edge direction. The driver's τ comes
 from the zero crossing, the 80 % point and the level at the next edge of each output edge.
+
+R_pu is the mean of (VDD − v_pin)/I over both pins at 0.2 V and VDD − 0.6 V. The fail-safe's
+thresholds are read where FAILSAFE switches on the ramp, less the ramp's slope times the model's
+own delay, so the model switches where the cell does on that ramp. The delays run from the step's
+crossings of those thresholds to FAILSAFE. FS_H forces the predrivers without ls_down, so t_force is
+the time from FAILSAFE to FS_H plus the driver delay t_drv, and it is negative where ls_down is
+slower than the driver.
 
 ## Agreement with the transistors
 
