@@ -3,7 +3,7 @@ Model fit: one driver with bias and cmref at static data, |VOD| against trim cod
 .include $ROOT/spice/drv.sp
 .include $ROOT/benches/drv_fixture.inc
 
-.options method=gear
+.options method=gear rshunt=1e12
 
 .control
 * Each point is its own operating point and costs about a second, so only codes 0, 8 and 15

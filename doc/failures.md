@@ -420,3 +420,10 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   bit clock" (make model-failsafe on trial parameters at tt_3v3_27, 15:06 UTC, a 1.9 µs record with
   381 edges). The pattern is now sized at two bits for every edge, and the record's tests use a
   record of that length.
+- **The code deck found no operating point once the fail-safe came in.** After the fail-safe's
+  cells and bias line were merged, benches/model/drv_codes.sp stopped with "timestep too small,
+  trouble with xcmref.xq1" at ss_3v0_m40 (model bench, make model-fit, started 15:27 UTC), the
+  last point at 25 µA and code 15 after gmin and source stepping failed. The deck held a driver
+  with `.options method=gear` alone. It now has `rshunt=1e12`, as every bench with a driver does,
+  and every point converges in 7 s (15:36 UTC). The fail-safe line of the bias cell stays open in
+  the driver fixture, because the fail-safe's own current is fitted from its own deck.

@@ -94,45 +94,53 @@ slower than the driver.
 The model runs in Icarus on the same 32 bits at 0.2, 1.2 and 2.4 V, and the delay of every edge is
 measured in the same way on both runs, from VID crossing zero at the pins to VOD crossing zero. The
 transistor runs hold the extracted rx_core with every other block on its schematic. The table comes
-from `make model-fit` (the model bench at every corner, started 10:39 UTC on 2026-12-25). Delays are
-the largest over the stretch, and the error is the worst of any edge on either output. The supply
+from `make model-fit` on commit e9f210e (the model bench at every corner, started 15:27 UTC on
+2026-12-25). In that run the code deck at ss_3v0_m40 found no operating point, and that corner was
+rerun alone once the deck had its shunt (started 15:36 UTC, see the failure notes). Delays are the
+largest over the stretch, and the error is the worst of any edge on either output. The supply
 current is at 1.2 V, 400 Mb/s and code 8.
 
-| corner | tpd, transistors, 0.2 / 1.2 / 2.4 V (ns) | tpd, model (ns) | model_tpd | IDD transistors / model (mA) | ngspice CPU (s) |
-|---|---|---|---|---|---|
-| tt_3v3_27 | 2.210 / 2.054 / 2.022 | 2.239 / 2.081 / 2.051 | 2.78 % | 10.67 / 10.58 | 117 |
-| ss_3v0_m40 | 2.180 / 2.016 / 2.005 | 2.221 / 2.058 / 2.042 | 2.66 % | 10.32 / 10.24 | 127 |
-| ss_3v0_85 | 2.674 / 2.510 / 2.505 | 2.768 / 2.605 / 2.599 | 4.49 % | 10.26 / 10.20 | 104 |
-| ff_3v6_m40 | 1.864 / 1.711 / 1.696 | 1.895 / 1.739 / 1.720 | 4.26 % | 10.93 / 10.80 | 111 |
-| ff_3v6_85 | 2.262 / 2.112 / 2.102 | 2.304 / 2.152 / 2.139 | 4.71 % | 10.93 / 10.81 | 94 |
+| corner | tpd, transistors, 0.2 / 1.2 / 2.4 V (ns) | tpd, model (ns) | model_tpd | IDD transistors / model (mA) | ngspice CPU (s) | of it fs_trip (s) |
+|---|---|---|---|---|---|---|
+| tt_3v3_27 | 2.217 / 2.061 / 2.029 | 2.246 / 2.087 / 2.057 | 2.70 % | 10.72 / 10.63 | 100 | 2.3 |
+| ss_3v0_m40 | 2.189 / 2.024 / 2.012 | 2.209 / 2.046 / 2.031 | 2.63 % | 10.38 / 10.29 | 139 | 4.0 |
+| ss_3v0_85 | 2.683 / 2.519 / 2.513 | 2.761 / 2.598 / 2.592 | 4.77 % | 10.30 / 10.24 | 92 | 2.1 |
+| ff_3v6_m40 | 1.869 / 1.717 / 1.701 | 1.901 / 1.745 / 1.726 | 3.99 % | 10.98 / 10.85 | 104 | 2.4 |
+| ff_3v6_85 | 2.269 / 2.119 / 2.109 | 2.312 / 2.159 / 2.147 | 4.62 % | 10.99 / 10.87 | 96 | 2.3 |
 
-The error changes sign with the edge direction and the corner. At ss_3v0_m40 the model's rising
-edges are 14 to 19 ps early and its falling edges 48 to 53 ps late, while at ff_3v6_85 its rising
-edges are 37 to 53 ps late and its falling edges 87 to 99 ps early. The transistors' own delays
-spread by 15 to 24 ps over the stretch at each common mode. The split between rx_core's output and
-the driver is the likely cause, since the fit drives the driver with a clean ramp of rx_core's mean
-edge time. One run of the bench at ss_3v0_m40, the slowest corner, took 134 CPU-s in all, 128 s of
-it in ngspice (`signoff sim signoff/enarep.toml model --corner ss_3v0_m40`, started 10:53 UTC).
+The fail-safe deck adds 2.1 to 4.0 CPU-s to a run of the bench, the most at ss_3v0_m40. The error
+still changes sign with the edge direction and the corner, and the transistors' own delays spread
+by 15 to 24 ps over the stretch at each common mode. The split between rx_core's output and the
+driver is the likely cause, since the fit drives the driver with a clean ramp of rx_core's mean
+edge time.
 
 Fitted values at each corner (same runs):
 
 | parameter | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|
 | V_up / V_down at 1.2 V (mV) | 12.5 / -12.5 | 13.5 / -13.2 | 12.4 / -12.1 | 13.2 / -13.2 | 9.7 / -9.8 |
-| A rise / fall at 1.2 V (mV ns) | 36.2 / 34.7 | 30.6 / 36.5 | 41.2 / 52.6 | 28.2 / 26.6 | 40.7 / 36.2 |
-| t_rx rise / fall at 1.2 V (ns) | 0.96 / 0.89 | 0.90 / 0.89 | 1.10 / 1.13 | 0.85 / 0.76 | 1.03 / 0.93 |
-| t_drv (ns) | 0.23 | 0.27 | 0.40 | 0.09 | 0.21 |
+| A rise / fall at 1.2 V (mV ns) | 36.2 / 34.7 | 30.6 / 36.5 | 41.1 / 52.6 | 28.2 / 26.5 | 40.7 / 36.2 |
+| t_rx rise / fall at 1.2 V (ns) | 0.97 / 0.89 | 0.90 / 0.90 | 1.11 / 1.13 | 0.85 / 0.76 | 1.03 / 0.94 |
+| t_drv rise / fall (ns) | 0.24 / 0.22 | 0.27 / 0.26 | 0.41 / 0.39 | 0.10 / 0.09 | 0.21 / 0.20 |
 | τ (ns) | 0.53 | 0.53 | 0.53 | 0.53 | 0.53 |
-| u (mV), N | 13.02, 19.03 | 12.91, 19.04 | 12.88, 19.09 | 13.16, 19.02 | 13.12, 19.04 |
-| k | 0.978 | 0.964 | 0.970 | 0.972 | 0.975 |
+| u (mV), N | 13.02, 19.03 | 12.91, 19.03 | 12.88, 19.09 | 13.16, 19.02 | 13.12, 19.04 |
+| k | 0.978 | 0.983 | 0.970 | 0.972 | 0.975 |
 | VOCM (V) | 1.200 | 1.201 | 1.195 | 1.203 | 1.195 |
-| t_wake (ns) | 100.4 | 130.5 | 108.1 | 95.3 | 90.4 |
-| I_pd (µA) | 0.16 | 0.09 | 0.12 | 0.29 | 0.30 |
+| t_wake (ns) | 100.4 | 130.4 | 110.6 | 95.3 | 90.4 |
+| I_pd (µA) | -0.03 | -0.12 | -0.09 | 0.04 | 0.09 |
+| R_pu (kΩ) | 170.3 | 185.8 | 190.3 | 151.2 | 154.8 |
+| D (V), V_T at the corner's VDD (V) | 0.374, 2.926 | 0.405, 2.595 | 0.413, 2.587 | 0.338, 3.262 | 0.342, 3.258 |
+| H (mV) | 50.8 | 53.5 | 55.2 | 46.4 | 47.9 |
+| t_det / t_rel (ns) | 32.7 / 36.4 | 29.6 / 36.4 | 32.9 / 44.7 | 32.3 / 31.3 | 36.6 / 37.3 |
+| t_force / t_unforce (ns) | -0.31 / -2.42 | -0.87 / -3.34 | -0.80 / -3.41 | -0.00 / -1.89 | 0.18 / -2.09 |
+| I_fs (µA) | 19.9 | 19.8 | 19.8 | 20.1 | 20.0 |
 
 ## Records
 
-These run on the model with the fits above, through `make model-records`, and are not part of CI.
-Each table is written to build/model/ by its target.
+These run on the model through `make model-records`, and are not part of CI. Each table is written
+to build/model/ by its target. The PRBS15, trim and hysteresis records ran on the fits of the model
+bench started 10:39 UTC on 2026-12-25, before the fail-safe was added, and the open-line record on
+the fits above.
 
 ### PRBS15
 
@@ -199,6 +207,36 @@ zero a driver delay after rx_core's output. Between those points the model only 
 record shows no feature narrower than the spacing of the fit. Every value lies inside 15 to 45 mV,
 the lowest being 25.1 mV at ff_3v6_85.
 
+### Open lines
+
+The far-end source sends PRBS7 at 400 Mb/s through 50 Ω per side, 200 mV open so that the pins see
+100 mV across 100 Ω, at 0.2 and 2.4 V common mode. The lines open at 300 ns for 1.2 µs and are then
+reconnected with the pattern running. Each pin carries 2 pF, and the runs are repeated with 0.5 pF.
+Detection is the time from the opening to FAILSAFE high with |VOD| of both outputs at least 250 mV
+in data state 1, and release is the time from reconnection to FAILSAFE's last fall. Bit errors are
+counted on both outputs from 100 ns after reconnection, with the measure of the fail-safe benches.
+The table comes from `make model-failsafe` on the fits above (started 15:39 UTC, 119 CPU-s for the
+twenty runs).
+
+| corner | common mode (V) | detection, 2 pF (ns) | release (ns) | bits checked | errors A | errors B | FAILSAFE rises before opening | detection, 0.5 pF (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 0.2 | 753.2 | 36.4 | 116 | 0 | 0 | 0 | 212.6 |
+| tt_3v3_27 | 2.4 | 331.4 | 36.5 | 116 | 0 | 0 | 0 | 107.3 |
+| ss_3v0_m40 | 0.2 | 747.8 | 36.4 | 116 | 0 | 0 | 0 | 209.1 |
+| ss_3v0_m40 | 2.4 | 175.4 | 36.5 | 116 | 0 | 0 | 0 | 66.0 |
+| ss_3v0_85 | 0.2 | 761.4 | 44.7 | 116 | 0 | 0 | 0 | 215.0 |
+| ss_3v0_85 | 2.4 | 175.2 | 44.8 | 116 | 0 | 0 | 0 | 68.5 |
+| ff_3v6_m40 | 0.2 | 731.5 | 31.3 | 116 | 0 | 0 | 0 | 207.8 |
+| ff_3v6_m40 | 2.4 | 416.6 | 31.3 | 116 | 0 | 0 | 0 | 129.1 |
+| ff_3v6_85 | 0.2 | 748.3 | 37.4 | 116 | 0 | 0 | 0 | 215.4 |
+| ff_3v6_85 | 2.4 | 424.7 | 37.4 | 116 | 0 | 0 | 0 | 133.6 |
+
+Every detection lies within 1 µs and no bit is wrong after reconnection. From 0.2 V the pins rise
+with τ = R_pu·C_pin for 1.9 to 2.3 time constants, so the larger R_pu of the slow corners is offset
+by their lower V_T. From 2.4 V the 3.0 V corners detect soonest, since V_T lies only 0.19 V above the
+common mode there. The model's open pins rise toward VDD itself, with no leakage, so the model can be
+early where V_T lies close to the cell's open level.
+
 ## Limits
 
 - The wake time comes from the driver path alone. rx_core and the second driver are not in that run,
@@ -215,3 +253,8 @@ the lowest being 25.1 mV at ff_3v6_85.
   other corners are within 0.4 mV.
 - I_pd includes the current of the 100 GΩ shunts that the sleep operating point needs, some
   nanoamperes, and leaves out the level shifters of the trim bits.
+- Since the fail-safe cells came in, the fit gives I_pd of -0.12 to 0.09 µA, negative at three
+  corners, so the model's sleep current is not yet right.
+- The fail-safe's delays come from steps of 0.3 to 0.5 V across the thresholds, while open lines
+  cross V_T at under 1 mV/ns. The comparator is slower at small overdrive, which the model leaves
+  out. Its thresholds and pull-ups carry no mismatch, so VID stays at zero while the lines are open.
