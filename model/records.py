@@ -182,7 +182,7 @@ def open_line_figures(columns):
     both outputs from 100 ns after reconnection."""
     time = columns["time"]
     opened, closed = open_line.line_events(time, columns["line"])
-    start, interval, bits, edges = open_line.source_clock(time, columns["vsrc"])
+    start, interval, bits, edges = open_line.source_clock(time, columns["vsrc"], closed)
     before = bisect.bisect_left(time, opened)
     figures = {
         "detect_ns": 1e9 * open_line.detection_time(time, columns, opened, closed),
