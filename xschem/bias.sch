@@ -28,19 +28,19 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MSH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=IBIAS}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=GATE}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=PD_H}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {shunts the host current and grounds the mirror gates} 480 -70 0 0 0.2 0.2 {}
+T {grounds the mirror gates in sleep} 480 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MT1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=IRX}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=IBIAS}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=GATE}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=MID1}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MB1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=MID1}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=GATE}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MSW1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
 T {boost switch, on 40 ns after wake} 1260 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MBST1 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l25 lab=BST1}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=IBIAS}
+C {lab_pin.sym} -20 220 0 0 {name=l26 lab=GATE}
 C {lab_pin.sym} 20 250 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=VSS}
 T {short boost device, light on the gate line} -40 150 0 0 0.2 0.2 {}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 260 250 0 0 {name=l30 lab=VSS}
 T {no boost on the cmref line: a boosted tail overdrives its pair and VREF overshoots at wake} 480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 220 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l31 lab=ICMREF}
-C {lab_pin.sym} 500 220 0 0 {name=l32 lab=IBIAS}
+C {lab_pin.sym} 500 220 0 0 {name=l32 lab=GATE}
 C {lab_pin.sym} 540 250 0 0 {name=l33 lab=MID2}
 C {lab_pin.sym} 540 220 0 0 {name=l34 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 220 0 0 {name=MB2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 0 {name=l35 lab=MID2}
-C {lab_pin.sym} 760 220 0 0 {name=l36 lab=IBIAS}
+C {lab_pin.sym} 760 220 0 0 {name=l36 lab=GATE}
 C {lab_pin.sym} 800 250 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 800 220 0 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 0 410 0 0 {name=l47 lab=ICMREF}
 C {lab_pin.sym} 0 470 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=MT3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l49 lab=IDACA}
-C {lab_pin.sym} 240 440 0 0 {name=l50 lab=IBIAS}
+C {lab_pin.sym} 240 440 0 0 {name=l50 lab=GATE}
 C {lab_pin.sym} 280 470 0 0 {name=l51 lab=MID3}
 C {lab_pin.sym} 280 440 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=MB3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 0 {name=l53 lab=MID3}
-C {lab_pin.sym} 500 440 0 0 {name=l54 lab=IBIAS}
+C {lab_pin.sym} 500 440 0 0 {name=l54 lab=GATE}
 C {lab_pin.sym} 540 470 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 540 440 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MSW3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 800 470 0 0 {name=l59 lab=BST3}
 C {lab_pin.sym} 800 440 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MBST3 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 0 {name=l61 lab=BST3}
-C {lab_pin.sym} 1020 440 0 0 {name=l62 lab=IBIAS}
+C {lab_pin.sym} 1020 440 0 0 {name=l62 lab=GATE}
 C {lab_pin.sym} 1060 470 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1060 440 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 440 0 0 {name=CW3 C=20f model=cparasitic spiceprefix=X}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 1300 410 0 0 {name=l65 lab=IDACA}
 C {lab_pin.sym} 1300 470 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MT4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l67 lab=ICMFBA}
-C {lab_pin.sym} -20 660 0 0 {name=l68 lab=IBIAS}
+C {lab_pin.sym} -20 660 0 0 {name=l68 lab=GATE}
 C {lab_pin.sym} 20 690 0 0 {name=l69 lab=MID4}
 C {lab_pin.sym} 20 660 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 660 0 0 {name=MB4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l71 lab=MID4}
-C {lab_pin.sym} 240 660 0 0 {name=l72 lab=IBIAS}
+C {lab_pin.sym} 240 660 0 0 {name=l72 lab=GATE}
 C {lab_pin.sym} 280 690 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 280 660 0 0 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=MSW4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 540 690 0 0 {name=l77 lab=BST4}
 C {lab_pin.sym} 540 660 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=MBST4 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 0 {name=l79 lab=BST4}
-C {lab_pin.sym} 760 660 0 0 {name=l80 lab=IBIAS}
+C {lab_pin.sym} 760 660 0 0 {name=l80 lab=GATE}
 C {lab_pin.sym} 800 690 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 800 660 0 0 {name=l82 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=CW4 C=20f model=cparasitic spiceprefix=X}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1040 630 0 0 {name=l83 lab=ICMFBA}
 C {lab_pin.sym} 1040 690 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=MT5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 0 {name=l85 lab=IDACB}
-C {lab_pin.sym} 1280 660 0 0 {name=l86 lab=IBIAS}
+C {lab_pin.sym} 1280 660 0 0 {name=l86 lab=GATE}
 C {lab_pin.sym} 1320 690 0 0 {name=l87 lab=MID5}
 C {lab_pin.sym} 1320 660 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MB5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l89 lab=MID5}
-C {lab_pin.sym} -20 880 0 0 {name=l90 lab=IBIAS}
+C {lab_pin.sym} -20 880 0 0 {name=l90 lab=GATE}
 C {lab_pin.sym} 20 910 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 20 880 0 0 {name=l92 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 880 0 0 {name=MSW5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 280 910 0 0 {name=l95 lab=BST5}
 C {lab_pin.sym} 280 880 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 880 0 0 {name=MBST5 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 850 0 0 {name=l97 lab=BST5}
-C {lab_pin.sym} 500 880 0 0 {name=l98 lab=IBIAS}
+C {lab_pin.sym} 500 880 0 0 {name=l98 lab=GATE}
 C {lab_pin.sym} 540 910 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 540 880 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 780 880 0 0 {name=CW5 C=20f model=cparasitic spiceprefix=X}
@@ -143,12 +143,12 @@ C {lab_pin.sym} 780 850 0 0 {name=l101 lab=IDACB}
 C {lab_pin.sym} 780 910 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MT6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 0 {name=l103 lab=ICMFBB}
-C {lab_pin.sym} 1020 880 0 0 {name=l104 lab=IBIAS}
+C {lab_pin.sym} 1020 880 0 0 {name=l104 lab=GATE}
 C {lab_pin.sym} 1060 910 0 0 {name=l105 lab=MID6}
 C {lab_pin.sym} 1060 880 0 0 {name=l106 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 880 0 0 {name=MB6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 850 0 0 {name=l107 lab=MID6}
-C {lab_pin.sym} 1280 880 0 0 {name=l108 lab=IBIAS}
+C {lab_pin.sym} 1280 880 0 0 {name=l108 lab=GATE}
 C {lab_pin.sym} 1320 910 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1320 880 0 0 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MSW6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 20 1130 0 0 {name=l113 lab=BST6}
 C {lab_pin.sym} 20 1100 0 0 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MBST6 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 0 {name=l115 lab=BST6}
-C {lab_pin.sym} 240 1100 0 0 {name=l116 lab=IBIAS}
+C {lab_pin.sym} 240 1100 0 0 {name=l116 lab=GATE}
 C {lab_pin.sym} 280 1130 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 280 1100 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 520 1100 0 0 {name=CW6 C=20f model=cparasitic spiceprefix=X}
@@ -220,14 +220,24 @@ C {lab_pin.sym} 520 1570 0 0 {name=l160 lab=VSS}
 T {fail-safe line, no boost, so the threshold leaves VDD slowly after wake} 980 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1540 0 0 {name=MT7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1510 0 0 {name=l161 lab=IFS}
-C {lab_pin.sym} 1020 1540 0 0 {name=l162 lab=IBIAS}
+C {lab_pin.sym} 1020 1540 0 0 {name=l162 lab=GATE}
 C {lab_pin.sym} 1060 1570 0 0 {name=l163 lab=MID7}
 C {lab_pin.sym} 1060 1540 0 0 {name=l164 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1540 0 0 {name=MB7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1510 0 0 {name=l165 lab=MID7}
-C {lab_pin.sym} 1280 1540 0 0 {name=l166 lab=IBIAS}
+C {lab_pin.sym} 1280 1540 0 0 {name=l166 lab=GATE}
 C {lab_pin.sym} 1320 1570 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 1320 1540 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=CW8 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 0 {name=l169 lab=IFS}
 C {lab_pin.sym} 0 1790 0 0 {name=l170 lab=VSS}
+T {GATE LINE} -60 1900 0 0 0.3 0.3 {}
+T {The host current keeps flowing through MT0 in sleep, so the pin and its 1 pF stay at the diode voltage and the gate line recharges from them at wake.} -40 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MPASS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l171 lab=GATE}
+C {lab_pin.sym} -20 2000 0 0 {name=l172 lab=PDB_H}
+C {lab_pin.sym} 20 2030 0 0 {name=l173 lab=IBIAS}
+C {lab_pin.sym} 20 2000 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 260 2000 0 0 {name=CW9 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 1970 0 0 {name=l175 lab=GATE}
+C {lab_pin.sym} 260 2030 0 0 {name=l176 lab=VSS}
