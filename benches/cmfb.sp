@@ -1,10 +1,11 @@
 * CMFB loop gain of one driver by Middlebrook's double injection at the sink control node
 
 * SUPPLY, HOST BIAS AND AWAKE CONTROLS
+.include $ROOT/benches/host.inc
 .param cload=10p
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd pd_h 0 0
 vpdb pdb_h 0 {vdd}
 
@@ -49,7 +50,7 @@ rload op on 100
 clp op 0 {cload}
 cln on 0 {cload}
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .save v(amp_out) v(sink_gate) i(vprobe)
 
 .control

@@ -2,9 +2,10 @@ enarep driver DAC step: one driver with bias and cmref, |VOD| at codes 0 and 15 
 .param vcm=1.2
 
 .include $ROOT/spice/drv.sp
+.include $ROOT/benches/host.inc
 .include $ROOT/benches/drv_fixture.inc
 
-.options method=gear
+.options method=gear rshunt=1e12
 
 .control
 * Every op makes a plot of its own, so values cross from one to the next as variables.

@@ -1,10 +1,11 @@
 * One driver with its bias and cmref at static data, awake, with the trim code and the data set
 * from the control block of the deck that includes it. vdrv reads the driver's own supply current.
+* The deck includes the host pin models before this file.
 
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
 vdrv vdd vdd_drv 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 

@@ -3,21 +3,24 @@ enarep dynamic output common mode at each transition, 2 x 49.9 ohm loads with th
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
 * Awake at code 8 in normal mode.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-vsleep sleep 0 0
-vtrim_in3 trim_in3 0 {vddl}
-vtrim_in2 trim_in2 0 0
-vtrim_in1 trim_in1 0 0
-vtrim_in0 trim_in0 0 0
-vclk clk 0 0
-vrst_n rst_n 0 {vddl}
-vtm tm 0 0
-vcmp cmp 0 0
+xibias ibias host_bias
+vsleep host_sleep 0 0
+vtrim_in3 host_trim_in3 0 {vddl}
+vtrim_in2 host_trim_in2 0 0
+vtrim_in1 host_trim_in1 0 0
+vtrim_in0 host_trim_in0 0 0
+vclk host_clk 0 0
+vrst_n host_rst_n 0 {vddl}
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * DATA 1 0 1 1 0 0 0 1 THROUGH 50 OHM PER SIDE
 * The receiver stays in the path because the skew between its two outputs, not the bridge alone,
@@ -55,7 +58,7 @@ cload_bn obn 0 {cload}
 
 * A 20 ps step reads the peak-to-peak within 1 % of a 5 ps step at 0 and 2 pF (tt_3v3_27), at
 * under half the CPU time.
-.options method=gear klu
+.options method=gear klu rshunt=1e12
 .tran 20p {t0+8/rate+4n} 0 20p
 .csparam t_from={t0}
 .csparam t_to={t0+8/rate+4n}

@@ -3,20 +3,23 @@ enarep power-down current
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST, NORMAL MODE, ASLEEP WITH THE 50 MHZ CLOCK RUNNING
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-vclk clk 0 pulse(0 {vddl} 5n 200p 200p 9.8n 20n)
-vrst rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
-vtm tm 0 0
-vcmp cmp 0 0
-vsleep sleep 0 {vddl}
-vtrim3 trim_in3 0 {vddl}
-vtrim2 trim_in2 0 0
-vtrim1 trim_in1 0 0
-vtrim0 trim_in0 0 0
+xibias ibias host_bias
+vclk host_clk 0 pulse(0 {vddl} 5n 200p 200p 9.8n 20n)
+vrst host_rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+vsleep host_sleep 0 {vddl}
+vtrim3 host_trim_in3 0 {vddl}
+vtrim2 host_trim_in2 0 0
+vtrim1 host_trim_in1 0 0
+vtrim0 host_trim_in0 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
@@ -34,7 +37,7 @@ cload_bn obn 0 10p
 * Sleep current is read from a transient that starts at the sleep operating point. If that
 * point failed, ngspice goes on from a transient start with latches undefined, so no current is
 * printed unless pd_h stayed high throughout. The mean runs over 50 clock periods.
-.options method=gear klu
+.options method=gear klu rshunt=1e12
 .tran 10n 2u
 
 .control

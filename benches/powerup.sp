@@ -4,23 +4,26 @@ enarep power-up in either supply order, then PRBS7
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLY RAMPS, ORDER 0 RAISES VDD FIRST
 * make powerup-slow runs the same deck with 1 ms ramps and a longer maximum step.
 vvdd vdd 0 pwl(0 0 {1n+order*t_ramp} 0 {t_ramp+order*t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
-ibias 0 ibias 20u
+xibias ibias host_bias
 
 * HOST HOLDS SLEEP AND RESET UNTIL T_PD, NORMAL MODE AT CODE 8
-vclk clk 0 0
-vrst rst_n 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vddl})
-vtm tm 0 0
-vcmp cmp 0 0
-vsleep sleep 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl} {t_pd} {vddl} {t_pd+1n} 0)
-vtrim3 trim_in3 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
-vtrim2 trim_in2 0 0
-vtrim1 trim_in1 0 0
-vtrim0 trim_in0 0 0
+vclk host_clk 0 0
+vrst host_rst_n 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vddl})
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+vsleep host_sleep 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl} {t_pd} {vddl} {t_pd+1n} 0)
+vtrim3 host_trim_in3 0 pwl(0 0 {1n+(1-order)*t_ramp} 0 {t_ramp+(1-order)*t_ramp} {vddl})
+vtrim2 host_trim_in2 0 0
+vtrim1 host_trim_in1 0 0
+vtrim0 host_trim_in0 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * PRBS7 THROUGH 50 OHM PER SIDE
 .include $ROOT/build/stim/prbs2.inc
@@ -40,10 +43,8 @@ cload_bn obn 0 10p
 
 * Every node starts at 0 V with both supplies off (uic), since an operating point with the host
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
-* maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster. With
-* the logic's output cells in front of ls_pd, the wake at t_pd stops on the IBIAS node unless
-* every node has 1 GOhm to ground, a nanoampere or so against the 20 uA of IBIAS.
-.options method=gear klu rshunt=1e9
+* maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster.
+.options method=gear klu rshunt=1e12
 .csparam t_stop={prbs_t0+254/rate+5n}
 .csparam t_step={t_max}
 

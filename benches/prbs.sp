@@ -3,20 +3,23 @@ enarep PRBS7 repeat through both drivers
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST, NORMAL MODE AT CODE 8
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-vclk clk 0 0
-vrst rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
-vtm tm 0 0
-vcmp cmp 0 0
-vsleep sleep 0 0
-vtrim3 trim_in3 0 {vddl}
-vtrim2 trim_in2 0 0
-vtrim1 trim_in1 0 0
-vtrim0 trim_in0 0 0
+xibias ibias host_bias
+vclk host_clk 0 0
+vrst host_rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+vsleep host_sleep 0 0
+vtrim3 host_trim_in3 0 {vddl}
+vtrim2 host_trim_in2 0 0
+vtrim1 host_trim_in1 0 0
+vtrim0 host_trim_in0 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * ONE PRBS7 PERIOD THROUGH 50 OHM PER SIDE, NO TERMINATION
 * The operating point holds the first bit's level, so every bit of the period is checked.
@@ -35,10 +38,8 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures. With the
-* logic's output cells in the macro, the operating point at ss_3v0_m40 and vcm 0.2 stops in
-* cmref's PNP unless every node has 100 GOhm to ground, as in the wake bench.
-.options method=gear klu rshunt=1e11
+* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures.
+.options method=gear klu rshunt=1e12
 .tran 100p {prbs_t0+127/rate+5n} 0 100p
 .csparam t_first={prbs_t0}
 .csparam t_end={prbs_t0+127/rate}

@@ -4,16 +4,23 @@ enarep production trim: search by the logic at 3.3 V and 27 C, code held at the 
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
-* Tester mode and a 50 MHz clock until hold=1, then normal mode with the clock stopped.
+* Tester mode and a 50 MHz clock until hold=1, then normal mode with the clock stopped. The logic
+* pins are driven straight, because behind the host's 1 kOhm the tester-mode operating point at
+* ss_3v0_m40 does not converge. It does with 1 Ohm in place of 1 kOhm.
 vvdd vdd 0 {vsup}
 vvddl vddl 0 {vlog}
-ibias 0 ibias 20u
+xibias ibias host_bias
 vclk clk 0 pulse(0 {(1-hold)*vlog} 10n 200p 200p 9.8n 20n)
 vrst rst_n 0 pwl(0 0 5n 0 6n {vlog})
 vtm tm 0 {(1-hold)*vlog}
 vsleep sleep 0 0
+vtrim_wire3 host_trim_in3 trim_in3 0
+vtrim_wire2 host_trim_in2 trim_in2 0
+vtrim_wire1 host_trim_in1 trim_in1 0
+vtrim_wire0 host_trim_in0 trim_in0 0
 
 * TESTER COMPARATOR
 * CMP is 1 when |VOD| of output A is above 350 mV. A step any sharper than 2 mV wide stops the
@@ -43,9 +50,7 @@ cload_bn obn 0 10p
 btemp corner_temp 0 v=temper
 rtemp corner_temp 0 1k
 
-* With the held code the corner's operating point stalls in cmref's substrate PNP at ss_3v0_m40,
-* so every node gets 100 GOhm to ground, as in the wake bench.
-.options method=gear rshunt=1e11
+.options method=gear rshunt=1e12
 
 .control
 save v(oap) v(oan) v(obp) v(obn) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(done)

@@ -3,16 +3,19 @@ enarep with VDD on and VDDL absent for 1 ms
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
 * Copy late starts with VDDL absent. Copy lost starts awake in normal mode at code 8 and loses
-* VDDL at t_loss, together with the host's RST_N and TRIM_IN drive.
+* VDDL at t_loss, together with the host's RST_N and TRIM_IN drive. One host output holds both
+* of those pins, and the pins tied to 0 in the instance lines are static.
 vvdd_late vdd_late 0 {vdd}
 vvdd_lost vdd_lost 0 {vdd}
 vvddl_lost vddl_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
-vtrim_lost trim_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
-ibias_late 0 ibias_late 20u
-ibias_lost 0 ibias_lost 20u
+vtrim_lost host_trim_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
+xtrim_lost host_trim_lost trim_lost host_logic
+xibias_late ibias_late host_bias
+xibias_lost ibias_lost host_bias
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
@@ -44,9 +47,9 @@ rlost_bn lost_hold_bn lost_bn 50
 .nodeset v(xlate.xcore.xls_trim3.hold)={vdd} v(xlate.xcore.xls_trim2.hold)={vdd} v(xlate.xcore.xls_trim1.hold)={vdd}
 + v(xlate.xcore.xls_trim0.hold)={vdd}
 
-* The lost copy's fall into sleep stops ngspice at reltol 1e-4 and above (the substrate PNP's
-* base resistance model), and with the extracted receiver also at 1e-5 unless trtol is 1.
-.options method=gear reltol=1e-5 trtol=1
+* As VDDL falls, the lost copy's gate netlist stops ngspice at the default reltol. The same run
+* with the normal-mode cells in its place passes, so the deck keeps reltol 1e-5 and trtol 1.
+.options method=gear rshunt=1e12 reltol=1e-5 trtol=1
 .tran 1u {t_loss+1m}
 
 .control

@@ -3,20 +3,23 @@ enarep wake-up from power-down with 200 MHz clock data
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST, NORMAL MODE AT CODE 8
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-vclk clk 0 0
-vrst rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
-vtm tm 0 0
-vcmp cmp 0 0
-vsleep sleep 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
-vtrim3 trim_in3 0 {vddl}
-vtrim2 trim_in2 0 0
-vtrim1 trim_in1 0 0
-vtrim0 trim_in0 0 0
+xibias ibias host_bias
+vclk host_clk 0 0
+vrst host_rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+vsleep host_sleep 0 pwl(0 {vddl} {t_wake-0.5n} {vddl} {t_wake+0.5n} 0)
+vtrim3 host_trim_in3 0 {vddl}
+vtrim2 host_trim_in2 0 0
+vtrim1 host_trim_in1 0 0
+vtrim0 host_trim_in0 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * 200 MHZ CLOCK THROUGH 50 OHM PER SIDE
 vclk_p clk_p 0 pulse({vcm-vid/2} {vcm+vid/2} 1n 375p 375p 2.125n 5n)
@@ -41,15 +44,10 @@ rcm_b ctb 0 100k
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* Nodes between two off devices in sleep have no DC path but junction leakage, and the sleep
-* operating point does not converge. rshunt puts 100 GOhm from every node to ground, which adds
-* some tens of nanoamperes against the milliamperes of the awake macro. KLU runs this deck five
-* times faster than the default solver.
-.options method=gear rshunt=1e11 klu
-
-* With the logic's output cells in front of ls_pd, the sleep operating point at ss_3v0_m40 also
-* stops in cmref's PNP unless the shifted sleep line starts at its sleeping level.
-.nodeset v(xdut.xcore.pd_h)={vdd} v(xdut.xcore.pdb_h)=0
+* The sleep operating point at tt_3v3_27 does not converge with 1 TOhm shunts, and does with the
+* CMFB amplifiers taken out, so every node keeps 100 GOhm to ground. KLU runs this deck five times
+* faster than the default solver.
+.options method=gear klu rshunt=1e11
 .tran 50p {t_wake+t_after} 0 100p
 
 .control

@@ -63,7 +63,7 @@ def window_sources(windows, trim_of, data_low):
     lines = []
     for bit in range(4):
         levels = [(START + window * WINDOW if window else 0.0, trim_of(bit, window)) for window in range(windows)]
-        lines.append(f"vtrim{bit} trim_in{bit} 0 pwl(")
+        lines.append(f"vtrim{bit} host_trim_in{bit} 0 pwl(")
         lines += [f"+ {time} {value}" for time, value in step_points(levels, EDGE_LOGIC)]
         lines.append("+ )")
     for name, high in (("p", "{vcm+vid/2}"), ("n", "{vcm-vid/2}")):

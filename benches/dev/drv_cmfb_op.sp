@@ -1,8 +1,10 @@
 * CMFB operating point with bias and cmref at codes 0, 8 and 15
 
+.include $ROOT/benches/host.inc
+
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd pd_h 0 0
 vpdb pdb_h 0 {vdd}
 xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd vss bias
@@ -36,7 +38,7 @@ rload op on 100
 clp op 0 10p
 cln on 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .control
 foreach c 0 8 15
   alterparam code=$c

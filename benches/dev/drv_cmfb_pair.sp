@@ -1,10 +1,12 @@
 * CMFB loop gain of driver A with driver B closed on the same VREF
 
+.include $ROOT/benches/host.inc
+
 * SUPPLY, HOST BIAS AND AWAKE CONTROLS
 .param cload=10p
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd pd_h 0 0
 vpdb pdb_h 0 {vdd}
 
@@ -54,7 +56,7 @@ clp op 0 {cload}
 cln on 0 {cload}
 
 .include $ROOT/spice/drv.sp
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .save v(amp_out) v(sink_gate) i(vprobe)
 
 .control

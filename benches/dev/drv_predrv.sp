@@ -1,10 +1,12 @@
 * drv predriver at 400 Mb/s behind the receiver, supply current, gate delays, then sleep
 
+.include $ROOT/benches/host.inc
+
 .param vcm=1.2 vid=0.1
 vdd vdd 0 {vdd}
 vpre vdd vdd_pre 0
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 * awake until 90 ns, then sleep
 vpd pd_h 0 pwl(0 0 90n 0 91n {vdd})
 vpdb pdb_h 0 pwl(0 {vdd} 90n {vdd} 91n 0)
@@ -35,7 +37,7 @@ rload op on 100
 clp op 0 10p
 cln on 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 10p 120n
 .control
 save v(vdd_pre) v(rx_out) v(highp) v(highn) v(lowp) v(lown) v(op) v(on) i(vpre) i(vdd)

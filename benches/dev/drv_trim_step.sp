@@ -1,8 +1,10 @@
 * drv trim step 7 to 8 with bias and cmref, DAC bias line settling
 
+.include $ROOT/benches/host.inc
+
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd pd_h 0 0
 vpdb pdb_h 0 {vdd}
 xbias ibias pd_h pdb_h i_rx i_cmref i_dac i_cmfb i_dac_b i_cmfb_b vdd vss bias
@@ -31,7 +33,7 @@ rload op on 100
 clp op 0 10p
 cln on 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 100p 400n
 .control
 save v(op) v(on) v(i_dac) v(xcore.vbp) v(xcore.vbn) v(xcore.vbnc) v(sink_gate) v(vref)

@@ -1,10 +1,11 @@
 enarep driver common mode with mismatch at codes 0 and 15
 
 .include $ROOT/spice/drv.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLY, HOST BIAS AND AWAKE CONTROLS
 vvdd vdd 0 {vdd}
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 
@@ -29,7 +30,7 @@ rload op on 100
 cload_p op 0 10p
 cload_n on 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 200p 600n
 .control
 save v(op) v(on) v(vref) v(xdrv.sense) v(xdrv.sink_gate)

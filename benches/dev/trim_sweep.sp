@@ -5,17 +5,20 @@ enarep |VOD| and VOCM at every trim code, at the corner's own supplies and tempe
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
 * Awake in normal mode.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vlog}
-ibias 0 ibias {ibias_host}
-vsleep sleep 0 0
-vclk clk 0 0
-vrst_n rst_n 0 {vlog}
-vtm tm 0 0
-vcmp cmp 0 0
+xibias ibias host_bias current={ibias_host}
+vsleep host_sleep 0 0
+vclk host_clk 0 0
+vrst_n host_rst_n 0 {vlog}
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * TRIM 0 TO 15 WITH BOTH DATA STATES AT EACH CODE
 .include $ROOT/build/stim/trim_sweep.inc
@@ -33,8 +36,7 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* 100 GOhm from every node to ground, as in the trim bench, for cmref's substrate PNP.
-.options method=gear rshunt=1e11
+.options method=gear rshunt=1e12
 
 .control
 save v(oap) v(oan) v(obp) v(obn)

@@ -2,14 +2,18 @@ Model check: the whole enarep on the first bits of the prbs bench's PRBS7, both 
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
-* Logic inputs sit at the nodes low and high, so the instance line alone names the pins.
+* Logic inputs sit at the nodes low and high, so the instance line alone names the pins. Each
+* node is one host output that holds several static pins.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-vlow low 0 0
-vhigh high 0 {vddl}
+xibias ibias host_bias
+vlow host_low 0 0
+vhigh host_high 0 {vddl}
+xlow host_low low host_logic
+xhigh host_high high host_logic
 
 * PRBS7 THROUGH 50 OHM PER SIDE, NO TERMINATION
 .include $ROOT/build/stim/prbs2.inc
@@ -28,9 +32,7 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* 100 GOhm from every node to ground, as in the wake bench: without it the operating point at
-* ss_3v0_m40 and vcm 0.2 stops in cmref's PNP.
-.options method=gear klu rshunt=1e11
+.options method=gear klu rshunt=1e12
 .tran 100p {prbs_t0+bits/rate+5n} 0 100p
 .csparam t_first={prbs_t0+7/rate}
 .csparam t_end={prbs_t0+bits/rate}

@@ -1,9 +1,10 @@
 Model fit: one driver with bias and cmref at static data, |VOD| against trim code and bias current
 
 .include $ROOT/spice/drv.sp
+.include $ROOT/benches/host.inc
 .include $ROOT/benches/drv_fixture.inc
 
-.options method=gear
+.options method=gear rshunt=1e12
 
 .control
 * Each point is its own operating point and costs about a second, so only codes 0, 8 and 15
@@ -20,7 +21,7 @@ foreach bias $biases
   set index = "$&next"
   set code = $codes[$index]
   let current = $bias * 1e-6
-  alter ibias = $&current
+  alter i.xibias.isource = $&current
   foreach bit 3 2 1 0
     let level = floor($code / 2 ^ $bit) - 2 * floor($code / 2 ^ ($bit + 1))
     let high = level * $supply

@@ -1,13 +1,17 @@
 Model fit: one driver with bias, cmref and the PD shifter, from sleep through wake-up to steady data
 
 .include $ROOT/spice/drv.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vdrv vdd vdd_drv 0
-ibias 0 ibias {ibias}
-vpd pd 0 pwl(0 {vddl} 19.5n {vddl} 20.5n 0)
+xibias ibias host_bias current={ibias}
+
+* PD AS THE LOGIC DRIVES IT
+vpd host_pd 0 pwl(0 {vddl} 19.5n {vddl} 20.5n 0)
+xpd host_pd pd host_logic
 
 * TRIM CODE, AS THE SHIFTERS DRIVE IT
 vtrim3 trim_h3 0 {bit3*vdd}
@@ -46,8 +50,7 @@ rcm ct 0 100k
 cload_p oap 0 10p
 cload_n oan 0 10p
 
-* The sleep operating point needs 100 GOhm from every node to ground, as in the wake bench.
-.options method=gear rshunt=1e11 klu
+.options method=gear klu rshunt=1e12
 .tran 100p 280n 0 100p
 
 .control

@@ -92,8 +92,9 @@ flop each fail logic_bench, and a dummy left on its neighbour's drain in the lay
 That CI run took 16.1 minutes of wall time on 8 cores and 117 CPU-minutes (`make test`: 964 s
 wall, 6985 s user and 51 s system), with the longest single simulation the trim bench at
 ss_3v0_m40 (174 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran at ss_3v0_m40 at
-08:48 UTC, before the logic was in the macro. With VDDL first it repeated PRBS7 with no error, and
-with VDD first ngspice stopped in cmref's PNP at 1.78 ms, which is listed as open.
+15:30 UTC with the host pin models. ngspice stopped at 1.777 ms with VDD first and at the SLEEP
+edge with VDDL first, which is listed as open. Taking blocks out points to the predrivers and the
+CMFB amplifiers.
 
 ![Eye of both outputs](doc/eye.png)
 
@@ -112,18 +113,26 @@ channels face each other.
 
 ## Known weaknesses
 
-These do not fail a row today, and each is described with its cause in doc/failures.md.
+Each is described with its cause in doc/failures.md. The first two fail a row since the benches
+drive the host pins through the host models, and both stand in `signoff/pending`.
 
-- cmref's substrate PNP stops ngspice at some operating points and transitions, more often since
-  the logic's cells sit in front of the shifters. Benches carry solver settings for it: 100 GOhm
-  shunts to ground in wake, trim, prbs and the model's chain, 1 GOhm in powerup, a nodeset of the
-  sleep line in wake, and reltol 1e-5 with trtol 1 in vddl_off. At three crossings a bench found
-  no operating point (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is
-  listed in `signoff/pending`.
-- ipd is 1.288 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (CI run of 35ddfca, with
-  extracted rx_core and the whole logic). 1.272 µA of it flows from VDDL into the logic and the
-  shifters' inputs, against 0.3 µA budgeted for the logic, and 0.016 µA from VDD. Before the logic
-  was in the macro, ipd was 0.038 µA.
+- The host's IBIAS pin slows the wake-up. The bias cell shunts IBIAS to VSS in sleep, so at wake
+  the host's 20 µA must first charge the pin's 1 pF to the diode voltage. wakeup is 254.0 ns at
+  ss_3v0_m40 and 191.6 to 231.6 ns at the other corners against 200 ns (wake bench, 14:40 to
+  15:27 UTC, extracted rx_core, normal-mode logic), where an ideal source gave 144.5 ns.
+- ipd is 2.208 µA at ff_3v6_85 against 2 µA with CLK at 50 MHz through the host's 1 kΩ and
+  0.5 pF (pd bench, 15:05 UTC, extracted rx_core, whole logic). The slower clock edge adds
+  0.92 µA from VDDL to the 1.288 µA of the CI run of 35ddfca.
+- Three benches need more than the common solver setting. The wake bench's sleep operating point
+  needs 100 GΩ shunts and converges without the CMFB amplifiers, vddl_off needs reltol 1e-5 and
+  trtol 1 while the gate netlist loses VDDL, and the trim bench's tester-mode operating point at
+  ss_3v0_m40 converges only with its logic pins driven straight. ngspice names cmref's substrate
+  PNP in most of these stops, but taking blocks out points elsewhere. At three crossings a bench
+  found no operating point with the former settings (doc/crossings.md), which is listed in
+  `signoff/pending`.
+- With the 200 ps clock edge of the CI run of 35ddfca, 1.272 µA of ipd flows from VDDL into the
+  logic and the shifters' inputs, against 0.3 µA budgeted for the logic, and 0.016 µA from VDD.
+  Before the logic was in the macro, ipd was 0.038 µA.
 - The prbs, wake, powerup and dyncm benches and the model's chain run only the logic's
   normal-mode output cells, with the flops as tie cells at their reset level, because the whole
   gate netlist nearly trebles their run time. TM low holds every flop in reset, so the cells left
@@ -135,7 +144,7 @@ These do not fail a row today, and each is described with its cause in doc/failu
   (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
 - cmref settles in 103 to 121 ns alone against its 80 ns budget and draws about 130 µA against
   0.1 mA (benches/dev/cmref_wake.sp at the locked corners and at the crossings). The wakeup row
-  holds the whole chain with 55 ns of margin.
+  held the whole chain with 55 ns of margin while an ideal source drove IBIAS.
 - vocm_mismatch keeps 8 mV of margin at ff_3v6_85. Most of that spread now comes from the driver
   (VOCM less VREF has a sigma of 10.6 to 15.6 mV, benches/dev/drv_vocm_diag.sp).
 - hyst_3sigma keeps 3.7 mV of margin at ff_3v6_85 and vcm 2.4.
@@ -401,6 +410,18 @@ with `layout/merge_fingers.py` (309 transistors into 71). Every bench that holds
 simulates that netlist, `build/layout/rx_core_merged.spice`, through the `extracted` key of both
 configurations. DRC and LVS still run on the GDS, and signoff matches the merged netlist against
 the schematic as well.
+
+### Bench conventions
+
+Every bench that holds a driver or the macro runs `.options method=gear rshunt=1e12`, which puts
+1 TΩ from every node to ground, a picoampere per volt. The host pins are driven as a host drives
+them, with the models in `benches/host.inc`. Each logic input (CLK, RST_N, TM, CMP, SLEEP,
+TRIM_IN[3:0], and PD where a driver deck stands in for the logic) comes from a source with real
+edges through 1 kΩ, with 0.5 pF on the pin. IBIAS comes from a 20 µA source with 10 MΩ in
+parallel and 1 pF on the pin. A top-level simulation of the macro needs the same setting and pin
+models. Three benches still differ, each for a reason given in doc/failures.md: wake keeps 100 GΩ
+shunts, vddl_off keeps reltol 1e-5 and trtol 1, and trim drives its logic pins without the
+source resistance.
 
 signoff's drc step runs the kit's KLayout deck on rx_core, which holds the latch-up rule LU.b and
 the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b and TM2.bR (read in

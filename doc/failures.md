@@ -383,3 +383,58 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   ss_3v0_m40, 10:36 UTC), as the prbs bench does at the crossings. Without KLU, or at reltol 1e-4,
   the same deck ran. The chain deck keeps the prbs bench's options, so it fails where that bench
   fails, and the case stays under cmref_convergence in the pending list.
+
+## Host pins and the solver setting
+
+Every bench that holds a driver or the macro now runs `.options method=gear rshunt=1e12`, with the
+logic pins behind 1 kOhm and 0.5 pF and IBIAS from 20 uA with 10 MOhm and 1 pF (benches/host.inc).
+Runs are `signoff sim` at one corner unless called hand-run copies, which are the run's own deck
+with one change.
+
+- **Wake-up over 200 ns with the host's IBIAS pin.** wakeup was 254.01 ns at ss_3v0_m40 (14:40
+  UTC), 214.53 ns at ss_3v0_85, 218.74 ns at ff_3v6_m40 and 191.64 ns at ff_3v6_85 (14:52 to
+  14:54 UTC), and 231.57 ns at tt_3v3_27 (15:27 UTC), against 144.46 ns in CI. The bias cell
+  shunts IBIAS to VSS in sleep, so at wake the host's 20 uA first charges the pin's 1 pF to the
+  diode voltage (1.27 V at ss_3v0_m40), which took about 90 ns, and every bias line waits for it.
+  A hand-run copy with 1 fF in place of 1 pF gave 144.04 ns at ss_3v0_m40 (14:50 UTC). This is
+  open. The bias cell would need to keep the pin near its diode voltage in sleep.
+- **ipd over 2 uA with the host's clock edge.** pd at ff_3v6_85 gave 2.208 uA (15:05 UTC), of
+  which 2.188 uA from VDDL, against 1.288 uA with the 200 ps edge straight on CLK. CLK is the only
+  pin that moves in that bench, and it now rises in about 1.1 ns (10 to 90 %) through the host's
+  1 kOhm and 0.5 pF, so the extra 0.92 uA flows while the slower edges cross the logic's first
+  cells. At ss_3v0_m40 ipd is 0.546 uA (15:07 UTC). This is open.
+- **The trim bench found no operating point behind the host's 1 kOhm.** At ss_3v0_m40 the first
+  operating point, in tester mode, failed gmin and source stepping with trouble in cmref's Q1, and
+  the run took 427 s (14:47 UTC). Hand-run copies of that operating point failed, after 1.5 to 5
+  minutes each, with CMP held at 0, with the normal-mode cells, with 100 GOhm shunts, without the
+  10 MOhm on IBIAS and with a nodeset of every logic pin (14:51 to 15:18 UTC). With 1 Ohm in place
+  of the host's 1 kOhm it converged in 15 s (15:13 UTC). The deck drives the logic pins straight and
+  keeps the host's IBIAS and 1 TOhm shunts, and so passes at ss_3v0_m40 in 185 CPU-s (15:23 UTC).
+  Why the pin resistance stops this operating point is open.
+- **The wake bench lost its sleep operating point at 1 TOhm.** At tt_3v3_27 the sleep operating
+  point failed with trouble in cmref's Q1 (14:52 UTC), also with the nodeset of the sleep line
+  (15:20 UTC) and with 1 Ohm pins. In hand-run copies cut to 1 ns (15:22 to 15:24 UTC) it
+  converged without both drivers or without both CMFB amplifiers, and failed without driver B
+  alone, the receiver or the predrivers, and with 1 GOhm from cmfb_amp's TAIL or SENSE to VSS.
+  The deck keeps 100 GOhm shunts (rshunt=1e11) and drops the nodeset, which passes at tt_3v3_27
+  (15:27 UTC). The device inside cmfb_amp is not yet found.
+- **vddl_off stopped as VDDL fell.** At the default reltol the lost copy stopped 0.5 us into the
+  loss of VDDL, with trouble at a node of the gate netlist (xlost.xctrl.n18, ff_3v6_85, 14:45
+  UTC), and the same with RST_N and TRIM_IN3 driven straight (hand-run, 15:25 UTC). With the
+  normal-mode cells in both copies it passed (15:26 UTC), so the gate netlist's fall with VDDL is
+  the cause. The deck keeps reltol 1e-5 and trtol 1, and a hand-run copy with them passed with
+  0.022 uA (15:26 UTC, 131 CPU-s). The nodeset of the late copy's trim latches stays, since it
+  picks a latch state, as noted under Bias and reference.
+- **The model bench lost $ROOT in a nested include.** With the host models included from the
+  driver fixture, drv_codes stopped with "Cannot read environmental variable ROOT" (model bench,
+  ss_3v0_m40, 15:10 UTC), because the model's runner puts the path in the deck alone. The decks
+  that use the fixture include the host models themselves.
+- **The 1 ms power-up stopped in both orders.** `make powerup-slow` at ss_3v0_m40 (15:30 UTC,
+  174 CPU-s for both orders, 92 s of wall time) stopped with "timestep too small" in cmref's Q1 at
+  1.777 ms with VDD first, while VDDL ramped, and at 2.0005 ms with VDDL first, at the SLEEP edge.
+  The 1 us ramps of CI pass in both orders at ss_3v0_m40 and ff_3v6_85 (14:43 and 15:03 UTC).
+  Hand-run copies with blocks taken out (15:33 to 15:39 UTC) named two blocks. With VDDL first
+  the run passed without the CMFB amplifiers, as the wake bench's sleep operating point does.
+  With VDD first it still stopped without the CMFB amplifiers, without driver B or with the logic
+  replaced by wires, and passed without both drivers or without both predrivers. The devices
+  inside cmfb_amp and drv_predrv are not yet found, and both cases are open.

@@ -188,5 +188,5 @@ the lowest being 25.1 mV at ff_3v6_85.
 - |VOD| compresses at 25 µA and code 15 at the slow corners (the driver's headroom), which the power
   law does not follow. The worst point is 6.0 mV off at ss_3v0_m40 and 3.0 mV at ss_3v0_85, and the
   other corners are within 0.4 mV.
-- I_pd includes the current of the 100 GΩ shunts that the sleep operating point needs, some
-  nanoamperes, and leaves out the level shifters of the trim bits.
+- I_pd includes the current of the shunts from every node to ground (100 GΩ in the fits recorded
+  here, some nanoamperes, and 1 TΩ since), and leaves out the level shifters of the trim bits.
