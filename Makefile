@@ -148,7 +148,7 @@ clean:
 # The crossings configuration includes the sign-off one, so its corners are named here.
 CROSS_CORNERS := ss_3v0_m40_bcs,ff_3v6_m40_wcs,ff_3v0_85,sf_3v6_m40,fs_3v0_85
 CROSS_WORST ?= ss_3v0_m40_bcs fs_3v0_85
-CROSS_BLOCKS := bias_tran cmref_wake ls_tran ls_keeper rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair
+CROSS_BLOCKS := bias_tran cmref_wake ls_tran ls_keeper rx_tran drv_predrv drv_cmfb_op drv_cmfb_pair fs_threshold
 crossings: build
 	signoff sim crossings/crossings.toml $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) \
 	  --out build/crossings/blocks -j $(or $(JOBS),4)

@@ -4,40 +4,23 @@ enarep fail-safe: far-end source disconnected and reconnected under PRBS7
 
 .include $ROOT/spice/drv.sp
 .include $ROOT/spice/enarep.sp
+.include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST, NORMAL MODE AT CODE 8
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-ibias_src 0 ibias 20u
-ribias_src ibias 0 10meg
-cibias ibias 0 1p
-vclk clk_src 0 0
-vrst rst_src 0 pwl(0 0 1n 0 1.5n {vddl})
-vtm tm_src 0 0
-vcmp cmp_src 0 0
-vsleep sleep_src 0 0
-vtrim3 trim3_src 0 {vddl}
-vtrim2 trim2_src 0 0
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rclk clk_src clk 1k
-rrst rst_src rst_n 1k
-rtm tm_src tm 1k
-rcmp cmp_src cmp 1k
-rsleep sleep_src sleep 1k
-rtrim3 trim3_src trim_in3 1k
-rtrim2 trim2_src trim_in2 1k
-rtrim1 trim1_src trim_in1 1k
-rtrim0 trim0_src trim_in0 1k
-cclk clk 0 0.5p
-crst rst_n 0 0.5p
-ctm tm 0 0.5p
-ccmp cmp 0 0.5p
-csleep sleep 0 0.5p
-ctrim3 trim_in3 0 0.5p
-ctrim2 trim_in2 0 0.5p
-ctrim1 trim_in1 0 0.5p
-ctrim0 trim_in0 0 0.5p
+xibias ibias host_bias
+vclk host_clk 0 0
+vrst host_rst_n 0 pwl(0 0 1n 0 1.5n {vddl})
+vtm host_tm 0 0
+vcmp host_cmp 0 0
+vsleep host_sleep 0 0
+vtrim3 host_trim_in3 0 {vddl}
+vtrim2 host_trim_in2 0 0
+vtrim1 host_trim_in1 0 0
+vtrim0 host_trim_in0 0 0
+xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
++ clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
 * FAR-END SOURCE AND CABLE
 * The receiver end is terminated in 100 Ohm, so the source swings twice the 100 mV that the pins

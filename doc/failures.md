@@ -198,6 +198,16 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   bit errors in either.
 
 
+- **The host's IBIAS pin slowed the wake-up.** The bias cell shunted IBIAS to VSS in sleep, so
+  once the benches drove IBIAS from 20 µA with 10 MΩ and 1 pF on the pin, the host current had to
+  charge the pin back to the diode voltage before any bias line woke. wakeup was 254.0 ns at
+  ss_3v0_m40 and 191.6 to 231.6 ns at the other corners against 200 ns (wake bench, 14:40 to
+  15:27 UTC). The host current now keeps flowing through the IBIAS diode in sleep, and only the
+  mirror gate line is grounded, through an NMOS switch that joins it to the pin at wake. The pin
+  and its 1 pF then stay at the diode voltage and recharge the gate line. wakeup is 86.7 to
+  144.1 ns over the five corners (wake bench, 16:03 UTC), and the current that the host sinks in
+  sleep is not supply current.
+
 ## Fail-safe
 
 - **Threshold moved with temperature.** The first cut took a 10 µA bias line made with twice the
