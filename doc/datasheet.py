@@ -70,6 +70,17 @@ LABELS = {
     "flow_hold_slow": ("Hold slack, slow Liberty", "5 % derate"),
     "flow_setup_fast": ("Setup slack, fast Liberty", "5 % derate"),
     "flow_hold_fast": ("Hold slack, fast Liberty", "5 % derate"),
+    "fs_detect": ("Open-line detection time", "100 Ω across the pins, 2 pF a pin, to state 1"),
+    "fs_release": ("Errors after reconnection", "from 100 ns on, both outputs and FAILSAFE"),
+    "fs_connected": ("FAILSAFE rises with the lines connected", "PRBS7 before the opening"),
+    "fs_detect_fast": ("Open-line detection time, 0.5 pF a pin", "to state 1"),
+    "fs_vt": ("Fail-safe threshold V_T, rising", "pins tied through 100 Ω"),
+    "fs_vt_margin": ("VDD − 0.3 V − V_T", "highest threshold allowed"),
+    "fs_hyst": ("Fail-safe hysteresis", ""),
+    "fs_vt_3sigma": ("Fail-safe threshold, spread", ""),
+    "fs_vt_margin_3sigma": ("VDD − 0.3 V − V_T, spread", ""),
+    "fs_asserts_prbs": ("FAILSAFE rises during PRBS7", "every common mode"),
+    "fs_asserts_wake": ("FAILSAFE rises through the wake", "200 MHz clock data"),
 }
 
 # PINS
@@ -84,7 +95,7 @@ PINS = {
     "OAN": ("output", "LVDS", "driver A, high impedance in sleep"),
     "OBP": ("output", "LVDS", "driver B, high impedance in sleep"),
     "OBN": ("output", "LVDS", "driver B, high impedance in sleep"),
-    "IBIAS": ("input", "20 µA into the pin", "bias current from the host, shunted to VSS in sleep"),
+    "IBIAS": ("input", "20 µA into the pin", "bias current from the host, into its diode in sleep too"),
     "CLK": ("input", "VDDL logic", "tester clock, 50 MHz, gated by TM"),
     "RST_N": ("input", "VDDL logic", "asynchronous reset, active low"),
     "TM": ("input", "VDDL logic", "tester mode: awake, runs the trim search"),

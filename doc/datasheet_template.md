@@ -19,6 +19,8 @@ control inputs, and the macro sleeps between bursts.
 - Production trim by an on-chip four-step binary search in tester mode, with a compare bit from
   the tester
 - Power-down below 2 µA, and a valid output within 200 ns of wake-up
+- Open-line fail-safe: pull-ups on the inputs, a FAILSAFE flag and both outputs held in state 1
+  while the far-end driver is absent
 
 ## Block diagram
 
@@ -29,12 +31,14 @@ control inputs, and the macro sleeps between bursts.
                    ├─ trim[3:0] ► ls_up ×4 ── trim_h[3:0] ──────────► DACs of drv A and drv B
                    └─► DONE, TRIM_OUT[3:0]
                            IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
- INP/INN ─► rx_core ─┬─ N pair ─┐
-                     └─ P pair ─┴► max-current selectors ► diode loads
-                                   ► hysteresis comparator ► rx_out, rx_outb
-                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
-                                        │          cmfb_amp ◄── rppd sense, vref
-                                        └─► drv B (same) ► OBP/OBN
+ INP/INN ─┬─► rx_core ─┬─ N pair ─┐
+          │            └─ P pair ─┴► max-current selectors ► diode loads
+          │                          ► hysteresis comparator ► rx_out, rx_outb
+          │                               ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
+          │                               │          cmfb_amp ◄── rppd sense, vref
+          │                               └─► drv B (same) ► OBP/OBN
+          └─► failsafe: pull-ups, common mode against VDD − I·R ── fs_h ─┬─► both predrivers (force state 1)
+                                                                    └─► ls_down ─► FAILSAFE
  cmref ── vref 1.20 V ──► cmfb_amp of each driver
 ```
 
@@ -51,7 +55,8 @@ worst-case passives and fast corners best-case ones. The inputs are driven throu
 with 300 ps edges and no termination on the chip.
 
 The host must drive 20 µA into IBIAS, where it flows to VSS through a stacked NMOS diode in the
-bias cell. With the trimmed code the pin sits at {{ibias_pin}} over the corners, and the host's
+bias cell, in sleep too. The diode keeps the pin and its capacitance charged, so the bias lines
+wake without waiting for the host current to recharge the pin. With the trimmed code the pin sits at {{ibias_pin}} over the corners, and the host's
 source must hold its current there.
 
 Every driver current, and so \|VOD\| at a given code, scales with IBIAS, and the trim takes up
@@ -92,6 +97,10 @@ only drawn block.
 ### Power-down, wake-up and supplies
 
 {{table ipd wakeup wake_vod_peak wake_vocm_peak startup/order vddl_off_idd vddl_off_hiz}}
+
+### Open-line fail-safe
+
+{{table fs_detect/vcm fs_release/vcm fs_connected/vcm fs_detect_fast fs_vt fs_vt_margin fs_hyst fs_vt_3sigma fs_vt_margin_3sigma fs_asserts_prbs/vcm fs_asserts_wake}}
 
 ### Model and logic
 
@@ -138,6 +147,39 @@ Ramps slower than 1 µs were run outside CI only. With 1 ms ramps at ss_3v0_m40 
 powerup-slow, 08:48 UTC on 2026-12-25, before the logic was in the macro) the macro repeated PRBS7 with no error with VDDL first,
 and the simulation stopped in cmref's substrate PNP at 1.78 ms with VDD first. That case is open.
 
+## Open-line fail-safe
+
+When the far-end driver is absent, unpowered into high impedance or disconnected, the macro pulls
+both input pins up to VDD through 170 kΩ of rppd each and compares their common mode with a
+threshold V_T of VDD less about 0.37 V. Once the common mode has passed V_T, FAILSAFE rises and
+both drivers go to data state 1 (OAP above OAN), so the far end sees a steady 1 and not the
+noise of the open lines. When the lines are driven again, the common mode falls back into the
+input range, FAILSAFE falls and the drivers follow the data. FAILSAFE is low in sleep, and the
+pull-ups are off there.
+
+The threshold is derived from VDD and from a bias line that carries no current in sleep, so V_T
+sits at VDD while the macro wakes and cannot trip during a burst's wake-up. The highest valid pin
+voltage is 2.45 V (2.4 V common mode with 100 mV of VID), and V_T stays at least 2.55 V at every
+corner and over mismatch. It also stays at least 0.3 V below VDD, so open lines reach it with the
+pull-ups' drop to spare. The pull-ups source up to 25 µA a pin with the pins at 0.2 V, which moves
+a 50 Ω source by about 1 mV.
+
+The detection time depends on the capacitance of the pins and of the line, since the pull-ups
+charge it. It is given for 2 pF a pin with 100 Ω across the pins, from 0.2 V and 2.4 V common
+mode, at every corner: at most {{max fs_detect}}. With 0.5 pF a pin it is
+{{max fs_detect_fast}} at ss_3v0_85. After the lines are driven again, the outputs carry the data
+with no bit error and FAILSAFE is low from 100 ns on.
+
+## Simulating the macro
+
+Every bench behind this datasheet runs ngspice with `.options method=gear rshunt=1e12`, which puts
+1 TΩ from every node to ground, a picoampere per volt. The host pins are modelled as a host drives
+them. Each logic input comes from a source with real edges through 1 kΩ, with 0.5 pF on the pin,
+and IBIAS from a 20 µA source with 10 MΩ in parallel and 1 pF on the pin. A top-level simulation
+should use the same setting and drive the pins the same way. Ideal sources with fast edges
+straight on the logic pins stopped some power-up runs, and an IBIAS pin with no capacitance makes
+the wake-up look faster than a board gives.
+
 ## Dynamic common mode
 
 The dyncm bench drives the whole macro with 100 mV of data at 400 Mb/s and loads each output pair
@@ -182,6 +224,12 @@ The CMFB loop gain and phase of the cmfb bench at code 8 and data 1, at every co
 
 The receiver core alone (hyst bench of rx_core) at tt_3v3_27 and each common mode, with no
 mismatch (run {{run rx_core:hyst hyst.txt}}, extracted rx_core).
+
+![Open lines detected and released](failsafe.png)
+
+The pins' common mode, FAILSAFE and output A of the failsafe bench at every corner from 0.2 V
+common mode, as the lines open (shaded) and are driven again (run {{run failsafe failsafe.txt}},
+extracted rx_core with schematic drivers and fail-safe).
 
 ![rx_core layout](rx_core.png)
 
