@@ -16,3 +16,11 @@ set_load 0.01 [all_outputs]
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+# CLOCK STOP
+# TM changes at any point of the CLK period, so the gating check inferred at the AND that stops CLK
+# in normal mode is cut with a false path. A change while CLK is high is taken by the clock gate
+# behind it and by the reset synchroniser, as the comment at the clock gate in the RTL explains.
+# The flow's own SDC writer drops set_disable_inferred_clock_gating, after which hold repair
+# chains buffers on TM.
+set_false_path -from [get_ports tm] -to [get_pins clock_stop/A]

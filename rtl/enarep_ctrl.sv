@@ -18,9 +18,19 @@ module enarep_ctrl #(parameter int SETTLE_CYCLES = 6) (
   localparam logic [COUNT_BITS-1:0] LAST_COUNT = COUNT_BITS'(STEP_CYCLES - 1);
 
   // CLOCK GATE
+  // CLK is stopped by an AND with TM, since the clock gate's own clock inverters switch with TM low
+  // and draw crowbar current on a host's slow edges. TM is on the NMOS next to the AND's inner node,
+  // which then stays high, so CLK moves no node of the logic in normal mode.
+  // TM falling while CLK is high cuts that high phase short as mode_rst_n clears every flop.
+  // TM rising while CLK is high can give a short first pulse. It can only act on reset_sync, since
+  // search_rst_n holds every other flop in reset, and reset_sync[1] then holds 0 with 0 on its D.
+  // reset_sync[0] may be set by the pulse or go metastable, and has a whole period to settle, so
+  // the search starts on the first or the second edge after TM rises.
+  logic tester_clk;
   logic gated_clk;
 
-  sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(tm));
+  sg13g2_and2_1 clock_stop (.X(tester_clk), .A(tm), .B(clk));
+  sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(tester_clk), .GATE(tm));
 
   // SEARCH RESET
   // Leaving tester mode clears the search at once, while its release waits two clock edges so that

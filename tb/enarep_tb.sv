@@ -7,7 +7,9 @@ module enarep_tb;
   // SEARCH TIMING
   // The schedule is counted in CLK rising edges from the moment TM rises, or RST_N is released with
   // TM high. The reset synchroniser takes two edges, every step takes the settle count and two
-  // synchroniser edges, and CMP is taken at the settle count.
+  // synchroniser edges, and CMP is taken at the settle count. TM rising while CLK is high may pass
+  // a short pulse that counts as the synchroniser's first edge, so such a search may start an edge
+  // early.
   localparam int  SETTLE      = 6;
   localparam int  STEP        = SETTLE + 2;
   localparam int  START_EDGE  = 2;
@@ -60,9 +62,11 @@ module enarep_tb;
   logic          above;
   logic          strobe_window;
 
+  int start_edge = START_EDGE;
+
   function automatic bit is_sample_edge(int edge_number);
     for (int step = 0; step < 4; step++)
-      if (edge_number == START_EDGE + step * STEP + SETTLE) return 1'b1;
+      if (edge_number == start_edge + step * STEP + SETTLE) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -88,10 +92,14 @@ module enarep_tb;
   // NORMAL-MODE CLOCK ACTIVITY
   int normal_mode_edges;
   int tester_mode_edges;
+  int normal_mode_gate_edges;
 
   always @(posedge `CTRL.gated_clk)
     if (tm === 1'b1) tester_mode_edges++;
     else             normal_mode_edges++;
+
+  always @(posedge `CTRL.tester_clk)
+    if (tm !== 1'b1) normal_mode_gate_edges++;
 
   // FAILURE COUNT
   int    failures;
@@ -165,13 +173,17 @@ module enarep_tb;
   // SEARCH CHECK
   // Called at the start event. Each output is checked 1 ns after every CLK edge against the trial
   // codes of the bench's own search on the table, or, with noise, against the edges where the code
-  // may move and the codes that the search may reach.
-  task automatic follow_search(int reachable, bit exact);
+  // may move and the codes that the search may reach. With early_start the search may start one
+  // edge early, which shows as the second trial code an edge before its time.
+  task automatic follow_search(int reachable, bit exact, bit early_start = 1'b0);
     int   expected;
     int   expected_code;
+    int   done_edge;
     logic [3:0] previous;
 
     expected = search_on_table();
+    start_edge = START_EDGE;
+    done_edge = DONE_EDGE;
     edge_count = 0;
     #1;
     expect_outputs(4'b1000, 1'b0, 1'b0, "start");
@@ -179,24 +191,29 @@ module enarep_tb;
 
     for (int edge_number = 1; edge_number <= DONE_EDGE + 20; edge_number++) begin
       @(posedge clk);
-      if (is_sample_edge(edge_number) && $realtime - last_change < MIN_DRIVE)
+      if ((is_sample_edge(edge_number) || (early_start && edge_number == START_EDGE - 1 + SETTLE))
+          && $realtime - last_change < MIN_DRIVE)
         fail($sformatf("edge %0d: trial code driven %0.1f ns before its sample", edge_number,
                        $realtime - last_change));
       #1;
       if (edge_count != edge_number) fail("edge count lost");
+      if (early_start && edge_number == START_EDGE - 1 + STEP && trim_out !== 4'b1000) begin
+        start_edge = START_EDGE - 1;
+        done_edge = DONE_EDGE - 1;
+      end
 
       if (exact) begin
-        if (edge_number < START_EDGE + STEP) expected_code = 4'b1000;
-        else if (edge_number < START_EDGE + 2 * STEP) expected_code = trial_code[1];
-        else if (edge_number < START_EDGE + 3 * STEP) expected_code = trial_code[2];
-        else if (edge_number < DONE_EDGE) expected_code = trial_code[3];
+        if (edge_number < start_edge + STEP) expected_code = 4'b1000;
+        else if (edge_number < start_edge + 2 * STEP) expected_code = trial_code[1];
+        else if (edge_number < start_edge + 3 * STEP) expected_code = trial_code[2];
+        else if (edge_number < done_edge) expected_code = trial_code[3];
         else expected_code = expected;
-        expect_outputs(expected_code[3:0], edge_number >= DONE_EDGE, 1'b0,
+        expect_outputs(expected_code[3:0], edge_number >= done_edge, 1'b0,
                        $sformatf("edge %0d", edge_number));
       end else begin
-        if (trim_out !== previous && (edge_number - START_EDGE) % STEP != 0)
+        if (trim_out !== previous && (edge_number - start_edge) % STEP != 0)
           fail($sformatf("edge %0d: code moved from %b to %b between steps", edge_number, previous, trim_out));
-        if (done !== (edge_number >= DONE_EDGE))
+        if (done !== (edge_number >= done_edge))
           fail($sformatf("edge %0d: done %b", edge_number, done));
         if (`CTRL.pd !== 1'b0) fail($sformatf("edge %0d: pd %b in tester mode", edge_number, `CTRL.pd));
       end
@@ -205,8 +222,9 @@ module enarep_tb;
 
     if (!$isunknown(trim_out) && !reachable[trim_out])
       fail($sformatf("search ended on %0d, reachable mask %b", trim_out, reachable[15:0]));
-    $display("  ibias %0.3f uA: table predicts %0d, search ended on %0d, done %b",
-             ibias * 1e6, expected, trim_out, done);
+    $display("  ibias %0.3f uA: table predicts %0d, search ended on %0d, done %b, started on edge %0d",
+             ibias * 1e6, expected, trim_out, done, start_edge);
+    start_edge = START_EDGE;
   endtask
 
   // Enters tester mode 3 ns after a falling edge, away from any sampling edge.
@@ -249,6 +267,7 @@ module enarep_tb;
   real nominal_table [16];
   real midpoint;
   int  found;
+  real tm_rise_delay [2] = '{0.5, 9.5};   // ns after a CLK rising edge
 
   initial begin
     failures = 0;
@@ -409,9 +428,25 @@ module enarep_tb;
     leave_tester_mode();
     end_case();
 
-    // No clock edge into the flops in normal mode
+    // Search started by TM rising early and late in the high phase of CLK
+    start_case("tm_rising_while_clk_high");
+    ibias = NOMINAL_BIAS * THRESHOLD * 2.0 / (nominal_table[13] + nominal_table[14]);
+    measure_table();
+    trim_in = 4'd3;
+    foreach (tm_rise_delay[index]) begin
+      @(posedge clk);
+      #(tm_rise_delay[index]);
+      tm = 1'b1;
+      follow_search(1 << search_on_table(), 1'b1, 1'b1);
+      leave_tester_mode();
+    end
+    end_case();
+
+    // No clock edge into the flops, and none into the clock gate, in normal mode
     start_case("clock_gated_in_normal_mode");
     if (normal_mode_edges != 0) fail($sformatf("%0d gated clock edges in normal mode", normal_mode_edges));
+    if (normal_mode_gate_edges != 0)
+      fail($sformatf("%0d clock edges into the clock gate in normal mode", normal_mode_gate_edges));
     if (tester_mode_edges < 20 * DONE_EDGE) fail($sformatf("only %0d gated clock edges in tester mode", tester_mode_edges));
     end_case();
 

@@ -120,10 +120,10 @@ These do not fail a row today, and each is described with its cause in doc/failu
   sleep line in wake, and reltol 1e-5 with trtol 1 in vddl_off. At three crossings a bench found
   no operating point (doc/crossings.md), and the 1 ms power-up stopped with VDD first. That is
   listed in `signoff/pending`.
-- ipd is 1.288 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (CI run of 35ddfca, with
-  extracted rx_core and the whole logic). 1.272 µA of it flows from VDDL into the logic and the
-  shifters' inputs, against 0.3 µA budgeted for the logic, and 0.016 µA from VDD. Before the logic
-  was in the macro, ipd was 0.038 µA.
+- ipd is 0.523 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (pd bench, `signoff sim`
+  at 16:06 UTC on 2026-12-25, extracted rx_core and the whole logic). 0.506 µA of it flows from
+  VDDL into the logic's leakage and the shifters' inputs, against 0.3 µA budgeted for the logic,
+  and 0.017 µA from VDD. Before the logic was in the macro, ipd was 0.038 µA.
 - The trim bench is the longest run of CI (174 s at ss_3v0_m40 in the CI run of 35ddfca), since
   every clock edge of the search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
@@ -157,7 +157,7 @@ The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) an
 (the macro). The control logic enters as the kit's standard cells: `make build` maps
 `rtl/enarep_ctrl.sv` with Yosys (`spice/enarep_ctrl_synth.tcl`, typical 1.2 V Liberty, tie cells
 for constants) and `spice/gates_to_spice.py` types the gate netlist out as SPICE of the kit's
-cells, 50 cells and 706 transistors.
+cells, 51 cells and 712 transistors.
 
 `spice/enarep.sp` holds two versions of the macro. `enarep` has the whole gate netlist and is
 used where the logic acts: the trim search in tester mode, the power-down current with CLK
@@ -266,23 +266,32 @@ count, takes CMP through a two-flop synchroniser and clears the bit if CMP is 1.
 step TRIM_OUT holds the code and DONE rises. The tester reads TRIM_OUT after DONE, and the host
 stores that code and drives it on TRIM_IN before TM falls, since normal mode uses TRIM_IN.
 
-The flops run on CLK gated by TM in the kit's sg13g2_lgcp_1, so none of them sees an edge in
-normal mode, and a host clock left running in sleep draws no dynamic current. The same TM, with
-RST_N, clears every flop at once when either falls. Its release passes two flops of the gated
-clock, so a search never starts on a reset that ends close to an edge.
+CLK reaches the flops through an AND with TM (sg13g2_and2_1, instance clock_stop) and then the
+kit's clock gate sg13g2_lgcp_1. With TM low the AND holds the clock gate's input low, and no node
+of the logic switches, so a host clock left running in sleep draws neither dynamic nor crowbar
+current. The clock gate alone stopped the flops' clock but not its own clock inverters. The same
+TM, with RST_N, clears every flop at once when either falls. Its release passes two flops of the
+gated clock, so a search never starts on a reset that ends close to an edge.
+
+TM is asynchronous to CLK. When it falls while CLK is high, the gated clock's high phase is cut
+short while every flop is cleared. When it rises while CLK is high, the AND can pass a short first
+pulse into the clock gate. Only the reset synchroniser can act on it, because every other flop is
+still held in reset, and its second flop holds 0 with 0 on its input. The first flop may be set or
+go metastable and has a whole period to settle, so such a search can start one edge early. The
+flow cuts the clock-gating check that OpenSTA infers at the AND with a false path from TM.
 
 | event | CLK rising edge | time at 50 MHz |
 |---|---|---|
-| search reset released | 2nd after TM rises, or RST_N rises with TM high | |
+| search reset released | 2nd after TM rises, or RST_N rises with TM high, and 1st or 2nd when TM rises while CLK is high | |
 | CMP taken into the first synchroniser flop (SETTLE_CYCLES) | 6th after the trial code | 120 ns after it |
 | next trial code, or the last decision | 8th after the trial code | 160 ns after it |
-| DONE rises | 34th after TM rises | 660 to 680 ns after it |
+| DONE rises | 34th after TM rises, or 33rd after a start one edge early | 650 to 680 ns after it |
 
 The driver settles in about 60 ns, so a trial code drives the outputs for 120 ns, less the
 level shifter's 5 ns, before CMP is taken, which leaves the tester's comparator about 55 ns
 after the driver has settled. The settle count is six rather than eight because every clock
 edge of the search costs the transistor-level trim bench about 1.6 CPU-s.
-The first step has 20 to 40 ns more, since code 1000 is on TRIM_OUT from the moment TM rises.
+The first step has 10 to 40 ns more, since code 1000 is on TRIM_OUT from the moment TM rises.
 
 | register | bits | reset | function |
 |---|---|---|---|
@@ -304,8 +313,9 @@ CLK runs at 50 MHz, the inputs carry static data at 1.2 V common mode, and CMP i
 comparator on |VOD| of output A against 350 mV. Before each search the testbench reads |VOD|
 against code from the model in normal mode and runs its own MSB-first search on that table. The
 search in tester mode must then step through the same trial codes at exactly the edges of the
-timing table, raise DONE on the 34th edge and keep PD low. Every output is checked 1 ns after
-every CLK edge.
+timing table, raise DONE on the 34th edge and keep PD low. A search whose TM rose while CLK was
+high may run one edge early throughout, which the testbench sees when the second trial code
+appears on the 9th edge. Every output is checked 1 ns after every CLK edge.
 
 The model runs on the parameters of one fit of the model bench at tt_3v3_27, kept in
 `model/params/tt_3v3_27.txt` (`make model-fit model-params`), because benches share no results. The
@@ -326,7 +336,8 @@ the receiver's integration would see the step.
 | sleep_tester_mode | SLEEP high throughout a search leaves PD low, and PD follows SLEEP again when TM falls |
 | code_held_after_done | IBIAS cut by 30 % after DONE moves neither TRIM_OUT nor DONE |
 | reset_release_in_tester_mode | a search started by RST_N rising with TM high |
-| clock_gated_in_normal_mode | no edge on the gated clock while TM is low, and edges in tester mode |
+| tm_rising_while_clk_high | TM rising 0.5 ns and 9.5 ns after a CLK rising edge, each followed by an exact search on the timing table or one edge ahead of it |
+| clock_gated_in_normal_mode | no rising edge on the gated clock or into the clock gate while TM is low, and edges in tester mode |
 
 The reset test (`tb/reset_test.sv`) holds enarep_ctrl alone. Every input starts unknown, RST_N
 is asserted, and then each of the 128 combinations of TM, SLEEP, CMP and TRIM_IN is held through a
@@ -385,25 +396,26 @@ rule in `gds_drc_violations` (own row flow_gds_drc).
 
 | row | limit | figure |
 |---|---|---|
-| logic_bench | 0 failures | 0, 28 cases |
+| logic_bench | 0 failures | 0, 29 cases |
 | logic_reset | 0 unknown output bits | 0 on the RTL and on the Yosys netlist |
 | flow_drc | 0 routing violations | 0 |
 | flow_antenna | 0 | 0 |
-| flow_setup_slow | ≥ 0 ns | 11.220 ns |
-| flow_hold_slow | ≥ 0 ns | 0.297 ns |
-| flow_setup_fast | ≥ 0 ns | 11.674 ns |
-| flow_hold_fast | ≥ 0 ns | 0.125 ns |
+| flow_setup_slow | ≥ 0 ns | 11.102 ns |
+| flow_hold_slow | ≥ 0 ns | 0.300 ns |
+| flow_setup_fast | ≥ 0 ns | 11.625 ns |
+| flow_hold_fast | ≥ 0 ns | 0.126 ns |
 | flow_gds_drc (own) | 0 | 0 |
 | normal_mode_netlist (own) | 0 outputs that differ | 0 |
 
-The figures are from the CI run of 35ddfca named under Results, where the logic bench took 16 s
-and the flow bench 63 s of wall time. normal_mode_netlist is newer and comes from the logic bench
-run at 14:36 UTC on 2026-12-25 (`signoff sim`, 17 s of wall time, of which the proof took under
-1 s). With the normal-mode netlist's TRIM_OUT[2] multiplexer moved to TRIM_IN[1] in the build
-folder, the row failed with 1 (14:36 UTC), and with a resistor line added the bench exited with
-an error and gave no figure. The worst setup path at both corners runs from TM through
-the TRIM_OUT multiplexer to a pin, inside the 4 ns port budgets on either side. The worst hold
-path is the reset synchroniser's own flop-to-flop path. In the run of 10:44 UTC the routed block
+The figures are from runs of `signoff sim` on 2026-12-25 with CLK stopped by the AND, logic_bench,
+logic_reset and normal_mode_netlist from the logic bench at 16:09 UTC (25 s of wall time) and the
+flow rows from the flow bench at 16:04 UTC (72 s). In the CI run of 35ddfca named under Results,
+before the AND, the setup slack was 11.220 ns (slow) and 11.674 ns (fast) and the hold slack
+0.297 ns and 0.125 ns. With the normal-mode netlist's TRIM_OUT[2] multiplexer moved to TRIM_IN[1]
+in the build folder, normal_mode_netlist failed with 1 (logic bench, 14:36 UTC), and with a
+resistor line added the bench exited with an error and gave no figure. The worst setup path at
+both corners runs from TM through the TRIM_OUT multiplexer to a pin, inside the 4 ns port budgets
+on either side. The worst hold path is the CMP synchroniser's own flop-to-flop path. In the run of 10:44 UTC the routed block
 was 100.6 µm square and held 83 cells with 1,450 µm² of cell area, fill aside, with a settle count
 of eight.
 

@@ -364,6 +364,15 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   cmref's PNP (11:12 UTC). The settle count went from eight to six clocks, the search record from
   1 us to 0.7 us, and the corner's record from eight windows to four, each with a longer data-1
   part in which a new code settles.
+- **ipd rose above 2 µA on a host's clock edges.** With CLK driven as a host does, through 1 kOhm
+  onto 0.5 pF (edges of about 1.1 ns), and IBIAS from 20 µA with 10 MOhm and 1 pF, ipd at
+  ff_3v6_85 was 2.212 µA, 2.195 µA of it from VDDL (a build copy of the pd bench, `signoff sim` at
+  15:48 UTC on 2026-12-25, extracted rx_core and the whole logic). The CI run of 35ddfca, with
+  200 ps edges, gave 1.288 µA. CLK entered the logic at the clock gate sg13g2_lgcp_1, whose clock
+  inverters switched at 50 MHz with TM low and conducted from VDDL to ground through every slow
+  edge. An AND of CLK and TM (sg13g2_and2_1) now stops CLK ahead of the clock gate, with TM on the
+  NMOS next to the AND's inner node, so no node of the logic moves in normal mode. The same copy
+  then gave 0.522 µA, 0.506 µA from VDDL (15:52 UTC), and the pd bench 0.523 µA (16:06 UTC).
 
 ## Logic
 
@@ -384,6 +393,14 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   simulated time, because the model steps every 5 ps. The testbench now sets the model's step to
   0.1 ns, which only the receiver's integration would notice under static data. The same cases
   then took 21 s (10:15 UTC), and the logic bench 15.5 CPU-s in all (10:42 UTC).
+- **Hold repair chained delay cells on TM.** The first flow run with the AND that stops CLK (flow
+  bench, 15:59 UTC on 2026-12-25) missed hold at fast by 0.413 ns, and its setup slack at slow fell
+  from 11.22 ns to 0.888 ns. OpenSTA inferred a clock-gating check at the AND, which wants TM to
+  change only while CLK is low, while the 4 ns input delay puts TM in the high phase, so the flow
+  put more than twenty delay cells on TM. set_disable_inferred_clock_gating in the SDC cleared
+  the final timing but kept the chain (16:02 UTC), because the flow writes its SDC again after
+  each stage without that command. A false path from TM to the AND's TM pin survives the rewrite,
+  and the next run had no delay cell on TM and 11.102 ns of setup slack at slow (16:04 UTC).
 
 ## Model
 
