@@ -2,8 +2,10 @@
 
 The locked corners pair slow transistors with low supply and worst-case passives, and fast
 transistors with high supply and best-case passives. We ran each block's shortest bench once at
-the crossings that the ranges also allow, then the whole macro's prbs and trim benches at the two
-worst of them. `make crossings` runs them from `crossings/crossings.toml`, outside CI. Every
+the crossings that the ranges also allow, then the whole macro's prbs, trim and failsafe benches
+at the two worst of them. `make crossings` runs them from `crossings/crossings.toml`, outside CI.
+That configuration includes `signoff/enarep.toml`, so the crossings run the same cells, benches,
+host pin models and rows as sign-off, and add only their corners and the block benches. Every
 figure here is typed from the printed output of the runs named below, on 2026-12-25. rx_core is
 its merged extracted netlist in every run, and the other blocks are schematics.
 
@@ -17,51 +19,63 @@ its merged extracted netlist in every run, and the other blocks are schematics.
 
 ## Block benches
 
-Run at 07:32 UTC (`signoff sim crossings/crossings.toml` with bias_tran, cmref_wake, ls_tran,
-ls_keeper, drv_predrv, drv_cmfb_op and drv_cmfb_pair), except rx_tran at 07:19 UTC, after the
-final receiver layout and before the last bias change, which touches only cmref's wake line.
+The block benches ran from 16:03 UTC on commit 6ac180f, with the fail-safe
+in the macro, the bias cell's new sleep state and the host pin models. fs_threshold ran at the
+same time, with its 30 mismatch samples at each crossing as well.
 
 | bench | figure | ss_3v0_m40_bcs | ff_3v6_m40_wcs | ff_3v0_85 | sf_3v6_m40 | fs_3v0_85 | budget |
 |---|---|---|---|---|---|---|---|
-| rx_tran | delay to OUT (ns) | 1.43 | 1.29 | 1.58 | 1.36 | 1.67 | 1.8 |
+| rx_tran | delay to OUT (ns) | 1.44 | 1.29 | 1.58 | 1.36 | 1.67 | 1.8 |
 | bias_tran | branch error (%) | 1.1 | 2.3 | 0.8 | 2.0 | 0.7 | 3 |
-| bias_tran | DAC line settled after wake (ns) | 63 | 144 | 127 | 134 | 148 | 40 |
+| bias_tran | DAC line settled after wake (ns) | 64 | 144 | 125 | 134 | 147 | 40 |
 | cmref_wake | VREF (V) | 1.2052 | 1.2010 | 1.1958 | 1.2032 | 1.1947 | 1.185 to 1.215 |
-| cmref_wake | settled within 3 mV (ns) | 109 | 114 | 120 | 111 | 121 | 80 |
+| cmref_wake | settled within 3 mV (ns) | 109 | 113 | 123 | 112 | 103 | 80 |
 | ls_tran | slowest edge (ns) | 2.43 | 1.65 | 2.52 | 1.92 | 2.91 | 5 |
-| ls_keeper | PD shifter pull-up with VDDL present (nA) | 7.2 | 7.2 | 7.3 | failed | 6.7 | 10 |
-| drv_predrv | supply current (mA) | failed | failed | 0.55 | 0.66 | 0.53 | 0.5 |
+| ls_keeper | PD shifter pull-up with VDDL present (nA) | 7.2 | 7.2 | 7.3 | 7.2 | 6.7 | 10 |
+| drv_predrv | supply current (mA) | failed | 0.70 | 0.55 | 0.66 | 0.53 | 0.5 |
 | drv_cmfb_op | VOCM over codes 0 to 15 (V) | 1.204 to 1.206 | 1.197 to 1.199 | 1.194 to 1.196 | 1.201 to 1.203 | 1.193 to 1.195 | 1.14 to 1.26 |
-| drv_cmfb_pair | CMFB phase margin (deg) | 71.6 | 70.7 | 71.2 | 70.8 | 71.7 | 50 |
+| drv_cmfb_pair | CMFB phase margin (deg) | 71.7 | 70.7 | 71.2 | 70.8 | 71.7 | 50 |
+| fs_threshold | rising V_T (V) | 2.665 | 3.186 | 2.658 | 3.224 | 2.621 | at least 2.55 |
+| fs_threshold | VDD − 0.3 V − V_T (mV) | 35 | 114 | 42 | 76 | 79 | at least 0 |
+| fs_threshold | hysteresis (mV) | 40.8 | 49.5 | 42.0 | 45.5 | 45.9 | 20 to 60 |
+
+Over 30 mismatch samples at each crossing, V_T less three sigma stays at 2.599 V or above (fs_3v0_85)
+and the margin less three sigma at 12.4 mV or above (ss_3v0_m40_bcs).
 
 Misses and failures:
 
-- ls_keeper at sf_3v6_m40 stopped with "timestep too small" in cmref's substrate PNP (Q1) at
-  12 us, as PD puts the macro to sleep. The pull-up current with VDDL present was read before
-  that (7.2 nA) and meets its 10 nA budget.
-- drv_predrv found no operating point at ss_3v0_m40_bcs and ff_3v6_m40_wcs. It ran at both
-  corners on the earlier cmref (06:03 UTC run), so the new cmref's start from DC is the suspect.
+- drv_predrv found no operating point at ss_3v0_m40_bcs ("timestep too small", trouble named in
+  cmref's Q1). Copies of the deck converged at that crossing with cmref replaced by a 1.2 V source
+  and, separately, with driver B taken out (16:27 UTC). So the stop needs cmref and both drivers
+  at once, and no single device was found. It is the only crossing run that stops, and it stays
+  in `signoff/pending`.
+- ls_keeper at sf_3v6_m40, which stopped at sleep entry in the earlier crossings, now runs.
 - The bias DAC line and cmref settle slower than their wake budgets at every crossing. The wakeup
   row holds the whole chain, and it is met at the locked corners.
-- The predriver draws 0.53 to 0.66 mA against its 0.5 mA budget, as at the locked corners.
+- The predriver draws 0.53 to 0.70 mA against its 0.5 mA budget, as at the locked corners.
 
 ## Whole macro at the two worst crossings
 
-We took ss_3v0_m40_bcs, where the operating points fail, and fs_3v0_85, the slowest crossing for
-the receiver, the shifters and cmref. prbs and trim ran at vcm 0.2 and 2.4 from 07:37 UTC.
+We took ss_3v0_m40_bcs, where the operating points failed before, and fs_3v0_85, the slowest
+crossing for the receiver, the shifters and cmref. prbs, trim and failsafe ran at vcm 0.2 and
+2.4 from 16:23 UTC on commit e4d2bce (prbs also at 622 Mb/s, through the rows it includes).
 
 | bench | figure | ss_3v0_m40_bcs, vcm 0.2 | ss_3v0_m40_bcs, vcm 2.4 | fs_3v0_85, vcm 0.2 | fs_3v0_85, vcm 2.4 | limit |
 |---|---|---|---|---|---|---|
-| prbs | bit errors | 0 | failed | 0 | 0 | 0 |
-| prbs | delay (ns) | 2.18 | failed | 2.51 | 2.34 | 3.5 |
-| trim | code found at 3.3 V, 27 C | 7 | 7 | 7 | 7 | |
-| trim | held \|VOD\| (mV) | 336.8 | 336.8 | 337.1 | 337.1 | 300 to 400 |
-| trim | held VOCM (V) | 1.2053 | 1.2053 | 1.1939 | 1.1939 | 1.14 to 1.26 |
-| trim | step (mV) | 12.91 | 12.91 | 12.92 | 12.92 | 10 to 14 |
-| trim | span above code 8 (%) | 25.86 | 25.86 | 25.80 | 25.80 | 25 |
-| trim | span below code 8 (%) | 29.54 | 29.54 | 29.57 | 29.57 | 25 |
+| prbs | bit errors, 400 and 622 Mb/s | 0 | 0 | 0 | 0 | 0 |
+| prbs | delay at 400 Mb/s (ns) | 2.19 | 2.01 | 2.52 | 2.35 | 3.5 |
+| prbs | FAILSAFE rises | 0 | 0 | 0 | 0 | 0 |
+| trim | code found at 3.3 V, 27 C | 8 | 8 | 8 | 8 | |
+| trim | held \|VOD\| (mV) | 347.6 | 347.6 | 347.8 | 347.8 | 300 to 400 |
+| trim | held VOCM (V) | 1.2054 | 1.2054 | 1.1940 | 1.1940 | 1.14 to 1.26 |
+| trim | step (mV) | 12.83 | 12.83 | 12.84 to 12.87 | 12.84 to 12.87 | 10 to 14 |
+| trim | span above code 8 (%) | 25.88 | 25.88 | 25.65 | 25.65 | 25 |
+| trim | span below code 8 (%) | 29.53 | 29.52 | 29.57 | 29.57 | 25 |
+| failsafe | detection, 2 pF a pin (ns) | 747 | 249 | 803 | 238 | 1000 |
+| failsafe | errors after reconnection | 0 | 0 | 0 | 0 | 0 |
+| failsafe | detection, 0.5 pF a pin (ns) | 248 | 100 | 273 | 102 | none |
 
-The prbs run at ss_3v0_m40_bcs and vcm 2.4 found no operating point ("timestep too small" at the
-initial time point in cmref's Q1). The same bench converges at the locked ss_3v0_m40 and ff_3v6_m40
-at every common mode (07:45 UTC run, 0 errors). The three failed runs are listed in
-`signoff/pending` and in doc/failures.md until cmref starts from DC at every crossing.
+The trim bench holds static data, so its figures barely move with the input common mode. Every
+run converged,
+including prbs at ss_3v0_m40_bcs and vcm 2.4, which found no operating point in the crossings
+before the host pin models and the bias cell's new sleep state.

@@ -481,13 +481,14 @@ with one change.
   14:54 UTC), and 231.57 ns at tt_3v3_27 (15:27 UTC), against 144.46 ns in CI. The bias cell
   shunts IBIAS to VSS in sleep, so at wake the host's 20 uA first charges the pin's 1 pF to the
   diode voltage (1.27 V at ss_3v0_m40), which took about 90 ns, and every bias line waits for it.
-  A hand-run copy with 1 fF in place of 1 pF gave 144.04 ns at ss_3v0_m40 (14:50 UTC). This is
-  open. The bias cell would need to keep the pin near its diode voltage in sleep.
+  A hand-run copy with 1 fF in place of 1 pF gave 144.04 ns at ss_3v0_m40 (14:50 UTC). The bias
+  cell now keeps the pin at its diode voltage in sleep (under Bias and reference).
 - **ipd over 2 uA with the host's clock edge.** pd at ff_3v6_85 gave 2.208 uA (15:05 UTC), of
   which 2.188 uA from VDDL, against 1.288 uA with the 200 ps edge straight on CLK. CLK is the only
   pin that moves in that bench, and it now rises in about 1.1 ns (10 to 90 %) through the host's
   1 kOhm and 0.5 pF, so the extra 0.92 uA flows while the slower edges cross the logic's first
-  cells. At ss_3v0_m40 ipd is 0.546 uA (15:07 UTC). This is open.
+  cells. At ss_3v0_m40 ipd is 0.546 uA (15:07 UTC). CLK now stops at the logic's first gate
+  (under Logic in the transistor runs).
 - **The trim bench found no operating point behind the host's 1 kOhm.** At ss_3v0_m40 the first
   operating point, in tester mode, failed gmin and source stepping with trouble in cmref's Q1, and
   the run took 427 s (14:47 UTC). Hand-run copies of that operating point failed, after 1.5 to 5
@@ -495,14 +496,17 @@ with one change.
   10 MOhm on IBIAS and with a nodeset of every logic pin (14:51 to 15:18 UTC). With 1 Ohm in place
   of the host's 1 kOhm it converged in 15 s (15:13 UTC). The deck drives the logic pins straight and
   keeps the host's IBIAS and 1 TOhm shunts, and so passes at ss_3v0_m40 in 185 CPU-s (15:23 UTC).
-  Why the pin resistance stops this operating point is open.
+  With the bias cell's new sleep state the same deck behind 1 kOhm still found no operating point
+  at ss_3v0_m40 (trim bench, 15:58 UTC). Why the pin resistance stops this operating point is
+  open.
 - **The wake bench lost its sleep operating point at 1 TOhm.** At tt_3v3_27 the sleep operating
   point failed with trouble in cmref's Q1 (14:52 UTC), also with the nodeset of the sleep line
   (15:20 UTC) and with 1 Ohm pins. In hand-run copies cut to 1 ns (15:22 to 15:24 UTC) it
   converged without both drivers or without both CMFB amplifiers, and failed without driver B
   alone, the receiver or the predrivers, and with 1 GOhm from cmfb_amp's TAIL or SENSE to VSS.
   The deck keeps 100 GOhm shunts (rshunt=1e11) and drops the nodeset, which passes at tt_3v3_27
-  (15:27 UTC). The device inside cmfb_amp is not yet found.
+  (15:27 UTC). With the bias cell's new sleep state a copy at 1 TOhm passed at ss_3v0_m40 and
+  still failed at tt_3v3_27 (15:58 UTC). The device inside cmfb_amp is not yet found.
 - **vddl_off stopped as VDDL fell.** At the default reltol the lost copy stopped 0.5 us into the
   loss of VDDL, with trouble at a node of the gate netlist (xlost.xctrl.n18, ff_3v6_85, 14:45
   UTC), and the same with RST_N and TRIM_IN3 driven straight (hand-run, 15:25 UTC). With the
@@ -522,4 +526,6 @@ with one change.
   the run passed without the CMFB amplifiers, as the wake bench's sleep operating point does.
   With VDD first it still stopped without the CMFB amplifiers, without driver B or with the logic
   replaced by wires, and passed without both drivers or without both predrivers. The devices
-  inside cmfb_amp and drv_predrv are not yet found, and both cases are open.
+  inside cmfb_amp and drv_predrv were not found. With the bias cell's new sleep state, which keeps
+  IBIAS and its 1 pF at the diode voltage in sleep, the same target repeated PRBS7 with no error in
+  both orders (`make powerup-slow`, started 16:08 UTC, both runs ended 16:12 UTC).
