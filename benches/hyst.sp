@@ -1,9 +1,11 @@
 rx_core hysteresis, VID triangle at 0.1 mV/ns
 .param vcm=1.2
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES AND HOST BIAS
 vvdd vdd 0 {vdd}
-ibias 0 ibias 20u
+xibias ibias host_bias
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 

@@ -23,9 +23,15 @@ vtrim_wire1 host_trim_in1 trim_in1 0
 vtrim_wire0 host_trim_in0 trim_in0 0
 
 * TESTER COMPARATOR
-* CMP is 1 when |VOD| of output A is above 350 mV. A step any sharper than 2 mV wide stops the
-* transient with a timestep too small on CMP.
-bcmp cmp_drive 0 v={vlog/2}*(1+tanh((abs(v(oap)-v(oan))-0.35)/2m))
+* CMP is 1 when |VOD| of output A is above 350 mV. The comparator has 2 mV of hysteresis, so
+* that CMP never rests between levels when |VOD| sits at 350 mV, and each level is reached
+* through a 1 ns feedback pole rather than a step, which would stop the transient.
+bvod vod_abs_drive 0 v=abs(v(oap)-v(oan))
+rvod vod_abs_drive vod_abs 10k
+cvod vod_abs 0 0.1p
+bcmp cmp_drive 0 v={vlog/2}*(1+tanh((v(vod_abs)-0.35+2m*(v(cmp_held)/{vlog}-0.5))/0.5m))
+rheld cmp_drive cmp_held 1k
+cheld cmp_held 0 1p
 rcmp cmp_drive cmp 1k
 ccmp cmp 0 1p
 

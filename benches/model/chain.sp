@@ -32,7 +32,7 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-.options method=gear klu rshunt=1e12
+.options method=gear rshunt=1e12
 .tran 100p {prbs_t0+bits/rate+5n} 0 100p
 .csparam t_first={prbs_t0+7/rate}
 .csparam t_end={prbs_t0+bits/rate}
