@@ -16,14 +16,19 @@ follows ("A New High Speed LVDS Repeater", sections B and C).
  PD ───────► ls_pd ── pd_h ──► bias, cmref, rx_core, drv A, drv B     (1 = sleep)
  TRIM[3:0] ► ls_up ×4 ── trim_h[3:0] ─────────────► DACs of drv A and drv B
                    IBIAS ─► bias ─► rx_core tail, DAC references, cmfb_amp, cmref
- INP/INN ─► rx_core ─┬─ N pair ─┐
-                     └─ P pair ─┴► max-current selectors ► diode loads
-                                   ► hysteresis comparator ► rx_out, rx_outb
-                                        ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
-                                        │          cmfb_amp ◄── rppd sense, vref
-                                        └─► drv B (same) ► OBP/OBN
+ INP/INN ─┬─► rx_core ─┬─ N pair ─┐
+          │            └─ P pair ─┴► max-current selectors ► diode loads
+          │                          ► hysteresis comparator ► rx_out, rx_outb
+          │                               ├─► drv A: drv_predrv ► drv_core ► OAP/OAN
+          │                               │          cmfb_amp ◄── rppd sense, vref
+          │                               └─► drv B (same) ► OBP/OBN
+          └─► failsafe: pull-ups, common mode against VDD − I·R ── fs_h ─┬─► both predrivers
+                                                                    └─► ls_down ─► FAILSAFE
  cmref ── vref 1.20 V ──► cmfb_amp of each driver
 ```
+
+When the input lines are open, the fail-safe pulls both pins up to VDD, raises FAILSAFE and holds
+both drivers in data state 1 (section Open-line fail-safe).
 
 ## Results
 
@@ -113,29 +118,38 @@ channels face each other.
 
 ## Known weaknesses
 
-Each is described with its cause in doc/failures.md. The first two fail a row since the benches
-drive the host pins through the host models, and both stand in `signoff/pending`.
+Each is described with its cause in doc/failures.md, and the first two stand in `signoff/pending`.
 
+- ngspice finds no operating point in a few runs of the whole macro, with "trouble" named in
+  cmref's substrate PNP, and the run that fails moves with small changes of the circuit or the
+  stimulus. dyncm at tt_3v3_27 is unmeasured for that reason, and benches/dev/drv_predrv.sp stops
+  at the crossing ss_3v0_m40_bcs. Taking blocks out has pointed at cmref, the CMFB amplifiers,
+  the predrivers and the fail-safe cell in different runs, and no single device was found.
 - Three benches need more than the common solver setting. The wake bench's sleep operating point
   needs 100 GΩ shunts and converges without the CMFB amplifiers, vddl_off needs reltol 1e-5 and
   trtol 1 while the gate netlist loses VDDL, and the trim bench's tester-mode operating point at
-  ss_3v0_m40 converges only with its logic pins driven straight. ngspice names cmref's substrate
-  PNP in most of these stops, but taking blocks out points elsewhere (doc/failures.md).
+  ss_3v0_m40 converges only with its logic pins driven straight.
+- The fail-safe detects open lines with 2 pF a pin in at most {FS_DETECT} against 1 µs, so the
+  wiring and pads of the assembled macro have about {FS_ROOM} to spend. With 0.5 pF a pin it takes
+  {FS_FAST}, where the reference receiver gives 80 ns. The pins rise toward VDD with
+  τ = R_pu·C_pin, and V_T lies within 0.45 V of VDD, near the end of that rise, so detection takes
+  about two time constants of the 170 kΩ pull-ups. The whole fail-safe draws 65.1 µA awake at
+  ff_3v6_m40 against 70 µA (benches/dev/fs_detect.sp, 15:00 UTC, schematic).
 - ipd is 0.523 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (pd bench, `signoff sim`
   at 16:06 UTC on 2026-12-25, extracted rx_core and the whole logic). 0.506 µA of it flows from
-  VDDL into the logic's leakage and the shifters' inputs, against 0.3 µA budgeted for the logic,
-  and 0.017 µA from VDD. Before the logic was in the macro, ipd was 0.038 µA.
-- The trim bench is the longest run of CI (174 s at ss_3v0_m40 in the CI run of 35ddfca), since
-  every clock edge of the search at the transistor level costs about 1.6 CPU-s.
+  VDDL into the logic's leakage and the shifters' inputs, against 0.3 µA budgeted for the logic.
+- The trim bench is the longest run of CI ({TRIM_S} at {TRIM_CORNER} in the CI run named under
+  Results), since every clock edge of the search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
   (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
-- cmref settles in 103 to 121 ns alone against its 80 ns budget and draws about 130 µA against
-  0.1 mA (benches/dev/cmref_wake.sp at the locked corners and at the crossings). The wakeup row
-  held the whole chain with 55 ns of margin while an ideal source drove IBIAS.
-- vocm_mismatch keeps 8 mV of margin at ff_3v6_85. Most of that spread now comes from the driver
-  (VOCM less VREF has a sigma of 10.6 to 15.6 mV, benches/dev/drv_vocm_diag.sp).
-- hyst_3sigma keeps 3.7 mV of margin at ff_3v6_85 and vcm 2.4.
+- cmref settles in 103 to 123 ns alone against its 80 ns budget and draws about 130 µA against
+  0.1 mA (benches/dev/cmref_wake.sp at the locked corners and at the crossings).
+- vocm_mismatch keeps about 8 mV of margin at ff_3v6_85. Most of that spread comes from the
+  driver (VOCM less VREF has a sigma of 10.6 to 15.6 mV, benches/dev/drv_vocm_diag.sp).
 - The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget (benches/dev/drv_predrv.sp).
+- The real-number model's fitted sleep current is slightly negative at three corners since the
+  fail-safe came in, and its fail-safe delays are fitted from large steps across the thresholds
+  (doc/model.md).
 
 ## Ports
 
@@ -144,7 +158,7 @@ drive the host pins through the host models, and both stand in `signoff/pending`
 | VDD, VDDL, VSS | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | one ground, tied to the substrate |
 | INP, INN | input | VCM 0.2 to 2.4 V, \|VID\| at least 100 mV | gates only, no on-chip termination |
 | OAP, OAN, OBP, OBN | output | \|VOD\| 300 to 400 mV into 100 Ω, VOCM 1.2 V ± 60 mV | high impedance in sleep |
-| IBIAS | input | 20 µA into the pin | shunted to VSS in sleep |
+| IBIAS | input | 20 µA into the pin | into the bias diode, in sleep too, so the pin stays charged for the wake |
 | CLK, RST_N, TM, CMP | input | VDDL logic | tester clock, reset, tester mode and compare bit of the control logic |
 | SLEEP | input | VDDL logic | 1 = sleep in normal mode; the macro also sleeps whenever VDDL is absent |
 | TRIM_IN[3:0] | input | VDDL logic | driver current code in normal mode, 8 is mid-scale |
@@ -176,7 +190,7 @@ cells left out are missing from the benches that run `enarep_normal`.
 
 | cell | contents |
 |---|---|
-| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls (not on the lines of cmref and the fail-safe) |
+| bias | IBIAS diode and cascoded 20 µA sinks to every block, with a wake boost after pd_h falls (not on the lines of cmref and the fail-safe); in sleep the host current stays in the diode and only the mirror gate line is grounded |
 | cmref | bandgap-referenced 1.20 V common-mode target with its amplifier and start-up path |
 | ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter, latched at the rails without VDDL (trim bits) |
 | ls_pd | the PD shifter: ls_up with a weak pull-up toward sleep, gated by cmref's bias line so that it draws about 7 nA while awake and nothing asleep |
@@ -203,26 +217,28 @@ predrivers to data state 1 in their first gates, and ls_down carries it to the F
 logic is not involved. The design follows the pull-up fail-safe of "1-Gb/s CMOS Low-Voltage
 Differential Signaling Receiver and Fail-Safe Circuit for Display Applications" (section 2.2).
 
-The figures below are from runs of single benches in the working tree, not yet from a CI run.
-fs_threshold is schematic. fs_detect holds the fail-safe, the bias cell, ls_down and the extracted
-rx_core on the pins.
+The failsafe bench drives the whole macro (`enarep_normal`) as a board does. A far-end source
+runs PRBS7 at 400 Mb/s through 50 Ω a side into 100 Ω across the pins and 2 pF a pin, so the pins
+see 100 mV of VID. A switch in each line stands for the cable. It opens after 23 bits for 1.05 µs
+and closes again with the pattern running. `measure/failsafe.py` reads the record and gives the
+detection time (from the opening to the point after which FAILSAFE is high and both outputs stay
+in state 1 with \|VOD\| of at least 250 mV), the release time, and the bit errors of both
+outputs from 100 ns after reconnection, where a bit with FAILSAFE high also counts as an error.
+The prbs and wake benches count FAILSAFE rising through their runs. fs_threshold holds the
+fail-safe cell with the bias cell and ramps the common mode of the pins, tied through 100 Ω, from
+2.3 V to VDD and back.
 
-| figure | limit | worst | where | run |
+| row | limit | worst | where | source |
 |---|---|---|---|---|
-| fs_vt: rising threshold | ≥ 2.55 V | 2.585 V | ss_3v0_85 | fs_threshold, 15:00 UTC |
-| fs_vt_margin: VDD − 0.3 V − V_T | ≥ 0 | 40 mV | ff_3v6_m40 | fs_threshold, 15:00 UTC |
-| fs_hyst | 20 to 60 mV | 41.5 to 49.9 mV | all corners | fs_threshold, 15:00 UTC |
-| fs_vt_3sigma, 30 samples | ≥ 2.55 V | 2.895 V | tt_3v3_27 | fs_threshold, 15:00 UTC |
-| fs_vt_margin_3sigma, 30 samples | ≥ 0 | 51 mV | tt_3v3_27 | fs_threshold, 15:00 UTC |
-| detection, 2 pF a pin | leaves room under 1 µs | 839 ns | ss_3v0_85 | benches/dev/fs_detect.sp, 15:00 UTC |
-| detection, 0.5 pF a pin (80 ns in the reference) | none | 285 ns | ss_3v0_85 | benches/dev/fs_detect.sp, 15:15 UTC |
-| pull-up current a pin, pins at 0.2 V | ≤ 25 µA | 22.5 µA | ff_3v6_m40 | benches/dev/fs_detect.sp, 15:00 UTC |
-| fail-safe supply current awake, pins at 0.2 V | ≤ 70 µA | 65.1 µA | ff_3v6_m40 | benches/dev/fs_detect.sp, 15:00 UTC |
+{FS_TABLE}
 
-The 30-sample runs of the same bench at the other four corners also hold both limits at three
-sigma (2.557 V at ss_3v0_85 and 13 mV of margin at ff_3v6_m40). The force adds at most 15 ps to
-the predriver's gate delays at ss_3v0_85 (benches/dev/drv_predrv.sp, 14:31 UTC before and
-14:43 UTC after).
+The table is from the CI run named under Results. The pull-ups source at most 22.5 µA a pin with
+the pins at 0.2 V (ff_3v6_m40), and the whole fail-safe draws at most 65.1 µA awake
+(benches/dev/fs_detect.sp, 15:00 UTC, schematic). The force adds at most 15 ps to the predriver's
+gate delays at ss_3v0_85 (benches/dev/drv_predrv.sp, 14:31 UTC before and 14:43 UTC after). The
+planted fault fs_split_ratio, the splitter's diode drawn at the width of the tail device, moves
+V_T so that fs_vt_margin fails at every corner, down to −94 mV at ff_3v6_m40 (fs_threshold on a
+copy, 15:11 UTC).
 
 ## Trim procedure
 

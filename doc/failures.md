@@ -529,3 +529,41 @@ with one change.
   inside cmfb_amp and drv_predrv were not found. With the bias cell's new sleep state, which keeps
   IBIAS and its 1 pF at the diode voltage in sleep, the same target repeated PRBS7 with no error in
   both orders (`make powerup-slow`, started 16:08 UTC, both runs ended 16:12 UTC).
+
+## First CI run with the fail-safe
+
+The CI run of c6f1af1 (16:34 UTC, stopped by hand during the planted faults) met every fail-safe
+row but lost these runs, each fixed or listed as below. Runs are `signoff sim` at one corner.
+
+- **The trim search stopped at a clock edge at tt_3v3_27.** ngspice gave "timestep too small,
+  trouble with node cmp" 70.5 ns into the search, and at ss_3v0_m40 as well. The host's 10 MΩ on
+  IBIAS takes 0.6 % of the bias current, which put |VOD| at code 8 at 349.74 mV, 0.26 mV under the
+  tester's 350 mV. The bench's comparator, a tanh 2 mV wide, then held CMP between levels while
+  the synchroniser's first flop clocked it. A digital comparator (XSPICE bridges) passed tt_3v3_27
+  and found no operating point at ss_3v0_m40 (17:05 and 17:17 UTC), and the tanh on a filtered
+  |VOD| passed ss_3v0_m40 and stopped at tt_3v3_27 at the same edge (17:15 UTC). The comparator
+  now has 2 mV of hysteresis through a 1 ns feedback pole, as a tester's comparator has, and all
+  five corners pass (17:21 UTC). Where code 8 lies within 1 mV of 350 mV (tt_3v3_27, ff_3v6_m40,
+  ff_3v6_85) the search keeps the comparator's first decision and ends on code 7, which the trim
+  judge accepts, since it takes either decision within 2 mV of 350 mV.
+- **dyncm found no operating point at four corners.** With the inputs in data state 0 before the
+  first edge the operating point failed at every corner but tt_3v3_27 (trouble named in cmref's Q1).
+  Copies at ss_3v0_m40 with 0 pF (17:09 to 17:12 UTC) converged without the fail-safe cell,
+  failed with the predrivers' force input tied low, failed with a 10 MΩ bleed on the fail-safe
+  comparator's diode node, and without the pull-ups converged at ff_3v6_85 and failed at
+  ss_3v0_m40. No single device was found. Starting in data state 1 the deck converges at the four
+  other corners (17:19 UTC) and fails at tt_3v3_27 (17:16 UTC), so dyncm now starts in state 1 and
+  tt_3v3_27 stays unmeasured, listed in `signoff/pending`.
+- **The model's chain run found no operating point at tt_3v3_27 and vcm 2.4** with KLU. The chain
+  deck now uses the default solver, and the model bench at tt_3v3_27 passes at about the same CPU
+  time (103 s of ngspice, 17:15 UTC).
+- **One hysteresis sample stopped.** Sample 3 at ff_3v6_m40 and vcm 2.4 stopped 3.2 µs into the
+  triangle with trouble at node ibias, once the bias cell's mirror gates had moved off that node and
+  left it with the diode alone. The hyst bench now drives IBIAS through the host model with 1 pF
+  on the pin, and all ten samples there pass (17:06 UTC). In the next CI run (5e5623a, 17:22 UTC)
+  sample 8 at ff_3v6_m40 and vcm 0.2 stopped in the same way at 1.12 µs. The bench had no shunts,
+  and with the common 1 TΩ shunts added all ten samples there pass (17:43 UTC).
+- **A shorter power-up stopped.** To save CPU time the powerup bench was tried with one PRBS7 period
+  from 200 ns after SLEEP falls in place of two from 10 ns. Order 1 at ss_3v0_m40 then stopped
+  48 ns into the wake with trouble in cmref's Q3 (17:08 UTC), while order 0 passed. The bench keeps
+  its two periods.
