@@ -33,18 +33,17 @@ both drivers in data state 1 (section Open-line fail-safe).
 ## Results
 
 Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
-35ddfca with an empty HOME, started at 12:12 UTC on 2026-12-25. It ended SIGNOFF PASS for enarep
-and for rx_core. The last CI run, of 15e8201 at 13:04 UTC, gave the same spec table and values to
-the digit and ended SIGNOFF PASS for both: 14.2 minutes of wall time on 8 cores, 102 CPU-minutes
-(`make test`: 850 s wall, 6055 s user and 46 s system), longest run the trim bench at ss_3v0_m40
-(141 s). rx_core is drawn, so every bench that holds it runs its extracted netlist
-(Magic's capacitance, parallel fingers merged), with every other analog block on its schematic.
-Benches that hold the whole macro run the logic as the kit's standard cells, the whole gate
-netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells elsewhere (see
-Cells). "Source" says which. "Worst" is the figure nearest its limit over every corner, common
-mode, load and mismatch sample that the row runs, "where" is the run that gave it, and "margin"
-is its distance to the limit. The open cmref convergence at the crossings stands in
-`signoff/pending`.
+9b1290a with an empty HOME, started at 17:50 UTC on 2026-12-25. It exited 0 with SIGNOFF OPEN for
+enarep and SIGNOFF PASS for rx_core. The run took 20.8 minutes of wall time on 8 cores, 0.8 minutes
+over the project's 20-minute aim, and 126 CPU-minutes (`make test`: 1245 s wall, 7520 s user and
+54 s system), and its longest single simulation was the trim bench at ss_3v0_m40 (226 s). rx_core is drawn, so every bench that holds it runs
+its extracted netlist (Magic's capacitance, parallel fingers merged), with every other analog
+block on its schematic. Benches that hold the whole macro run the logic as the kit's standard
+cells, the whole gate netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells
+elsewhere, which the logic bench proves equal to the whole netlist with TM low (see Cells).
+"Source" says which. "Worst" is the figure nearest its limit over every corner, common mode, load
+and mismatch sample that the row runs, "where" is the run that gave it, and "margin" is its
+distance to the limit. Every bench drives the host pins through the models of Bench conventions.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum,
 typical and maximum, the production trim procedure, the untrimmed |VOD| at code 8 at every corner
@@ -55,51 +54,64 @@ and the plots. `make datasheet` types its tables out from a run's values.
 | repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core, normal-mode logic | met |
 | prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | | extracted rx_core, normal-mode logic | met |
 | prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | | extracted rx_core, normal-mode logic | met |
-| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.675 ns | ss_3v0_85, vcm 0.2 | 0.83 ns | extracted rx_core, normal-mode logic | met |
-| idd_400: supply current, tt | ≤ 20 mA | 10.81 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core, normal-mode logic | met |
-| vod_trimmed: \|VOD\| at the code the logic found | 300 to 400 mV | 336.1 mV | ss_3v0_85 | 36.1 mV | extracted rx_core, whole logic | met |
-| vocm: common mode at that code | 1.14 to 1.26 V | 1.1953 V | ff_3v6_85 | 55 mV | extracted rx_core, whole logic | met |
-| trim_lsb | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | extracted rx_core, whole logic | met |
-| trim_span_up | ≥ 25 % | 25.63 % | ss_3v0_m40 | 0.63 % | extracted rx_core, whole logic | met |
-| trim_span_down | ≥ 25 % | 29.17 % | ss_3v0_m40 | 4.2 % | extracted rx_core, whole logic | met |
-| vod_code8: untrimmed \|VOD\| at code 8 | none | 346.8 to 355.6 mV | all corners | | extracted rx_core, whole logic | measured |
-| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.7° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
-| wakeup | ≤ 200 ns | 144.5 ns | ss_3v0_m40 | 55.5 ns | extracted rx_core, normal-mode logic | met |
-| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 1.288 µA | ff_3v6_85 | 0.71 µA | extracted rx_core, whole logic | met |
+| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.688 ns | ss_3v0_85, vcm 0.2 | 0.81 ns | extracted rx_core, normal-mode logic | met |
+| idd_400: supply current, tt | ≤ 20 mA | 10.80 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core, normal-mode logic | met |
+| vod_trimmed: \|VOD\| at the code the logic found | 300 to 400 mV | 336.8 mV | tt_3v3_27 | 36.8 mV | extracted rx_core, whole logic | met |
+| vocm: common mode at that code | 1.14 to 1.26 V | 1.2100 V | ss_3v0_m40 | 50 mV | extracted rx_core, whole logic | met |
+| trim_lsb | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | extracted rx_core, whole logic | met |
+| trim_span_up | ≥ 25 % | 25.64 % | ss_3v0_m40 | 0.64 % | extracted rx_core, whole logic | met |
+| trim_span_down | ≥ 25 % | 29.20 % | ss_3v0_m40 | 4.2 % | extracted rx_core, whole logic | met |
+| vod_code8: untrimmed \|VOD\| at code 8 | none | 344.8 to 353.7 mV | all corners | | extracted rx_core, whole logic | measured |
+| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.67° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
+| wakeup | ≤ 200 ns | 144.1 ns | ss_3v0_m40 | 55.9 ns | extracted rx_core, normal-mode logic | met |
+| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 0.527 µA | ff_3v6_85 | 1.47 µA | extracted rx_core, whole logic | met |
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
-| hysteresis, 10 mismatch samples | 15 to 45 mV | 39.8 mV | ss_3v0_85, vcm 2.4, sample 6 | 5.2 mV | extracted rx_core | met |
-| model_tpd: model against transistors | ≤ 15 % | 4.71 % | ff_3v6_85 | 10.3 % | model, against extracted rx_core and normal-mode logic | met |
-| logic_bench: failures | 0 | 0 | 28 cases | | RTL with the model, Icarus | met |
+| hysteresis, 10 mismatch samples | 15 to 45 mV | 41.8 mV in 149 runs | ss_3v0_85, vcm 2.4, sample 6 | 3.2 mV | extracted rx_core | open: sample 8 at ff_3v6_m40, vcm 0.2 stopped |
+| model_tpd: model against transistors | ≤ 15 % | 4.80 % | ff_3v6_85 | 10.2 % | model, against extracted rx_core, normal-mode logic | met |
+| logic_bench: failures | 0 | 0 | 29 cases | | RTL with the model, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL and gate netlist | | RTL and Yosys netlist, Icarus | met |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 | | | routed block | met |
-| flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.22 ns, 11.67 ns | | 11.22 ns | routed block, 5 % derate | met |
-| flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.297 ns, 0.125 ns | | 0.125 ns | routed block, 5 % derate | met |
-| dac_step (own): one driver, codes 0 to 15 | 10 to 14 mV | 13.16 mV | ff_3v6_m40 | 0.84 mV | schematic | met |
-| vocm_code0 (own) | 1.14 to 1.26 V | 1.1941 V | ff_3v6_85 | 54 mV | extracted rx_core, whole logic | met |
-| vocm_code15 (own) | 1.14 to 1.26 V | 1.1933 V | ss_3v0_85 | 53 mV | extracted rx_core, whole logic | met |
-| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1483 V | ff_3v6_85, sample 5 | 8.3 mV | schematic | met |
-| vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.1584 V | tt_3v3_27 | 18 mV | schematic | met |
-| offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | 22.7 mV | tt_3v3_27, vcm 0.2 | 7.3 mV | extracted rx_core | met |
-| hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 18.7 mV | ff_3v6_85, vcm 2.4 | 3.7 mV | extracted rx_core | met |
-| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.018 µA | ff_3v6_85 | 1.98 µA | extracted rx_core, whole logic | met |
+| flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.10 ns, 11.63 ns | | 11.10 ns | routed block, 5 % derate | met |
+| flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.300 ns, 0.126 ns | | 0.126 ns | routed block, 5 % derate | met |
+| normal_mode_netlist (own): outputs that differ, TM low | 0 | 0 | Yosys proof on the gate netlists | | gate netlists | met |
+| model_vod_step (own): fitted \|VOD\| step | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | model, fitted from block runs | met |
+| fs_detect (own): open lines, 2 pF a pin | ≤ 1000 ns | 841 ns | ss_3v0_85, vcm 0.2 | 159 ns | extracted rx_core, normal-mode logic | met |
+| fs_release (own): errors from 100 ns after reconnection | 0 | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
+| fs_connected (own): FAILSAFE rises before the lines open | 0 | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
+| fs_asserts_prbs, fs_asserts_wake (own) | 0, 0 | 0, 0 | all 15 and all 5 runs | | extracted rx_core, normal-mode logic | met |
+| fs_vt (own): rising threshold | ≥ 2.55 V | 2.585 V | ss_3v0_85 | 35 mV | schematic | met |
+| fs_vt_margin (own): VDD − 0.3 V − V_T | ≥ 0 | 40 mV | ff_3v6_m40 | 40 mV | schematic | met |
+| fs_hyst (own) | 20 to 60 mV | 49.95 mV | ss_3v0_85 | 10.1 mV | schematic | met |
+| fs_vt_3sigma, fs_vt_margin_3sigma (own), 30 samples | ≥ 2.55 V, ≥ 0 | 2.900 V, 53 mV | tt_3v3_27 | 53 mV | schematic | met |
+| fs_detect_fast (own, stretch): 0.5 pF a pin | none | 284 ns | ss_3v0_85, vcm 0.2 | | extracted rx_core, normal-mode logic | measured |
+| dac_step (own): one driver, codes 0 to 15 | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | schematic | met |
+| vocm_code0 (own) | 1.14 to 1.26 V | 1.194 V | ff_3v6_85 | 54 mV | extracted rx_core, whole logic | met |
+| vocm_code15 (own) | 1.14 to 1.26 V | 1.194 V | ss_3v0_85 | 54 mV | extracted rx_core, whole logic | met |
+| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.234 V | tt_3v3_27, sample 2 | 26 mV | schematic | met |
+| vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.167 V | tt_3v3_27 | 27 mV | schematic | met |
+| offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | −20.3 mV | tt_3v3_27, vcm 0.2 | 9.7 mV | extracted rx_core | met |
+| hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 41.0 mV | tt_3v3_27, vcm 0.2 | 4.0 mV | extracted rx_core | met |
+| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.023 µA | ff_3v6_85 | 1.98 µA | extracted rx_core, whole logic | met |
 | vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | 1.0 µA | extracted rx_core, whole logic | met |
 | flow_gds_drc (own): KLayout DRC of the block | 0 | 0 | | | routed block | met |
-| dyncm_pp (own, stretch): common mode peak-to-peak | none | 282.5 to 397.4 mV at 0 pF, 62.3 to 92.1 at 2 pF, 14.8 to 20.9 at 10 pF | all corners | | extracted rx_core, normal-mode logic | measured |
-| wake_vod_peak, wake_vocm_peak (own, stretch) | none | 449 to 706 mV, 1.197 to 1.286 V | all corners | | extracted rx_core, normal-mode logic | measured |
+| dyncm_pp (own, stretch): common mode peak-to-peak | none | 317.9 to 420.5 mV at 0 pF, 63.0 to 90.4 at 2 pF, 15.0 to 20.7 at 10 pF | four corners | | extracted rx_core, normal-mode logic | measured, tt_3v3_27 open |
+| wake_vod_peak, wake_vocm_peak (own, stretch) | none | 453 to 847 mV, 1.196 to 1.290 V | all corners | | extracted rx_core, normal-mode logic | measured |
 | rx_core: hysteresis_alone, vcm 0.2, 1.2, 2.4 | 15 to 45 mV | 35.8 mV | ss_3v0_85, vcm 2.4 | 9.2 mV | extracted rx_core | met |
 
 rx_core alone (`signoff run signoff/rx_core.toml` in the same CI run) passes DRC with zero errors
-and LVS, and its area is 10,167 µm². Each of the five planted faults is caught in that run: the
+and LVS and ends SIGNOFF PASS. enarep ends SIGNOFF OPEN: one of the 150 runs of the hysteresis row
+(sample 8 at ff_3v6_m40, vcm 0.2) stopped in ngspice, and it stands in `signoff/pending` with the
+three attempts of doc/failures.md. Each of the seven planted faults is caught in that run: the
 CMFB sink drawn ten times too wide fails cmfb_pm, the code-2 DAC unit copied from the code-4 unit
-fails dac_step, a settle count one clock short and a decision taken from the first synchroniser
-flop each fail logic_bench, and a dummy left on its neighbour's drain in the layout fails LVS.
+fails model_vod_step and (a second entry) dac_step, the fail-safe's splitter diode drawn at the
+width of its tail device fails fs_vt_margin, a settle count one clock short and a decision taken
+from the first synchroniser flop each fail logic_bench, and a dummy left on its neighbour's drain
+in the layout fails LVS.
 
-That CI run took 16.1 minutes of wall time on 8 cores and 117 CPU-minutes (`make test`: 964 s
-wall, 6985 s user and 51 s system), with the longest single simulation the trim bench at
-ss_3v0_m40 (174 s). The powerup bench with 1 ms ramps (`make powerup-slow`) ran at ss_3v0_m40 at
-15:30 UTC with the host pin models. ngspice stopped at 1.777 ms with VDD first and at the SLEEP
-edge with VDDL first, which is listed as open. Taking blocks out points to the predrivers and the
-CMFB amplifiers.
+The powerup bench with 1 ms ramps (`make powerup-slow`, started 16:08 UTC) repeated PRBS7 with no
+error in both supply orders at ss_3v0_m40, after the bias cell's new sleep state. `make crossings`
+ran on the macro with the fail-safe from 16:03 UTC (doc/crossings.md). Every crossing run passed
+except benches/dev/drv_predrv.sp at ss_3v0_m40_bcs, which found no operating point.
 
 ![Eye of both outputs](doc/eye.png)
 
@@ -129,16 +141,16 @@ Each is described with its cause in doc/failures.md, and the first two stand in 
   needs 100 GΩ shunts and converges without the CMFB amplifiers, vddl_off needs reltol 1e-5 and
   trtol 1 while the gate netlist loses VDDL, and the trim bench's tester-mode operating point at
   ss_3v0_m40 converges only with its logic pins driven straight.
-- The fail-safe detects open lines with 2 pF a pin in at most {FS_DETECT} against 1 µs, so the
-  wiring and pads of the assembled macro have about {FS_ROOM} to spend. With 0.5 pF a pin it takes
-  {FS_FAST}, where the reference receiver gives 80 ns. The pins rise toward VDD with
+- The fail-safe detects open lines with 2 pF a pin in at most 841 ns (ss_3v0_85, vcm 0.2, CI run named under Results) against 1 µs, so the
+  wiring and pads of the assembled macro have about 159 ns to spend. With 0.5 pF a pin it takes
+  284 ns at ss_3v0_85, where the reference receiver gives 80 ns. The pins rise toward VDD with
   τ = R_pu·C_pin, and V_T lies within 0.45 V of VDD, near the end of that rise, so detection takes
   about two time constants of the 170 kΩ pull-ups. The whole fail-safe draws 65.1 µA awake at
   ff_3v6_m40 against 70 µA (benches/dev/fs_detect.sp, 15:00 UTC, schematic).
 - ipd is 0.523 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (pd bench, `signoff sim`
   at 16:06 UTC on 2026-12-25, extracted rx_core and the whole logic). 0.506 µA of it flows from
   VDDL into the logic's leakage and the shifters' inputs, against 0.3 µA budgeted for the logic.
-- The trim bench is the longest run of CI ({TRIM_S} at {TRIM_CORNER} in the CI run named under
+- The trim bench is the longest run of CI (226 s at ss_3v0_m40 in the CI run named under
   Results), since every clock edge of the search at the transistor level costs about 1.6 CPU-s.
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
   (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
@@ -230,7 +242,16 @@ fail-safe cell with the bias cell and ramps the common mode of the pins, tied th
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-{FS_TABLE}
+| fs_detect: open lines, 2 pF a pin, vcm 0.2 and 2.4 | ≤ 1000 ns | 841 ns at ss_3v0_85, vcm 0.2 (214 to 482 ns from vcm 2.4) | all 10 runs | extracted rx_core, normal-mode logic |
+| fs_release: errors from 100 ns after reconnection | 0 | 0 | all 10 runs | extracted rx_core, normal-mode logic |
+| fs_connected: FAILSAFE rises before the lines open | 0 | 0 | all 10 runs | extracted rx_core, normal-mode logic |
+| fs_asserts_prbs, fs_asserts_wake: FAILSAFE rises | 0 | 0 | all 15 prbs and 5 wake runs | extracted rx_core, normal-mode logic |
+| fs_detect_fast: 0.5 pF a pin (stretch) | none | 284 ns | ss_3v0_85, vcm 0.2 | extracted rx_core, normal-mode logic |
+| fs_vt: rising threshold | ≥ 2.55 V | 2.585 V | ss_3v0_85 | schematic |
+| fs_vt_margin: VDD − 0.3 V − V_T | ≥ 0 | 40 mV | ff_3v6_m40 | schematic |
+| fs_hyst | 20 to 60 mV | 41.5 to 49.9 mV | all corners | schematic |
+| fs_vt_3sigma, 30 samples | ≥ 2.55 V | 2.900 V | tt_3v3_27 | schematic |
+| fs_vt_margin_3sigma, 30 samples | ≥ 0 | 53 mV | tt_3v3_27 | schematic |
 
 The table is from the CI run named under Results. The pull-ups source at most 22.5 µA a pin with
 the pins at 0.2 V (ff_3v6_m40), and the whole fail-safe draws at most 65.1 µA awake
@@ -471,20 +492,15 @@ the fit at tt_3v3_27, kept for the logic testbench.
 
 The own row model_vod_step holds the fitted |VOD| step of one code (`vod_unit_mv`) to the
 specification's 10 to 14 mV at every corner, so a fault in the trim DAC moves a figure of the model
-as well as the transistor row dac_step. The planted fault dac_copied_unit names both rows, in two
-entries. The model bench fitted these steps in runs started from 14:34 to 14:46 UTC on 2026-12-25,
-with extracted rx_core and every other block on its schematic, the patched ones on a copy of the
-project with the patch applied and `make netlist` rerun.
-
-| corner | step (mV) | with dac_copied_unit (mV) | CPU of the run (s) |
-|---|---|---|---|
-| tt_3v3_27 | 13.019 | 14.535 | 91 |
-| ss_3v0_m40 | 12.908 | 14.458 | 111 |
-| ss_3v0_85 | 12.876 | 14.318 | 83 |
-| ff_3v6_m40 | 13.161 | 14.726 | 100 |
-| ff_3v6_85 | 13.120 | 14.589 | 93 |
-
-The fault therefore adds about 8 CPU-minutes to CI, five model runs of at most 111 CPU-s each. With the patch every chain run converged.
+as well as the transistor row dac_step. The row reads a second bench, model_fit, which runs the
+same fit without the whole-chain runs (`python3 -m model.fit --fit-only`), because the chain's
+operating point is the fragile part of the model bench and a planted fault reruns the bench at
+every corner. The planted fault dac_copied_unit names model_vod_step, and a second entry of the
+same patch names dac_step. With the patch the model bench fitted steps of 14.22 to 14.50 mV at
+four corners and stopped in the chain run at ff_3v6_m40 (faults of the CI run of 5e5623a, 17:22
+UTC, extracted rx_core and every other block on its schematic), which is why the row moved to the
+fit-only bench. The clean fits before the fail-safe gave 12.88 to 13.16 mV (model bench, 14:34 to
+14:46 UTC).
 
 The model bench needs Icarus (iverilog and vvp) on the PATH.
 
@@ -524,9 +540,12 @@ them, with the models in `benches/host.inc`. Each logic input (CLK, RST_N, TM, C
 TRIM_IN[3:0], and PD where a driver deck stands in for the logic) comes from a source with real
 edges through 1 kΩ, with 0.5 pF on the pin. IBIAS comes from a 20 µA source with 10 MΩ in
 parallel and 1 pF on the pin. A top-level simulation of the macro needs the same setting and pin
-models. Three benches still differ, each for a reason given in doc/failures.md: wake keeps 100 GΩ
-shunts, vddl_off keeps reltol 1e-5 and trtol 1, and trim drives its logic pins without the
-source resistance.
+models. Three benches still differ, each for a reason given in doc/failures.md and listed in
+`signoff/pending`: wake keeps 100 GΩ shunts, vddl_off keeps reltol 1e-5 and trtol 1, and trim
+drives its logic pins without the source resistance. The trim bench's tester comparator has 2 mV
+of hysteresis, as a tester's has, so that CMP never rests between levels. The hysteresis benches,
+which hold rx_core with the predrivers as its load but no driver, keep trtol 1 and abstol 10 pA
+from their own failure notes.
 
 signoff's drc step runs the kit's KLayout deck on rx_core, which holds the latch-up rule LU.b and
 the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b and TM2.bR (read in

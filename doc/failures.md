@@ -561,8 +561,11 @@ row but lost these runs, each fixed or listed as below. Runs are `signoff sim` a
   triangle with trouble at node ibias, once the bias cell's mirror gates had moved off that node and
   left it with the diode alone. The hyst bench now drives IBIAS through the host model with 1 pF
   on the pin, and all ten samples there pass (17:06 UTC). In the next CI run (5e5623a, 17:22 UTC)
-  sample 8 at ff_3v6_m40 and vcm 0.2 stopped in the same way at 1.12 µs. The bench had no shunts,
-  and with the common 1 TΩ shunts added all ten samples there pass (17:43 UTC).
+  sample 8 at ff_3v6_m40 and vcm 0.2 stopped in the same way at 1.12 µs. The bench had no shunts.
+  With the common 1 TΩ shunts added, all ten samples there passed (17:43 UTC), but the whole sweep
+  then stopped three other runs, sample 4 at ss_3v0_m40 and vcm 1.2 among them, with trouble at
+  node xrx.tsb (17:44 UTC). The bench is back without shunts, and the stopped sample stands in
+  `signoff/pending` after these three attempts.
 - **A shorter power-up stopped.** To save CPU time the powerup bench was tried with one PRBS7 period
   from 200 ns after SLEEP falls in place of two from 10 ns. Order 1 at ss_3v0_m40 then stopped
   48 ns into the wake with trouble in cmref's Q3 (17:08 UTC), while order 0 passed. The bench keeps
