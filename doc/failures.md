@@ -570,3 +570,7 @@ row but lost these runs, each fixed or listed as below. Runs are `signoff sim` a
   from 200 ns after SLEEP falls in place of two from 10 ns. Order 1 at ss_3v0_m40 then stopped
   48 ns into the wake with trouble in cmref's Q3 (17:08 UTC), while order 0 passed. The bench keeps
   its two periods.
+- **A code sweep found no operating point.** benches/dev/trim_sweep.sp, run by `make plots` on the
+  default solver, stopped at ff_3v6_m40 with 20 µA ("timestep too small" at the initial time
+  point, trouble named in cmref's Q1, 18:21 UTC), while the other 14 points passed. With KLU that
+  point converged (18:27 UTC), and the sweep now runs with KLU, all 15 points passing (18:31 UTC).
