@@ -27,7 +27,7 @@ UNITS = {"uA": "µA", "deg": "°", "bits": "bits", "": ""}
 
 # SOURCES OF COMMAND BENCHES
 # Command benches write no cells.spice, so their source is named here.
-COMMAND_SOURCES = {"model": "model", "logic": "RTL and gate netlists", "flow": "logic layout"}
+COMMAND_SOURCES = {"model": "model", "model_fit": "model", "logic": "RTL and gate netlists", "flow": "logic layout"}
 
 # DATASHEET WORDING OF EACH ROW
 LABELS = {

@@ -84,7 +84,11 @@ only drawn block.
 
 ### Receiver
 
-{{table hysteresis/vcm hyst_3sigma/vcm hysteresis_alone/vcm offset_3sigma tpd/vcm}}
+{{table hysteresis/vcm? hyst_3sigma/vcm hysteresis_alone/vcm offset_3sigma tpd/vcm}}
+
+In the run named here, one of the 150 runs of the hysteresis row with mismatch (sample 8 at
+ff_3v6_m40, vcm 0.2) stopped in ngspice, so the row holds no value of its own. The other 149 runs
+gave 22.7 to 41.8 mV against 15 to 45 mV, and the row stands open until every run gives a value.
 
 ### Data path and supply current
 
@@ -92,7 +96,11 @@ only drawn block.
 
 ### Drivers
 
-{{table vod_trimmed vocm vod_code8 trim_lsb trim_span_up trim_span_down vocm_code0 vocm_code15 vocm_mismatch vocm_3sigma cmfb_pm/cload dyncm_pp/cload}}
+{{table vod_trimmed vocm vod_code8 trim_lsb trim_span_up trim_span_down vocm_code0 vocm_code15 vocm_mismatch vocm_3sigma cmfb_pm/cload dyncm_pp/cload?}}
+
+The dynamic common mode found no operating point at tt_3v3_27 in the run named here, so the row
+holds no value of its own. The other four corners gave 317.9 to 420.5 mV at 0 pF, 63.0 to
+90.4 mV at 2 pF and 15.0 to 20.7 mV at 10 pF.
 
 ### Power-down, wake-up and supplies
 
@@ -144,8 +152,8 @@ toward sleep when its input supply is absent. With VDD on and VDDL at 0 V for 1 
 current stays at {{max vddl_off_idd}} and each output takes at most {{max vddl_off_hiz}}.
 
 Ramps slower than 1 µs were run outside CI only. With 1 ms ramps at ss_3v0_m40 (make
-powerup-slow, 08:48 UTC on 2026-12-25, before the logic was in the macro) the macro repeated PRBS7 with no error with VDDL first,
-and the simulation stopped in cmref's substrate PNP at 1.78 ms with VDD first. That case is open.
+powerup-slow, started 16:08 UTC on 2026-12-25, with the host pin models) the macro repeated PRBS7
+with no error in both supply orders.
 
 ## Open-line fail-safe
 
