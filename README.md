@@ -36,7 +36,10 @@ Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh cl
 9b1290a with an empty HOME, started at 17:50 UTC on 2026-12-25. It exited 0 with SIGNOFF OPEN for
 enarep and SIGNOFF PASS for rx_core. The run took 20.8 minutes of wall time on 8 cores, 0.8 minutes
 over the project's 20-minute aim, and 126 CPU-minutes (`make test`: 1245 s wall, 7520 s user and
-54 s system), and its longest single simulation was the trim bench at ss_3v0_m40 (226 s). rx_core is drawn, so every bench that holds it runs
+54 s system), and its longest single simulation was the trim bench at ss_3v0_m40 (226 s). The last CI run, of 6503b4f at 18:37 UTC, which
+adds documents, the code sweep's solver and pending rows with project keys, gave the same spec
+table and values to the digit and the same verdicts in 21.0 minutes of wall time and 126
+CPU-minutes (`make test`: 1254 s wall, 7484 s user and 55 s system). rx_core is drawn, so every bench that holds it runs
 its extracted netlist (Magic's capacitance, parallel fingers merged), with every other analog
 block on its schematic. Benches that hold the whole macro run the logic as the kit's standard
 cells, the whole gate netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells
@@ -447,8 +450,8 @@ rule in `gds_drc_violations` (own row flow_gds_drc).
 
 The figures are from runs of `signoff sim` on 2026-12-25 with CLK stopped by the AND, logic_bench,
 logic_reset and normal_mode_netlist from the logic bench at 16:09 UTC (25 s of wall time) and the
-flow rows from the flow bench at 16:04 UTC (72 s). In the CI run of 35ddfca named under Results,
-before the AND, the setup slack was 11.220 ns (slow) and 11.674 ns (fast) and the hold slack
+flow rows from the flow bench at 16:04 UTC (72 s), and the CI run of 9b1290a named under Results
+gave the same figures. In the CI run of 35ddfca, before the AND, the setup slack was 11.220 ns (slow) and 11.674 ns (fast) and the hold slack
 0.297 ns and 0.125 ns. With the normal-mode netlist's TRIM_OUT[2] multiplexer moved to TRIM_IN[1]
 in the build folder, normal_mode_netlist failed with 1 (logic bench, 14:36 UTC), and with a
 resistor line added the bench exited with an error and gave no figure. The worst setup path at
@@ -486,8 +489,8 @@ driver path from sleep through wake-up, and the fail-safe with the bias cell on 
 ramp and two steps, all through the corner's header. It writes `params.txt`
 in its run folder, runs the model in Icarus on the first 32 bits of the prbs bench's PRBS7 at 0.2,
 1.2 and 2.4 V, and compares the delay of every edge on both outputs with a whole-chain transistor
-run of its own. model_tpd holds the worst error to 15 %. In the CI run of 35ddfca a run took 96 to
-113 s of wall time, and the worst error was 4.71 % at ff_3v6_85. `model/params/tt_3v3_27.txt` is
+run of its own. model_tpd holds the worst error to 15 %. In the CI run of 9b1290a the worst error
+was 4.80 % at ff_3v6_85. `model/params/tt_3v3_27.txt` is
 the fit at tt_3v3_27, kept for the logic testbench.
 
 The own row model_vod_step holds the fitted |VOD| step of one code (`vod_unit_mv`) to the
