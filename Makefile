@@ -132,6 +132,7 @@ datasheet:
 # CHECKS
 measure-test:
 	python3 -c "import pytest" 2> /dev/null || python3 -m pip install -q pytest
+	python3 -m tests.bench_options
 	python3 -m pytest -q tests
 
 test: build measure-test

@@ -19,9 +19,9 @@ rspare_dac_b vdd i_dac_b 50k
 rspare_cmfb_b vdd i_cmfb_b 50k
 
 * INPUT
-* VID runs -100 mV to +100 mV and back, each pin through 50 ohm with no termination.
-vsp sp 0 pwl(0 {vcm-0.05} 0.1u {vcm-0.05} 2.1u {vcm+0.05} 4.1u {vcm-0.05})
-vsn sn 0 pwl(0 {vcm+0.05} 0.1u {vcm+0.05} 2.1u {vcm-0.05} 4.1u {vcm+0.05})
+* VID runs -60 mV to +60 mV and back, each pin through 50 ohm with no termination.
+vsp sp 0 pwl(0 {vcm-0.03} 0.1u {vcm-0.03} 1.3u {vcm+0.03} 2.5u {vcm-0.03})
+vsn sn 0 pwl(0 {vcm+0.03} 0.1u {vcm+0.03} 1.3u {vcm-0.03} 2.5u {vcm+0.03})
 rsp sp inp 50
 rsn sn inn 50
 
@@ -32,12 +32,10 @@ xrx inp inn out outb i_rx pd_h pdb_h vdd 0 rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
-* The input moves 0.4 mV in a 4 ns step and the crossing is interpolated. Against a 1 ns step the
-* trip points move by less than 0.3 mV at under half the CPU time. A tight trtol makes the step
-* shrink as stage 1 starts to regenerate, and abstol at 10 pA keeps the bias node from stalling
-* the step there ("timestep too small" at the trip without them).
-.options method=gear reltol=1e-4 abstol=1e-11 trtol=1
-.tran 4n 4.1u 0 4n
+* Stage 1 regenerates at each trip, where ngspice stops with "timestep too small" in some
+* mismatch samples at the default reltol or with a longer maximum step.
+.options method=gear rshunt=1e12 reltol=1e-4
+.tran 1n 2.5u 0 1n
 
 .control
 save v(inp) v(inn) v(out) v(vdd)

@@ -43,8 +43,8 @@ cload_bn obn 0 10p
 
 * Every node starts at 0 V with both supplies off (uic), since an operating point with the host
 * current forced into an unpowered macro does not converge at every corner. The ramps need a
-* maximum step, or ngspice holds the step near tstep. KLU runs this deck five times faster.
-.options method=gear klu rshunt=1e12
+* maximum step, or ngspice holds the step near tstep.
+.options method=gear rshunt=1e12
 .csparam t_stop={prbs_t0+254/rate+5n}
 .csparam t_step={t_max}
 

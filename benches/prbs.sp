@@ -39,8 +39,7 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* KLU runs this deck about three times faster at ss_3v0_m40 with the same figures.
-.options method=gear klu rshunt=1e12
+.options method=gear rshunt=1e12
 .tran 100p {prbs_t0+127/rate+5n} 0 100p
 .csparam t_first={prbs_t0}
 .csparam t_end={prbs_t0+127/rate}

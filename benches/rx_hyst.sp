@@ -8,9 +8,9 @@ vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 
 * INPUT
-* VID runs -100 mV to +100 mV and back, each pin through 50 ohm with no termination.
-vsp sp 0 pwl(0 {vcm-0.05} 0.2u {vcm-0.05} 2.2u {vcm+0.05} 4.2u {vcm-0.05})
-vsn sn 0 pwl(0 {vcm+0.05} 0.2u {vcm+0.05} 2.2u {vcm-0.05} 4.2u {vcm+0.05})
+* VID runs -60 mV to +60 mV and back, each pin through 50 ohm with no termination.
+vsp sp 0 pwl(0 {vcm-0.03} 0.2u {vcm-0.03} 1.4u {vcm+0.03} 2.6u {vcm-0.03})
+vsn sn 0 pwl(0 {vcm+0.03} 0.2u {vcm+0.03} 1.4u {vcm-0.03} 2.6u {vcm+0.03})
 rsp sp inp 50
 rsn sn inn 50
 
@@ -20,8 +20,10 @@ xrx inp inn out outb iref pd_h pdb_h vdd 0 rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
-.options method=gear reltol=1e-4 trtol=1
-.tran 4n 4.2u 0 4n
+* Stage 1 regenerates at each trip, where ngspice stops with "timestep too small" in some
+* mismatch samples at the default reltol or with a longer maximum step.
+.options method=gear rshunt=1e12 reltol=1e-4
+.tran 1n 2.6u 0 1n
 
 .control
 save v(inp) v(inn) v(out) v(vdd)

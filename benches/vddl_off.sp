@@ -6,23 +6,43 @@ enarep with VDD on and VDDL absent for 1 ms
 .include $ROOT/benches/host.inc
 
 * SUPPLIES AND HOST
-* Copy late starts with VDDL absent. Copy lost starts awake in normal mode at code 8 and loses
-* VDDL at t_loss, together with the host's RST_N and TRIM_IN drive. One host output holds both
-* of those pins, and the pins tied to 0 in the instance lines are static.
-vvdd_late vdd_late 0 {vdd}
+* Copy late powers up with VDDL absent, so its trim latches settle in their power-up state. Copy
+* lost starts awake in normal mode at code 8 and loses VDDL at t_loss, together with the host's
+* RST_N and TRIM_IN drive. One host output holds both of those pins.
+vvdd_late vdd_late 0 pwl(0 0 1u {vdd})
 vvdd_lost vdd_lost 0 {vdd}
 vvddl_lost vddl_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
 vtrim_lost host_trim_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
 xtrim_lost host_trim_lost trim_lost host_logic
+
+* STATIC HOST PINS, LOW
+xlate_clk 0 late_clk host_logic
+xlate_rst_n 0 late_rst_n host_logic
+xlate_tm 0 late_tm host_logic
+xlate_cmp 0 late_cmp host_logic
+xlate_sleep 0 late_sleep host_logic
+xlate_trim_in3 0 late_trim_in3 host_logic
+xlate_trim_in2 0 late_trim_in2 host_logic
+xlate_trim_in1 0 late_trim_in1 host_logic
+xlate_trim_in0 0 late_trim_in0 host_logic
+xlost_clk 0 lost_clk host_logic
+xlost_tm 0 lost_tm host_logic
+xlost_cmp 0 lost_cmp host_logic
+xlost_sleep 0 lost_sleep host_logic
+xlost_trim_in2 0 lost_trim_in2 host_logic
+xlost_trim_in1 0 lost_trim_in1 host_logic
+xlost_trim_in0 0 lost_trim_in0 host_logic
 xibias_late ibias_late host_bias
 xibias_lost ibias_lost host_bias
 vinp inp 0 {vcm+0.05}
 vinn inn 0 {vcm-0.05}
 
-xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late 0 0 0 0 0 0 0 0 0
+xlate vdd_late 0 0 inp inn late_ap late_an late_bp late_bn ibias_late late_clk late_rst_n late_tm
++ late_cmp late_sleep late_trim_in3 late_trim_in2 late_trim_in1 late_trim_in0
 + late_done late_trim3 late_trim2 late_trim1 late_trim0 late_failsafe enarep
-xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost 0 trim_lost 0 0 0
-+ trim_lost 0 0 0 lost_done lost_trim3 lost_trim2 lost_trim1 lost_trim0 lost_failsafe enarep
+xlost vdd_lost vddl_lost 0 inp inn lost_ap lost_an lost_bp lost_bn ibias_lost lost_clk trim_lost lost_tm
++ lost_cmp lost_sleep trim_lost lost_trim_in2 lost_trim_in1 lost_trim_in0
++ lost_done lost_trim3 lost_trim2 lost_trim1 lost_trim0 lost_failsafe enarep
 
 * OUTPUTS HELD AT 1.2 V TO SHOW HIGH IMPEDANCE
 vlate_ap late_hold_ap 0 1.2
@@ -42,14 +62,7 @@ rlost_an lost_hold_an lost_an 50
 rlost_bp lost_hold_bp lost_bp 50
 rlost_bn lost_hold_bn lost_bn 50
 
-* The late copy's trim latches have no drive without VDDL. The operating point would otherwise
-* stop at the balance point between their two states, where no real latch rests.
-.nodeset v(xlate.xcore.xls_trim3.hold)={vdd} v(xlate.xcore.xls_trim2.hold)={vdd} v(xlate.xcore.xls_trim1.hold)={vdd}
-+ v(xlate.xcore.xls_trim0.hold)={vdd}
-
-* As VDDL falls, the lost copy's gate netlist stops ngspice at the default reltol. The same run
-* with the normal-mode cells in its place passes, so the deck keeps reltol 1e-5 and trtol 1.
-.options method=gear rshunt=1e12 reltol=1e-5 trtol=1
+.options method=gear rshunt=1e12
 .tran 1u {t_loss+1m}
 
 .control

@@ -1,5 +1,7 @@
 * ls_pd and ls_up static current with VDDL present, awake and asleep
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES
 * Each shifter has its own VDD source, so its current is read alone.
 vdd vdd 0 {vdd}
@@ -7,12 +9,13 @@ vdd_pd vdd_pd 0 {vdd}
 vdd_trim vdd_trim 0 {vdd}
 vddl vddl 0 {vddl}
 vss vss 0 0
-ibias 0 ibias 20u
+xibias ibias host_bias
 
 * PD falls at 2 us and rises again at 12 us
-vpd pd 0 pwl(0 {vddl} 2u {vddl} 2.01u 0 12u 0 12.01u {vddl})
+vpd host_pd 0 pwl(0 {vddl} 2u {vddl} 2.01u 0 12u 0 12.01u {vddl})
 
 * PD SHIFTER ON ITS OWN BIAS AND REFERENCE
+xpd host_pd pd host_logic
 xls pd pd_h pdb_h i_cmref vddl vdd_pd vss ls_pd
 xbias ibias pd_h pdb_h i_rx i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd vss bias
 xcmref vref i_cmref pd_h pdb_h vdd vss cmref
@@ -29,7 +32,7 @@ cpd pd_h 0 0.5p
 ctrim0 trim_h0 0 0.2p
 ctrim1 trim_h1 0 0.2p
 
-.option method=gear klu
+.options method=gear rshunt=1e12
 .tran 1n 40u 0 20n
 .save v(pd_h) i(vdd_pd) i(vdd_trim) i(vddl)
 

@@ -1,5 +1,7 @@
 * ls_up delay, static current and keeper hold with VDDL absent
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddl vddl 0 pwl(0 {vddl} 1u {vddl} 1.01u 0)
@@ -7,13 +9,14 @@ vss vss 0 0
 
 * STIMULUS
 * A pulses twice, then drops to 0 with VDDL and stays there for 1 ms
-va a 0 pwl(0 0 100n 0 100.1n {vddl} 300n {vddl} 300.1n 0 500n 0 500.1n {vddl} 1u {vddl} 1.01u 0)
+va host_a 0 pwl(0 0 100n 0 100.1n {vddl} 300n {vddl} 300.1n 0 500n 0 500.1n {vddl} 1u {vddl} 1.01u 0)
 
+xa host_a a host_logic
 x1 a y yb vddl vdd vss ls_up
 cy y 0 1p
 cyb yb 0 1p
 
-.option method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 0.1n 1.001m 0 10n
 .save v(a) v(y) v(yb) v(vdd) v(vddl) i(vdd) i(vddl)
 

@@ -1,6 +1,8 @@
 rx_core delay, supply current and sleep current
 .param vcm=1.2
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -8,7 +10,7 @@ vpd pd_h 0 pwl(0 0 120n 0 120.2n {vdd})
 vpdb pdb_h 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 
 * HOST BIAS AND BIAS CELL
-ibias 0 ibias 20u
+xibias ibias host_bias
 xbias ibias pd_h pdb_h iref i_cmref i_dac_a i_cmfb_a i_dac_b i_cmfb_b i_fs vdd vss bias
 rspare_cmref vdd i_cmref 50k
 rspare_dac_a vdd i_dac_a 50k
@@ -31,7 +33,7 @@ x1 inp inn out outb iref pd_h pdb_h vdd_rx vss rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h vss vdd vss drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h vss vdd vss drv_predrv
 
-.option method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 5p 620n 0 20p
 
 

@@ -50,7 +50,7 @@ rcm ct 0 100k
 cload_p oap 0 10p
 cload_n oan 0 10p
 
-.options method=gear klu rshunt=1e12
+.options method=gear rshunt=1e12
 .tran 100p 280n 0 100p
 
 .control

@@ -1,12 +1,12 @@
 Model fit: fail-safe with the bias cell, pull-up current, threshold on a slow common-mode ramp and delays of common-mode steps
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES AND HOST BIAS
 vvdd vdd 0 {vdd}
 vfs vdd vdd_fs 0
 vvddl vddl 0 {vddl}
-ibias 0 ibias 20u
-rbias ibias 0 10Meg
-cbias ibias 0 1p
+xibias ibias host_bias
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 
@@ -35,7 +35,7 @@ xfs inp inn i_fs pd_h pdb_h fs_h fsb_h vdd_fs 0 failsafe
 xls fs_h failsafe vddl 0 ls_down
 cout failsafe 0 0.5p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 2n 48u 0 20n
 
 .control

@@ -26,7 +26,7 @@ xrx inp inn out outb iref pd_h pdb_h vdd_rx 0 rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
-.options method=gear klu
+.options method=gear rshunt=1e12
 .tran 100p 26n 0 100p
 
 .control

@@ -21,7 +21,7 @@ xrx inp inn out outb iref pd_h pdb_h vdd_rx 0 rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear rshunt=1e12
 .tran 4n 1.4u 0 4n
 
 .control

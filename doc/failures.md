@@ -574,3 +574,38 @@ row but lost these runs, each fixed or listed as below. Runs are `signoff sim` a
   default solver, stopped at ff_3v6_m40 with 20 µA ("timestep too small" at the initial time
   point, trouble named in cmref's Q1, 18:21 UTC), while the other 14 points passed. With KLU that
   point converged (18:27 UTC), and the sweep now runs with KLU, all 15 points passing (18:31 UTC).
+
+## Operating points and the one bench setting
+
+Every bench now runs exactly `.options method=gear rshunt=1e12` on the default solver, with the
+host pin models, and a maximum step where the bench needs one. Runs are `signoff sim` at one
+corner on 2026-12-25 unless named otherwise, and hand-run copies are the run's own deck with one
+change.
+
+- **The hysteresis benches stop at the trip with the common setting.** With
+  `.options method=gear rshunt=1e12` alone and the 4 ns maximum step, 5 of the 10 mismatch samples
+  of the hyst bench at ff_3v6_m40 and vcm 0.2 stopped with "timestep too small" at the first or
+  second trip (20:58 UTC), and samples at tt_3v3_27, ss_3v0_m40 and ff_3v6_85 stopped the same way
+  (21:02 to 21:05 UTC). The trouble is named at node ibias. Three attempts were recorded.
+  1. A smaller maximum step: 2 ns stopped 6 of 10 samples there and 1 ns stopped 1 of 10 (21:00
+     to 21:03 UTC). With 0.5 ns and a triangle cut to ±60 mV, 149 of the 150 runs of the
+     hysteresis row passed, and sample 10 at tt_3v3_27 and vcm 1.2 stopped at its first trip
+     (21:10 to 21:24 UTC).
+  2. Replacing parts in place at ff_3v6_m40, vcm 0.2 and 1.2 with the 4 ns step (21:04 to 21:22
+     UTC): 1 fF or 10 pF in place of the host's 1 pF on IBIAS, the bias cell's pass device as
+     1 Ω, the receiver's bias line from an ideal 20 µA sink or held by an ideal 2.45 V source,
+     both predrivers taken out, rx_core's schematic in place of its extraction, and 50 fF more on
+     the stage-1 nodes s1a and s1b. Every copy still stopped in 4 to 9 of its 10 samples, and the
+     node named moved to i_rx, inp or xrx.tc0. Without the cross-coupled pair MF1 and MF2 no run
+     stopped (and none tripped). So the stall comes with the regeneration of the stage-1 latch,
+     in the kit's compiled PSP 103 model, and not from the bias chain that ngspice names.
+  3. Other tolerances with the 4 ns step: trtol 1, abstol 10 pA, both, or no shunts each still
+     stopped 2 to 8 of 10 samples, and reltol 1e-4 stopped 11 of 30 at ff_3v6_m40 (21:06 to
+     21:18 UTC). reltol 1e-4 with a 0.5 ns step passed all 60 runs at ff_3v6_m40 and tt_3v3_27,
+     the stopped sample among them (21:19 to 21:25 UTC), and with a 1 ns step all 150 runs of the
+     hysteresis row (21:26 to 21:35 UTC, 17 CPU-minutes), with trip points within 0.03 mV of the
+     default tolerance.
+
+  The hyst and rx_hyst decks keep reltol 1e-4 with a 1 ns maximum step, the one exception to the
+  common setting, which the bench-options test prints. The triangle now spans ±60 mV, since every
+  trip point of those runs lies within ±32 mV.
