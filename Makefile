@@ -144,7 +144,8 @@ clean:
 	rm -rf build
 
 # CROSSINGS
-# Outside CI: block benches at the crossings of the ranges, then prbs, trim and failsafe at the two worst.
+# Outside CI: block benches at the crossings of the ranges, then prbs, trim and failsafe at the two worst,
+# and the operating-point sweep of the macro at every crossing.
 # The crossings configuration includes the sign-off one, so its corners are named here.
 CROSS_CORNERS := ss_3v0_m40_bcs,ff_3v6_m40_wcs,ff_3v0_85,sf_3v6_m40,fs_3v0_85
 CROSS_WORST ?= ss_3v0_m40_bcs fs_3v0_85
@@ -156,6 +157,8 @@ crossings: build
 	  signoff sim crossings/crossings.toml prbs trim failsafe --corner $$corner --at vcm=0.2,2.4 \
 	    --out build/crossings/$$corner -j $(or $(JOBS),4) || exit 1; \
 	done
+	signoff sim crossings/crossings.toml opsweep --corner $(CROSS_CORNERS) \
+	  --out build/crossings/opsweep -j $(or $(JOBS),4)
 
 # MODEL RECORDS
 # Records too long for CI, run on the real-number model. They read the parameter files that the
