@@ -134,3 +134,24 @@ C {lab_pin.sym} 280 850 0 0 {name=l89 lab=KP4}
 C {lab_pin.sym} 240 880 0 0 {name=l90 lab=BIASP}
 C {lab_pin.sym} 280 910 0 0 {name=l91 lab=HOLD}
 C {lab_pin.sym} 280 880 0 0 {name=l92 lab=VDD}
+T {stack nodes to VDD in sleep, where the stack carries nothing and HOLD sits at VDD} 480 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 880 0 0 {name=MKZ1 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 910 0 0 {name=l93 lab=KP1}
+C {lab_pin.sym} 500 880 0 0 {name=l94 lab=YB}
+C {lab_pin.sym} 540 850 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 540 880 0 0 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 880 0 0 {name=MKZ2 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 910 0 0 {name=l97 lab=KP2}
+C {lab_pin.sym} 760 880 0 0 {name=l98 lab=YB}
+C {lab_pin.sym} 800 850 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 800 880 0 0 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 880 0 0 {name=MKZ3 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 910 0 0 {name=l101 lab=KP3}
+C {lab_pin.sym} 1020 880 0 0 {name=l102 lab=YB}
+C {lab_pin.sym} 1060 850 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 1060 880 0 0 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 880 0 0 {name=MKZ4 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 910 0 0 {name=l105 lab=KP4}
+C {lab_pin.sym} 1280 880 0 0 {name=l106 lab=YB}
+C {lab_pin.sym} 1320 850 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 1320 880 0 0 {name=l108 lab=VDD}
