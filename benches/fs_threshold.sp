@@ -1,11 +1,11 @@
 Fail-safe threshold: input common mode ramped from 2.3 V to VDD and back, rising trip and hysteresis
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES AND HOST BIAS
 vvdd vdd 0 {vdd}
 vfs vdd vdd_fs 0
-ibias 0 ibias 20u
-rbias ibias 0 10Meg
-cbias ibias 0 1p
+xibias ibias host_bias
 vpd_h pd_h 0 0
 vpdb_h pdb_h 0 {vdd}
 
@@ -27,7 +27,7 @@ rterm inp inn 100
 
 xfs inp inn i_fs pd_h pdb_h fs_h fsb_h vdd_fs 0 failsafe
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 20n 104u 0 20n
 
 .control

@@ -241,3 +241,70 @@ C {lab_pin.sym} 20 2000 0 0 {name=l174 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 260 2000 0 0 {name=CW9 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 1970 0 0 {name=l175 lab=GATE}
 C {lab_pin.sym} 260 2030 0 0 {name=l176 lab=VSS}
+T {SLEEP} -60 2120 0 0 0.3 0.3 {}
+T {Nodes between two devices that sleep turns off go to VSS, where nothing else holds them.} -40 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2220 0 0 {name=MZN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2190 0 0 {name=l177 lab=NORMID}
+C {lab_pin.sym} -20 2220 0 0 {name=l178 lab=PD_H}
+C {lab_pin.sym} 20 2250 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 20 2220 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2220 0 0 {name=MZ1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2190 0 0 {name=l181 lab=MID1}
+C {lab_pin.sym} 240 2220 0 0 {name=l182 lab=PD_H}
+C {lab_pin.sym} 280 2250 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 280 2220 0 0 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2220 0 0 {name=MZ2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2190 0 0 {name=l185 lab=MID2}
+C {lab_pin.sym} 500 2220 0 0 {name=l186 lab=PD_H}
+C {lab_pin.sym} 540 2250 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 540 2220 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 2220 0 0 {name=MZ3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2190 0 0 {name=l189 lab=MID3}
+C {lab_pin.sym} 760 2220 0 0 {name=l190 lab=PD_H}
+C {lab_pin.sym} 800 2250 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 800 2220 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2220 0 0 {name=MZ4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2190 0 0 {name=l193 lab=MID4}
+C {lab_pin.sym} 1020 2220 0 0 {name=l194 lab=PD_H}
+C {lab_pin.sym} 1060 2250 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 1060 2220 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2220 0 0 {name=MZ5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2190 0 0 {name=l197 lab=MID5}
+C {lab_pin.sym} 1280 2220 0 0 {name=l198 lab=PD_H}
+C {lab_pin.sym} 1320 2250 0 0 {name=l199 lab=VSS}
+C {lab_pin.sym} 1320 2220 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2440 0 0 {name=MZ6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2410 0 0 {name=l201 lab=MID6}
+C {lab_pin.sym} -20 2440 0 0 {name=l202 lab=PD_H}
+C {lab_pin.sym} 20 2470 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 2440 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2440 0 0 {name=MZ7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2410 0 0 {name=l205 lab=MID7}
+C {lab_pin.sym} 240 2440 0 0 {name=l206 lab=PD_H}
+C {lab_pin.sym} 280 2470 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 280 2440 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2440 0 0 {name=MZB1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2410 0 0 {name=l209 lab=BST1}
+C {lab_pin.sym} 500 2440 0 0 {name=l210 lab=PD_H}
+C {lab_pin.sym} 540 2470 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 540 2440 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 2440 0 0 {name=MZB3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2410 0 0 {name=l213 lab=BST3}
+C {lab_pin.sym} 760 2440 0 0 {name=l214 lab=PD_H}
+C {lab_pin.sym} 800 2470 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 800 2440 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2440 0 0 {name=MZB4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2410 0 0 {name=l217 lab=BST4}
+C {lab_pin.sym} 1020 2440 0 0 {name=l218 lab=PD_H}
+C {lab_pin.sym} 1060 2470 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 1060 2440 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2440 0 0 {name=MZB5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2410 0 0 {name=l221 lab=BST5}
+C {lab_pin.sym} 1280 2440 0 0 {name=l222 lab=PD_H}
+C {lab_pin.sym} 1320 2470 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 1320 2440 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2660 0 0 {name=MZB6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 0 {name=l225 lab=BST6}
+C {lab_pin.sym} -20 2660 0 0 {name=l226 lab=PD_H}
+C {lab_pin.sym} 20 2690 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 20 2660 0 0 {name=l228 lab=VSS}

@@ -51,8 +51,8 @@ C {lab_pin.sym} 800 190 0 0 {name=l19 lab=SPLIT}
 C {lab_pin.sym} 760 220 0 0 {name=l20 lab=SPLIT}
 C {lab_pin.sym} 800 250 0 0 {name=l21 lab=IFS}
 C {lab_pin.sym} 800 220 0 0 {name=l22 lab=VSS}
-T {4 uA comparator tail} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 220 0 0 {name=MS2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3.4 uA comparator tail. MS2 gives up 0.6 um for the two sinks, so MS1 keeps its 16 uA and V_T stays within 1 mV.} 1000 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 220 0 0 {name=MS2 l=2u w=3.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l23 lab=CS}
 C {lab_pin.sym} 1020 220 0 0 {name=l24 lab=SPLIT}
 C {lab_pin.sym} 1060 250 0 0 {name=l25 lab=IFS}
@@ -69,6 +69,17 @@ C {lab_pin.sym} 20 470 0 0 {name=l31 lab=VSEL}
 C {lab_pin.sym} -20 440 0 0 {name=l32 lab=FSB_H}
 C {lab_pin.sym} 20 410 0 0 {name=l33 lab=TAPB}
 C {lab_pin.sym} 20 440 0 0 {name=l34 lab=VDD}
+T {0.25 uA into each mirror diode, so DI and DR stay biased at every input level. The two sinks cancel at X and leave the threshold where it was.} 220 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=MSI l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 410 0 0 {name=l103 lab=DI}
+C {lab_pin.sym} 240 440 0 0 {name=l104 lab=SPLIT}
+C {lab_pin.sym} 280 470 0 0 {name=l105 lab=IFS}
+C {lab_pin.sym} 280 440 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=MSR l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 410 0 0 {name=l107 lab=DR}
+C {lab_pin.sym} 500 440 0 0 {name=l108 lab=SPLIT}
+C {lab_pin.sym} 540 470 0 0 {name=l109 lab=IFS}
+C {lab_pin.sym} 540 440 0 0 {name=l110 lab=VSS}
 T {COMPARATOR} -60 560 0 0 0.3 0.3 {}
 T {pins in parallel sense the common mode} -40 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MINP l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -166,3 +177,30 @@ C {lab_pin.sym} 1040 1350 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 1320 0 0 {name=CW6 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1300 1290 0 0 {name=l101 lab=INN}
 C {lab_pin.sym} 1300 1350 0 0 {name=l102 lab=VSS}
+T {SLEEP} -60 1440 0 0 0.3 0.3 {}
+T {The line and the comparator nodes go to a rail, where nothing else holds them once the line stops.} -40 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MZI l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l111 lab=IFS}
+C {lab_pin.sym} -20 1540 0 0 {name=l112 lab=PDB_H}
+C {lab_pin.sym} 20 1510 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 20 1540 0 0 {name=l114 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1540 0 0 {name=MZC l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 0 {name=l115 lab=CS}
+C {lab_pin.sym} 240 1540 0 0 {name=l116 lab=PDB_H}
+C {lab_pin.sym} 280 1510 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 280 1540 0 0 {name=l118 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1540 0 0 {name=MZR l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 0 {name=l119 lab=DR}
+C {lab_pin.sym} 500 1540 0 0 {name=l120 lab=PDB_H}
+C {lab_pin.sym} 540 1510 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 540 1540 0 0 {name=l122 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1540 0 0 {name=MZD l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l123 lab=DI}
+C {lab_pin.sym} 760 1540 0 0 {name=l124 lab=PDB_H}
+C {lab_pin.sym} 800 1510 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 800 1540 0 0 {name=l126 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1540 0 0 {name=MZM l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1510 0 0 {name=l127 lab=NM}
+C {lab_pin.sym} 1020 1540 0 0 {name=l128 lab=PD_H}
+C {lab_pin.sym} 1060 1570 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 1060 1540 0 0 {name=l130 lab=VSS}

@@ -2,11 +2,13 @@
 
 .param vdrop=1.0
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 * the host current comes from its own source so it is not counted in vdd
-ibias 0 ibias 20u
+xibias ibias host_bias
 * the loads draw from their own copy of the supply
 vddo vddo 0 {vdd}
 
@@ -30,7 +32,7 @@ vmdacb vddo sdacb 0
 xmdacb idacb idacb sdacb vddo sg13_hv_pmos w=8u l=1u ng=1 m=1
 cdacb idacb vddo 2.5p
 
-.option method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 0.05n 3u 0 2n
 .save i(vdd) i(vlrx) i(vlcmref) i(vlcmfba) i(vlcmfbb) i(vmdaca) i(vmdacb) v(pd_h)
 

@@ -1,14 +1,14 @@
 Fail-safe detection: lines opened at the far end from 0.2 V common mode, then sleep at 2.4 us
 .param cpin=2p vcm=0.2 vid=0.1
 
+.include $ROOT/benches/host.inc
+
 * SUPPLIES AND HOST BIAS
 vvdd vdd 0 {vdd}
 vfs vdd vdd_fs 0
 vvddl vddl 0 {vddl}
 vls vddl vddl_ls 0
-ibias 0 ibias 20u
-rbias ibias 0 10Meg
-cbias ibias 0 1p
+xibias ibias host_bias
 vpd_h pd_h 0 pwl(0 0 2.4u 0 2.401u {vdd})
 vpdb_h pdb_h 0 pwl(0 {vdd} 2.4u {vdd} 2.401u 0)
 
@@ -39,7 +39,7 @@ xfs inp inn i_fs pd_h pdb_h fs_h fsb_h vdd_fs 0 failsafe
 xls fs_h failsafe vddl_ls 0 ls_down
 cout failsafe 0 0.5p
 
-.options method=gear reltol=1e-4
+.options method=gear rshunt=1e12
 .tran 2n 3u 0 5n
 
 .control
