@@ -37,7 +37,7 @@ cload_bn obn 0 10p
 * Sleep current is read from a transient that starts at the sleep operating point. If that
 * point failed, ngspice goes on from a transient start with latches undefined, so no current is
 * printed unless pd_h stayed high throughout. The mean runs over 50 clock periods.
-.options method=gear klu rshunt=1e12
+.options method=gear rshunt=1e12
 .tran 10n 2u
 
 .control

@@ -45,10 +45,7 @@ rcm_b ctb 0 100k
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* The sleep operating point at tt_3v3_27 does not converge with 1 TOhm shunts, and does with the
-* CMFB amplifiers taken out, so every node keeps 100 GOhm to ground. KLU runs this deck five times
-* faster than the default solver.
-.options method=gear klu rshunt=1e11
+.options method=gear rshunt=1e12
 .tran 50p {t_wake+t_after} 0 100p
 
 .control

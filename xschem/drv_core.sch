@@ -379,3 +379,66 @@ C {lab_pin.sym} 1200 2480 0 0 {name=l337 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 2450 0 0 {name=C11 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 1440 2420 0 0 {name=l338 lab=NCASB}
 C {lab_pin.sym} 1440 2480 0 0 {name=l339 lab=VSS}
+T {SLEEP PULLS} -60 2560 0 0 0.3 0.3 {}
+T {each node between two off devices goes to a rail in sleep, so the sleep operating point does not rest on leakage} -60 2590 0 0 0.2 0.2 {}
+T {TOP goes to VDD and not VSS, so the switch wells stay reverse biased with the lines anywhere between the rails} -60 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MPPULLTOP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 0 {name=l400 lab=TOP}
+C {lab_pin.sym} -20 2700 0 0 {name=l401 lab=PDB_H}
+C {lab_pin.sym} 20 2670 0 0 {name=l402 lab=VDD}
+C {lab_pin.sym} 20 2700 0 0 {name=l403 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2700 0 0 {name=MPPULLBASE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 2730 0 0 {name=l404 lab=PSRCBASE}
+C {lab_pin.sym} 220 2700 0 0 {name=l405 lab=PDB_H}
+C {lab_pin.sym} 260 2670 0 0 {name=l406 lab=VDD}
+C {lab_pin.sym} 260 2700 0 0 {name=l407 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 2700 0 0 {name=MPPULL8 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2730 0 0 {name=l408 lab=PSRC8}
+C {lab_pin.sym} 460 2700 0 0 {name=l409 lab=PDB_H}
+C {lab_pin.sym} 500 2670 0 0 {name=l410 lab=VDD}
+C {lab_pin.sym} 500 2700 0 0 {name=l411 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2700 0 0 {name=MPPULL4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2730 0 0 {name=l412 lab=PSRC4}
+C {lab_pin.sym} 700 2700 0 0 {name=l413 lab=PDB_H}
+C {lab_pin.sym} 740 2670 0 0 {name=l414 lab=VDD}
+C {lab_pin.sym} 740 2700 0 0 {name=l415 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2700 0 0 {name=MPPULL2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2730 0 0 {name=l416 lab=PSRC2}
+C {lab_pin.sym} 940 2700 0 0 {name=l417 lab=PDB_H}
+C {lab_pin.sym} 980 2670 0 0 {name=l418 lab=VDD}
+C {lab_pin.sym} 980 2700 0 0 {name=l419 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2700 0 0 {name=MPPULL1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2730 0 0 {name=l420 lab=PSRC1}
+C {lab_pin.sym} 1180 2700 0 0 {name=l421 lab=PDB_H}
+C {lab_pin.sym} 1220 2670 0 0 {name=l422 lab=VDD}
+C {lab_pin.sym} 1220 2700 0 0 {name=l423 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2700 0 0 {name=MPPULLREF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 2730 0 0 {name=l424 lab=PREF_X}
+C {lab_pin.sym} 1420 2700 0 0 {name=l425 lab=PDB_H}
+C {lab_pin.sym} 1460 2670 0 0 {name=l426 lab=VDD}
+C {lab_pin.sym} 1460 2700 0 0 {name=l427 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2700 0 0 {name=MPPULLCOPY l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2730 0 0 {name=l428 lab=PCOPY_X}
+C {lab_pin.sym} 1660 2700 0 0 {name=l429 lab=PDB_H}
+C {lab_pin.sym} 1700 2670 0 0 {name=l430 lab=VDD}
+C {lab_pin.sym} 1700 2700 0 0 {name=l431 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=MPPULLPBUS l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 0 {name=l432 lab=PBUS_X}
+C {lab_pin.sym} -20 2900 0 0 {name=l433 lab=PDB_H}
+C {lab_pin.sym} 20 2870 0 0 {name=l434 lab=VDD}
+C {lab_pin.sym} 20 2900 0 0 {name=l435 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2900 0 0 {name=MPPULLNBUS l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 2930 0 0 {name=l436 lab=PNBUS_X}
+C {lab_pin.sym} 220 2900 0 0 {name=l437 lab=PDB_H}
+C {lab_pin.sym} 260 2870 0 0 {name=l438 lab=VDD}
+C {lab_pin.sym} 260 2900 0 0 {name=l439 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 2900 0 0 {name=MPPULLCASB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2930 0 0 {name=l440 lab=PCASB}
+C {lab_pin.sym} 460 2900 0 0 {name=l441 lab=PDB_H}
+C {lab_pin.sym} 500 2870 0 0 {name=l442 lab=VDD}
+C {lab_pin.sym} 500 2900 0 0 {name=l443 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2900 0 0 {name=MNPULLCASB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2870 0 0 {name=l444 lab=NCASB}
+C {lab_pin.sym} 940 2900 0 0 {name=l445 lab=PD_H}
+C {lab_pin.sym} 980 2930 0 0 {name=l446 lab=VSS}
+C {lab_pin.sym} 980 2900 0 0 {name=l447 lab=VSS}

@@ -217,3 +217,30 @@ C {lab_pin.sym} 260 1410 0 0 {name=l1045 lab=FSB_H}
 C {lab_pin.sym} 220 1440 0 0 {name=l1046 lab=FS_H}
 C {lab_pin.sym} 260 1470 0 0 {name=l1047 lab=VSS}
 C {lab_pin.sym} 260 1440 0 0 {name=l1048 lab=VSS}
+T {SLEEP PULLS} -60 1560 0 0 0.3 0.3 {}
+T {stack nodes that sleep or force leaves between two off devices} -40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1660 0 0 {name=MNPULLHIGHP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l1100 lab=HIGHP_X}
+C {lab_pin.sym} -20 1660 0 0 {name=l1101 lab=PD_H}
+C {lab_pin.sym} 20 1690 0 0 {name=l1102 lab=VSS}
+C {lab_pin.sym} 20 1660 0 0 {name=l1103 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1660 0 0 {name=MNPULLHIGHN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1630 0 0 {name=l1104 lab=HIGHN_X}
+C {lab_pin.sym} 220 1660 0 0 {name=l1105 lab=OFF_H}
+C {lab_pin.sym} 260 1690 0 0 {name=l1106 lab=VSS}
+C {lab_pin.sym} 260 1660 0 0 {name=l1107 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1660 0 0 {name=MNPULLON l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1630 0 0 {name=l1108 lab=ON_X}
+C {lab_pin.sym} 460 1660 0 0 {name=l1109 lab=PD_H}
+C {lab_pin.sym} 500 1690 0 0 {name=l1110 lab=VSS}
+C {lab_pin.sym} 500 1660 0 0 {name=l1111 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1660 0 0 {name=MPPULLLOWP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1690 0 0 {name=l1112 lab=LOWP_X}
+C {lab_pin.sym} 700 1660 0 0 {name=l1113 lab=ON_H}
+C {lab_pin.sym} 740 1630 0 0 {name=l1114 lab=VDD}
+C {lab_pin.sym} 740 1660 0 0 {name=l1115 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1660 0 0 {name=MPPULLLOWN l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1690 0 0 {name=l1116 lab=LOWN_X}
+C {lab_pin.sym} 940 1660 0 0 {name=l1117 lab=PDB_H}
+C {lab_pin.sym} 980 1630 0 0 {name=l1118 lab=VDD}
+C {lab_pin.sym} 980 1660 0 0 {name=l1119 lab=VDD}
