@@ -382,6 +382,7 @@ C {lab_pin.sym} 1440 2480 0 0 {name=l339 lab=VSS}
 T {SLEEP PULLS} -60 2560 0 0 0.3 0.3 {}
 T {each node between two off devices goes to a rail in sleep, so the sleep operating point does not rest on leakage} -60 2590 0 0 0.2 0.2 {}
 T {TOP goes to VDD and not VSS, so the switch wells stay reverse biased with the lines anywhere between the rails} -60 2615 0 0 0.2 0.2 {}
+T {minimum pulls: awake they sit at VGS 0 and leak picoamperes, asleep they beat the nanoampere leakage of the DAC and switches} -60 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MPPULLTOP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 0 {name=l400 lab=TOP}
 C {lab_pin.sym} -20 2700 0 0 {name=l401 lab=PDB_H}

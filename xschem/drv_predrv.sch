@@ -218,7 +218,7 @@ C {lab_pin.sym} 220 1440 0 0 {name=l1046 lab=FS_H}
 C {lab_pin.sym} 260 1470 0 0 {name=l1047 lab=VSS}
 C {lab_pin.sym} 260 1440 0 0 {name=l1048 lab=VSS}
 T {SLEEP PULLS} -60 1560 0 0 0.3 0.3 {}
-T {stack nodes that sleep or force leaves between two off devices} -40 1590 0 0 0.2 0.2 {}
+T {stack nodes that sleep or force leaves between two off devices; each pull takes the gate signal of its off device, minimum size} -40 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1660 0 0 {name=MNPULLHIGHP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l1100 lab=HIGHP_X}
 C {lab_pin.sym} -20 1660 0 0 {name=l1101 lab=PD_H}
