@@ -22,23 +22,24 @@ vcmp host_cmp 0 0
 xhost host_clk host_rst_n host_tm host_cmp host_sleep host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0
 + clk rst_n tm cmp sleep trim_in3 trim_in2 trim_in1 trim_in0 host_pins
 
-* DATA 1 0 1 1 0 0 0 1 FROM STATE 0, THROUGH 50 OHM PER SIDE
+* DATA 0 1 0 0 1 1 1 0 FROM STATE 1, THROUGH 50 OHM PER SIDE
+* With the inputs in state 0 the operating point found no solution at four corners.
 * The receiver stays in the path because the skew between its two outputs, not the bridge alone,
 * sets most of the common-mode step at each edge.
-vdata_p data_p 0 pwl(0 {vcm-vid/2}
-+ {t0-edge/2} {vcm-vid/2} {t0+edge/2} {vcm+vid/2}
-+ {t0+1/rate-edge/2} {vcm+vid/2} {t0+1/rate+edge/2} {vcm-vid/2}
-+ {t0+2/rate-edge/2} {vcm-vid/2} {t0+2/rate+edge/2} {vcm+vid/2}
-+ {t0+4/rate-edge/2} {vcm+vid/2} {t0+4/rate+edge/2} {vcm-vid/2}
-+ {t0+7/rate-edge/2} {vcm-vid/2} {t0+7/rate+edge/2} {vcm+vid/2}
-+ {t0+8/rate-edge/2} {vcm+vid/2} {t0+8/rate+edge/2} {vcm-vid/2})
-vdata_n data_n 0 pwl(0 {vcm+vid/2}
+vdata_p data_p 0 pwl(0 {vcm+vid/2}
 + {t0-edge/2} {vcm+vid/2} {t0+edge/2} {vcm-vid/2}
 + {t0+1/rate-edge/2} {vcm-vid/2} {t0+1/rate+edge/2} {vcm+vid/2}
 + {t0+2/rate-edge/2} {vcm+vid/2} {t0+2/rate+edge/2} {vcm-vid/2}
 + {t0+4/rate-edge/2} {vcm-vid/2} {t0+4/rate+edge/2} {vcm+vid/2}
 + {t0+7/rate-edge/2} {vcm+vid/2} {t0+7/rate+edge/2} {vcm-vid/2}
 + {t0+8/rate-edge/2} {vcm-vid/2} {t0+8/rate+edge/2} {vcm+vid/2})
+vdata_n data_n 0 pwl(0 {vcm-vid/2}
++ {t0-edge/2} {vcm-vid/2} {t0+edge/2} {vcm+vid/2}
++ {t0+1/rate-edge/2} {vcm+vid/2} {t0+1/rate+edge/2} {vcm-vid/2}
++ {t0+2/rate-edge/2} {vcm-vid/2} {t0+2/rate+edge/2} {vcm+vid/2}
++ {t0+4/rate-edge/2} {vcm+vid/2} {t0+4/rate+edge/2} {vcm-vid/2}
++ {t0+7/rate-edge/2} {vcm-vid/2} {t0+7/rate+edge/2} {vcm+vid/2}
++ {t0+8/rate-edge/2} {vcm+vid/2} {t0+8/rate+edge/2} {vcm-vid/2})
 rsrc_p data_p inp 50
 rsrc_n data_n inn 50
 

@@ -51,9 +51,10 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-* A maximum step of 2.5 ns stopped the run at ss_3v0_m40 as the fail-safe tripped.
+* Maximum steps of 2.5 ns and 1 ns stopped the run as the fail-safe tripped (ss_3v0_m40 and
+* ff_3v6_85 at vcm 2.4 V).
 .options method=gear rshunt=1e12
-.tran 100p {t_open+t_gap+t_check} 0 1n
+.tran 100p {t_open+t_gap+t_check} 0 0.5n
 .csparam t_last={t_open+t_gap}
 
 .control
