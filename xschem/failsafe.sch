@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l31 lab=VSEL}
 C {lab_pin.sym} -20 440 0 0 {name=l32 lab=FSB_H}
 C {lab_pin.sym} 20 410 0 0 {name=l33 lab=TAPB}
 C {lab_pin.sym} 20 440 0 0 {name=l34 lab=VDD}
-T {0.25 uA into each mirror diode, so DI and DR stay biased at every input level. The two sinks cancel at X and leave the threshold where it was.} 220 370 0 0 0.2 0.2 {}
+T {About 0.3 uA into each mirror diode, so DI and DR stay biased at every input level. The two sinks cancel at X and leave the threshold where it was.} 220 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=MSI l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l103 lab=DI}
 C {lab_pin.sym} 240 440 0 0 {name=l104 lab=SPLIT}
