@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. They worked concrete cases through it by hand and reported faults they could show. Nothing
 was simulated at review. The first table is the result of that review, the second holds the cases
 of a later reading of the plan, the third the repairs found in a reading of the first landed
-circuit, the fourth a reading of the plan for the steps after the first release, and the fifth the
-repairs found in a reading of the third landing. The last column names the row or bench of this
-project that covers each case.
+circuit, the fourth a reading of the plan for the steps after the first release, the fifth the
+repairs found in a reading of the third landing, and the sixth those of a reading of the fourth
+landing, in which top-level runs were made with the datasheet's simulation setting. The last
+column names the row or bench of this project that covers each case.
 
 .. list-table:: First review
    :header-rows: 1
@@ -275,3 +276,61 @@ project that covers each case.
      - minor
      - An own row on the model's fitted step, 10 to 14 mV at every corner, named by the fault.
      - model_vod_step, fault dac_copied_unit
+
+.. list-table:: Reading of the fourth landing
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The fail-safe comparator's input-pair branch carried only leakage while the pins sat below
+       V_T, so FS_H was undecided while Newton iterated, and in data state 0 the force flipped
+       both bridges between iterations: no operating point for the failsafe bench at vcm 1.2, 20
+       identical bits in state 0 at tt and vcm 2.4, and dyncm.
+     - major
+     - Equal 0.3 µA sinks on both mirror diodes bias the branch at every input level. The
+       comparator's mirrors are crossed so that X is high only on open lines, and an unbiased
+       comparator, as at a solver's start or at wake, reads connected lines.
+     - op_normal and op_modes (operating-point sweep over corners, common modes, data states and
+       modes), fs_vt, fs_vt_margin, fs_hyst, fs_detect, fs_release rerun
+   * - 31
+     - Sleep left nodes between two off devices floating, and drv_core's TOP alone decided the
+       wake bench's sleep operating point, which converged only with 100 GΩ shunts.
+     - major
+     - Each such node in drv_core, drv_predrv, the fail-safe, the bias cell and the PD shifter is
+       pulled to a rail by a minimum device on PD_H or PDB_H, found by comparing sleep operating
+       points at 100 GΩ and 100 TΩ shunts.
+     - op_modes in sleep at every corner; wake on the common setting; ipd
+   * - 32
+     - The bridge's common mode is set only by the CMFB loop through current sources in series,
+       and the cold crossing's driver deck converged only with a nodeset on the CMFB sink gate.
+     - major
+     - No circuit-level change was found, and no nodeset was added: a nodeset on the sink gates
+       converged in 6 of 10 cold runs and did not move the sweep's state-0 runs. The receiver's
+       decision driving both bridges is involved as well. Listed as open with its attempts.
+     - crossings (doc/crossings.md), signoff/pending
+   * - 33
+     - Bench aids made benches fragile: the stopped hysteresis sample passed with the default
+       abstol or trtol or a 2 ns step, and dyncm failed only because of KLU.
+     - major
+     - Every bench runs `.options method=gear rshunt=1e12` on the default solver with the host
+       pin models. The hysteresis benches keep reltol 1e-4 with a 1 ns step, because stage 1 of
+       rx_core stalls ngspice at the trip at the default tolerance (doc/failures.md).
+     - hysteresis and hyst_3sigma at every sample; tests/bench_options.py, run by make test
+   * - 34
+     - Block-out experiments under mismatch compared different samples, since deleting a device
+       shifts every later mismatch draw.
+     - minor
+     - Block-out runs are made at the nominal or with devices replaced in place.
+     - doc/failures.md, Operating points and the one bench setting
+   * - 35
+     - README was 585 lines, with the logic, its testbench, the flow and the model in it.
+     - minor
+     - README keeps the IP, its diagram, results, pins, cells and use, and the rest is in
+       doc/logic.md and doc/model.md.
+     - README length
+

@@ -609,3 +609,35 @@ change.
   The hyst and rx_hyst decks keep reltol 1e-4 with a 1 ns maximum step, the one exception to the
   common setting, which the bench-options test prints. The triangle now spans ±60 mV, since every
   trip point of those runs lies within ±32 mV.
+- **Nodes with no level in sleep.** The operating-point sweep found no sleep operating point at
+  tt_3v3_27 (21:01 to 21:14 UTC), and comparing converged sleep operating points at 100 GΩ and
+  100 TΩ shunts (20:50 to 20:53 UTC, and the sweep's sleep run at ss_3v0_85, 21:17 UTC) moved
+  these nodes by far more than 50 mV: drv_core's TOP (0.23 to 1.42 V), PSRCBASE (1.48 to 3.26 V),
+  the PSRC nodes, PREF_X, PCOPY_X, PBUS_X, PNBUS_X, PCASB and NCASB; the predriver's stack nodes;
+  the fail-safe's DR, DI, CS, NM and its bias line (0.16 to 0.27 V); the bias cell's NORMID
+  (0.78 V) and its mirror and boost mid nodes; and the PD shifter's keeper stack nodes KP1 to KP4
+  (2.7 V). Each sits between devices that sleep turns off. Each is now pulled to a rail by a
+  minimum device on PD_H or PDB_H (on OFF_H and ON_H in the predriver, so that the force is
+  covered as well). TOP goes to VDD, so the switch wells stay reverse biased wherever the lines
+  sit, and PCASB goes high, since low would open a path through MPBUS. Afterwards no node of
+  those cells moves by more than 20 mV (20:52 to 20:53 UTC). The wake bench now runs on the
+  common setting at every corner (wake-up 86.65 to 144.05 ns, 20:53 to 21:36 UTC), ipd is
+  0.528 µA at ff_3v6_85 (21:28 UTC), and the sweep's sleep runs converge at every corner.
+- **The fail-safe's input branch carried only leakage below V_T.** Equal sinks of 0.3 µA on DI
+  and DR, from the splitter, now bias both mirror diodes at every input level and cancel at X.
+  MS2 went from 4 to 3.4 µm, so MS1 keeps its 16 µA and V_T moved by less than 1 mV
+  (fs_threshold, 21:31 to 21:37 UTC).
+- **Data state 0 found no operating point with the fail-safe's force wired to the drivers.**
+  After the sinks, the sweep still lost 13 of its 15 normal-mode runs in data state 0 and tester
+  mode at four corners (21:36 to 21:45 UTC). Hand-run copies at tt_3v3_27 and vcm 1.2 converged
+  with FS_H tied low at both drivers, and with the hysteresis taps fixed, and failed with cmref,
+  driver B or a nodeset on the CMFB sink gates changed, with a nodeset of FS_H low in the macro,
+  and with a weak pull-up on X (21:55 to 22:07 UTC). The comparator made X low on open lines, so
+  with its mirrors and bias line unbiased, as they are at the start of gmin or source stepping and
+  for a moment at every wake, FS_H read open lines and forced both bridges to state 1. The
+  solver's path then had to flip 7 mA of bridge current as the bias came up, which it could not
+  follow where the data is in state 0. The mirrors are now crossed, so that the input-pair current
+  pulls X up and the reference current pulls it down, X goes through two inverters to FS_H, and
+  sleep pulls X low with an NMOS. An unbiased comparator now reads connected lines. The copy with
+  this change converged in 5 of the 6 state-0 runs at tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 that
+  had failed (22:10 UTC), and in 38 of the 45 runs of the sweep (22:12 to 22:20 UTC).
