@@ -6,6 +6,12 @@ rsource source pin 1k
 cpin pin 0 0.5p
 .ends host_logic
 
+* One tester channel into one pin, for the production trim
+.subckt host_tester source pin
+rsource source pin 50
+cpin pin 0 0.5p
+.ends host_tester
+
 * The nine logic inputs of the macro, host side first
 .subckt host_pins host_clk host_rst_n host_tm host_cmp host_sleep
 + host_trim_in3 host_trim_in2 host_trim_in1 host_trim_in0

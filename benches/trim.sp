@@ -6,8 +6,10 @@ enarep production trim: search by the logic at 3.3 V and 27 C, code held at the 
 .include $ROOT/spice/enarep.sp
 .include $ROOT/benches/host.inc
 
-* SUPPLIES AND HOST
-* Tester mode and a 50 MHz clock until hold=1, then normal mode with the clock stopped.
+* SUPPLIES AND TESTER
+* Tester mode and a 50 MHz clock until hold=1, then normal mode with the clock stopped. The
+* tester's 50 ohm channels drive the logic pins, as in production. Behind a host's 1 kOhm the
+* clock edges take about 1 ns, and the search stopped ngspice just after a clock edge.
 vvdd vdd 0 {vsup}
 vvddl vddl 0 {vlog}
 xibias ibias host_bias
@@ -15,14 +17,14 @@ vclk host_clk 0 pulse(0 {(1-hold)*vlog} 10n 200p 200p 9.8n 20n)
 vrst host_rst_n 0 pwl(0 0 5n 0 6n {vlog})
 vtm host_tm 0 {(1-hold)*vlog}
 vsleep host_sleep 0 0
-xclk host_clk clk host_logic
-xrst_n host_rst_n rst_n host_logic
-xtm host_tm tm host_logic
-xsleep host_sleep sleep host_logic
-xtrim_in3 host_trim_in3 trim_in3 host_logic
-xtrim_in2 host_trim_in2 trim_in2 host_logic
-xtrim_in1 host_trim_in1 trim_in1 host_logic
-xtrim_in0 host_trim_in0 trim_in0 host_logic
+xclk host_clk clk host_tester
+xrst_n host_rst_n rst_n host_tester
+xtm host_tm tm host_tester
+xsleep host_sleep sleep host_tester
+xtrim_in3 host_trim_in3 trim_in3 host_tester
+xtrim_in2 host_trim_in2 trim_in2 host_tester
+xtrim_in1 host_trim_in1 trim_in1 host_tester
+xtrim_in0 host_trim_in0 trim_in0 host_tester
 
 * TESTER COMPARATOR
 * CMP is 1 when |VOD| of output A is above 350 mV. The comparator has 2 mV of hysteresis, so
@@ -34,7 +36,7 @@ cvod vod_abs 0 0.1p
 bcmp cmp_drive 0 v={vlog/2}*(1+tanh((v(vod_abs)-0.35+2m*(v(cmp_held)/{vlog}-0.5))/0.5m))
 rheld cmp_drive cmp_held 1k
 cheld cmp_held 0 1p
-xcmp cmp_drive cmp host_logic
+xcmp cmp_drive cmp host_tester
 
 * TRIM_IN AND DATA
 * With hold=1 TRIM_IN holds the searched code, then codes 0, 8 and 15, in both data states.

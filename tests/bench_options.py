@@ -13,6 +13,7 @@ EXCEPTIONS = {
     "benches/hyst.sp": ("reltol=1e-4", "stage-1 latch of rx_core stalls at the trip, doc/failures.md, "
                         "Operating points and the one bench setting"),
     "benches/rx_hyst.sp": ("reltol=1e-4", "as benches/hyst.sp"),
+    "benches/model/rx_trip.sp": ("reltol=1e-4", "as benches/hyst.sp"),
 }
 
 # MACRO PINS
@@ -122,7 +123,7 @@ def host_problems(deck_cards):
     logic_driven, bias_driven = set(), set()
     for words in instances:
         name, pins = subckt(words), nodes(words)
-        if name == "host_logic":
+        if name in ("host_logic", "host_tester"):
             logic_driven.add(pins[1].lower())
         elif name == "host_pins":
             logic_driven |= {pins[index].lower() for index in HOST_PINS_LOGIC}

@@ -21,8 +21,10 @@ xrx inp inn out outb iref pd_h pdb_h vdd_rx 0 rx_core
 xpredrv_a out outb highp_a highn_a lowp_a lown_a pd_h pdb_h 0 vdd 0 drv_predrv
 xpredrv_b out outb highp_b highn_b lowp_b lown_b pd_h pdb_h 0 vdd 0 drv_predrv
 
-.options method=gear rshunt=1e12
-.tran 4n 1.4u 0 4n
+* Stage 1 regenerates at each trip, where ngspice stops with "timestep too small" at the default
+* reltol or with a longer maximum step, as in the hysteresis benches.
+.options method=gear rshunt=1e12 reltol=1e-4
+.tran 1n 1.4u 0 1n
 
 .control
 save v(inp) v(inn) v(out) v(vdd) i(vrx)

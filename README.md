@@ -292,8 +292,10 @@ to ground, a picoampere per volt, and sets at most a maximum step of its own. Th
 driven as a host drives them, with the models in `benches/host.inc`. Each logic input (CLK, RST_N,
 TM, CMP, SLEEP, TRIM_IN[3:0], and PD where a driver deck stands in for the logic) comes from a
 source with real edges through 1 kΩ, with 0.5 pF on the pin. IBIAS comes from a 20 µA source with
-10 MΩ in parallel and 1 pF on the pin. No deck sets a nodeset, and a latch state that a bench
-needs is reached by the pin sequence that sets it in use. `python3 -m tests.bench_options`
+10 MΩ in parallel and 1 pF on the pin. The trim bench, which models production, drives
+its pins through the tester's 50 Ω channels with the same pin capacitance (host_tester). No deck
+sets a nodeset, and a latch state that a bench needs is reached by the pin sequence that sets it
+in use. `python3 -m tests.bench_options`
 (run by `make test`) reads every deck, fails on any other option, and prints the decks it read
 and each exception. The one exception is the pair of hysteresis benches, which keep reltol 1e-4,
 because the stage-1 latch of rx_core stalls ngspice at the trip at the default tolerance

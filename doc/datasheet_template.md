@@ -110,6 +110,16 @@ holds no value of its own. The other four corners gave 317.9 to 420.5 mV at 0 pF
 
 {{table fs_detect/vcm fs_release/vcm fs_connected/vcm fs_detect_fast fs_vt fs_vt_margin fs_hyst fs_vt_3sigma fs_vt_margin_3sigma fs_asserts_prbs/vcm fs_asserts_wake}}
 
+### Operating points
+
+The operating-point sweep holds the macro with the whole logic netlist and the simulation setting
+below, finds the operating point and holds the inputs for 30 ns. Each run counts the checks of
+the state it should find that fail (the sign and size of VOD on both outputs, or high impedance
+in sleep, FAILSAFE, DONE and TRIM_OUT in tester mode, and the supply current), and a run whose
+operating point needed ngspice's transient fallback gives no value.
+
+{{table op_normal/state op_modes/mode}}
+
 ### Model and logic
 
 {{table model_tpd? model_vod_step? logic_bench? logic_reset? normal_mode_netlist? flow_*?}}
@@ -180,13 +190,20 @@ with no bit error and FAILSAFE is low from 100 ns on.
 
 ## Simulating the macro
 
-Every bench behind this datasheet runs ngspice with `.options method=gear rshunt=1e12`, which puts
-1 TΩ from every node to ground, a picoampere per volt. The host pins are modelled as a host drives
-them. Each logic input comes from a source with real edges through 1 kΩ, with 0.5 pF on the pin,
-and IBIAS from a 20 µA source with 10 MΩ in parallel and 1 pF on the pin. A top-level simulation
-should use the same setting and drive the pins the same way. Ideal sources with fast edges
-straight on the logic pins stopped some power-up runs, and an IBIAS pin with no capacitance makes
-the wake-up look faster than a board gives.
+Every bench behind this datasheet runs ngspice with `.options method=gear rshunt=1e12` and the
+default solver, which puts 1 TΩ from every node to ground, a picoampere per volt. The host pins
+are modelled as a host drives them. Each logic input comes from a source with real edges through
+1 kΩ, with 0.5 pF on the pin, and IBIAS from a 20 µA source with 10 MΩ in parallel and 1 pF on the
+pin. A top-level deck needs this setting and these pin models, and nothing else: the subcircuits
+carry no nodeset, and every node of the macro has a defined level in each mode, so no deck needs
+a nodeset or an initial condition either. A maximum time step of 1 ns or less suits the data
+path at 400 Mb/s.
+
+The operating-point sweep checks this on the macro with the whole logic netlist, as a top level
+holds it. Ideal sources with fast edges straight on the logic pins stopped some power-up runs, and
+an IBIAS pin with no capacitance makes the wake-up look faster than a board gives. The receiver's
+hysteresis latch can stop ngspice with "timestep too small" at its trip point in some mismatch
+samples at the default reltol; the hysteresis benches run reltol 1e-4 with a 1 ns maximum step.
 
 ## Dynamic common mode
 

@@ -607,7 +607,9 @@ change.
      default tolerance.
 
   The hyst and rx_hyst decks keep reltol 1e-4 with a 1 ns maximum step, the one exception to the
-  common setting, which the bench-options test prints. The triangle now spans ±60 mV, since every
+  common setting, which the bench-options test prints. The model bench's rx_trip deck, the same
+  receiver on a shorter triangle, stopped the same way at tt_3v3_27 and vcm 0.2 and at ff_3v6_m40
+  and vcm 1.8 on the common setting (model bench, 22:44 UTC), and takes the same exception. The triangle now spans ±60 mV, since every
   trip point of those runs lies within ±32 mV.
 - **Nodes with no level in sleep.** The operating-point sweep found no sleep operating point at
   tt_3v3_27 (21:01 to 21:14 UTC), and comparing converged sleep operating points at 100 GΩ and
@@ -627,17 +629,40 @@ change.
   and DR, from the splitter, now bias both mirror diodes at every input level and cancel at X.
   MS2 went from 4 to 3.4 µm, so MS1 keeps its 16 µA and V_T moved by less than 1 mV
   (fs_threshold, 21:31 to 21:37 UTC).
-- **Data state 0 found no operating point with the fail-safe's force wired to the drivers.**
-  After the sinks, the sweep still lost 13 of its 15 normal-mode runs in data state 0 and tester
-  mode at four corners (21:36 to 21:45 UTC). Hand-run copies at tt_3v3_27 and vcm 1.2 converged
-  with FS_H tied low at both drivers, and with the hysteresis taps fixed, and failed with cmref,
-  driver B or a nodeset on the CMFB sink gates changed, with a nodeset of FS_H low in the macro,
-  and with a weak pull-up on X (21:55 to 22:07 UTC). The comparator made X low on open lines, so
-  with its mirrors and bias line unbiased, as they are at the start of gmin or source stepping and
-  for a moment at every wake, FS_H read open lines and forced both bridges to state 1. The
-  solver's path then had to flip 7 mA of bridge current as the bias came up, which it could not
-  follow where the data is in state 0. The mirrors are now crossed, so that the input-pair current
-  pulls X up and the reference current pulls it down, X goes through two inverters to FS_H, and
-  sleep pulls X low with an NMOS. An unbiased comparator now reads connected lines. The copy with
-  this change converged in 5 of the 6 state-0 runs at tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 that
-  had failed (22:10 UTC), and in 38 of the 45 runs of the sweep (22:12 to 22:20 UTC).
+- **Data state 0 finds no operating point with the fail-safe's force wired to the drivers.**
+  After the sinks, the operating-point sweep still lost 13 of its 15 normal-mode runs in data
+  state 0 and the tester-mode and lines-open runs at four corners (21:36 to 21:45 UTC). The
+  operating points themselves are right: where ngspice's transient fallback found them, both
+  outputs were in state 0 and FAILSAFE low. Hand-run copies at tt_3v3_27 and vcm 1.2 converged
+  with FS_H tied low at both drivers and with the hysteresis taps fixed, and failed with cmref
+  ideal, driver B taken out, a nodeset on the CMFB sink gates, a nodeset of FS_H low in the macro,
+  a weak pull-up on X, or 200 kΩ across the tap switch (21:55 to 22:07 UTC). The comparator makes
+  X low on open lines, so with its mirrors and bias line unbiased, as at the start of gmin and
+  source stepping, FS_H reads open lines and forces both bridges to state 1. The solver's path
+  then has to flip 7 mA of bridge current as the bias comes up, which it cannot follow where the
+  data is in state 0. Three attempts were recorded.
+  1. The comparator's mirrors crossed, so that X is high only on open lines, with two inverters to
+     FS_H and an NMOS sleep pull on X: 39 of the 45 sweep runs converged (22:12 to 22:20 UTC), but
+     data state 1 now had to flip instead, and the prbs bench at ss_3v0_m40 and the model bench's
+     whole-chain run there found no operating point at all (22:38 to 22:45 UTC), which breaks
+     locked rows. The comparator is back as it was, and the prbs bench passes there again (22:46
+     UTC).
+  2. Nodesets: FS_H low inside the macro, or the CMFB sink gates at 0.9 V inside the driver,
+     converged none of six state-0 runs at tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 (22:00 to 22:05
+     UTC).
+  3. Replacements in place at tt_3v3_27, vcm 1.2: cmref as an ideal 1.2 V source and driver B
+     taken out still failed, so no single block outside the force path decides it (21:57 UTC).
+
+  The state-0, tester-mode and lines-open runs of the sweep stand in `signoff/pending` with
+  these attempts.
+- **The trim search stopped behind the host's 1 kΩ.** With the logic pins behind host_logic, the
+  tester-mode operating point now converges at ss_3v0_m40 (trim bench, 22:00 UTC), but the search
+  transient stopped with "timestep too small" 0.7 to 1.1 ns after a clock edge: at tt_3v3_27
+  (261 ns, 22:12 UTC), and with the search's maximum step cut to 0.5 ns at tt_3v3_27 and
+  ff_3v6_m40 (22:17 UTC) and to 0.2 ns at ss_3v0_m40 and ss_3v0_85 (22:29 UTC). reltol 1e-4 ran
+  past 5 minutes of CPU at tt_3v3_27 and was stopped. The CLK edge through 1 kΩ and 0.5 pF takes
+  about 1 ns, and each stall follows the edge into the logic's clock gate and flops. The trim bench
+  models production, so its pins are now driven through the tester's 50 Ω channels (host_tester
+  in benches/host.inc) with the same pin capacitance, and all five corners pass (22:31 to 22:40
+  UTC). The host's 1 kΩ stays on every other bench, the operating-point sweep's tester-mode run
+  among them.
