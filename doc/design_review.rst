@@ -293,10 +293,12 @@ column names the row or bench of this project that covers each case.
        identical bits in state 0 at tt and vcm 2.4, and dyncm.
      - major
      - Equal 0.3 µA sinks on both mirror diodes bias the branch at every input level. The
-       comparator's mirrors are crossed so that X is high only on open lines, and an unbiased
-       comparator, as at a solver's start or at wake, reads connected lines.
+       runs in data state 0 still fail: with the comparator unbiased, as at the start of the
+       solver's gmin and source stepping, FS_H forces state 1, and the path cannot follow the
+       flip. Crossing the mirrors moved the failure to data state 1 and broke the prbs bench at
+       ss_3v0_m40, so it was taken back. Listed as open with three attempts.
      - op_normal and op_modes (operating-point sweep over corners, common modes, data states and
-       modes), fs_vt, fs_vt_margin, fs_hyst, fs_detect, fs_release rerun
+       modes), signoff/pending; fs_vt, fs_vt_margin, fs_hyst, fs_detect, fs_release rerun
    * - 31
      - Sleep left nodes between two off devices floating, and drv_core's TOP alone decided the
        wake bench's sleep operating point, which converged only with 100 GΩ shunts.
