@@ -156,23 +156,23 @@ T {FORCE TO STATE 1} -60 900 0 0 0.3 0.3 {}
 T {series with the INB device, both twice as wide so the edge keeps its time} -40 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNHIGHPF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l1001 lab=HIGHP_Y}
-C {lab_pin.sym} -20 1000 0 0 {name=l1002 lab=FSB_H}
+C {lab_pin.sym} -20 1000 0 0 {name=l1002 lab=FORCEB}
 C {lab_pin.sym} 20 1030 0 0 {name=l1003 lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l1004 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MPHIGHPF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1030 0 0 {name=l1005 lab=HIGHP_B}
-C {lab_pin.sym} 220 1000 0 0 {name=l1006 lab=FSB_H}
+C {lab_pin.sym} 220 1000 0 0 {name=l1006 lab=FORCEB}
 C {lab_pin.sym} 260 970 0 0 {name=l1007 lab=HIGHP_X}
 C {lab_pin.sym} 260 1000 0 0 {name=l1008 lab=VDD}
 T {series with the IN device, sized with it to the old pull-up} 440 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MPLOWNF l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1030 0 0 {name=l1009 lab=LOWN_W}
-C {lab_pin.sym} 460 1000 0 0 {name=l1010 lab=FS_H}
+C {lab_pin.sym} 460 1000 0 0 {name=l1010 lab=FORCE}
 C {lab_pin.sym} 500 970 0 0 {name=l1011 lab=VDD}
 C {lab_pin.sym} 500 1000 0 0 {name=l1012 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MNLOWNF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 970 0 0 {name=l1013 lab=LOWN_B}
-C {lab_pin.sym} 700 1000 0 0 {name=l1014 lab=FS_H}
+C {lab_pin.sym} 700 1000 0 0 {name=l1014 lab=FORCE}
 C {lab_pin.sym} 740 1030 0 0 {name=l1015 lab=LOWN_X}
 C {lab_pin.sym} 740 1000 0 0 {name=l1016 lab=VSS}
 T {SLEEP OR FORCE} -60 1120 0 0 0.3 0.3 {}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 20 1190 0 0 {name=l1019 lab=VDD}
 C {lab_pin.sym} 20 1220 0 0 {name=l1020 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1220 0 0 {name=MPON2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1250 0 0 {name=l1021 lab=ON_H}
-C {lab_pin.sym} 220 1220 0 0 {name=l1022 lab=FS_H}
+C {lab_pin.sym} 220 1220 0 0 {name=l1022 lab=FORCE}
 C {lab_pin.sym} 260 1190 0 0 {name=l1023 lab=ON_X}
 C {lab_pin.sym} 260 1220 0 0 {name=l1024 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 1220 0 0 {name=MNON1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 500 1250 0 0 {name=l1027 lab=VSS}
 C {lab_pin.sym} 500 1220 0 0 {name=l1028 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1220 0 0 {name=MNON2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1190 0 0 {name=l1029 lab=ON_H}
-C {lab_pin.sym} 700 1220 0 0 {name=l1030 lab=FS_H}
+C {lab_pin.sym} 700 1220 0 0 {name=l1030 lab=FORCE}
 C {lab_pin.sym} 740 1250 0 0 {name=l1031 lab=VSS}
 C {lab_pin.sym} 740 1220 0 0 {name=l1032 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1220 0 0 {name=MPOFF l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -208,15 +208,105 @@ C {lab_pin.sym} 1180 1220 0 0 {name=l1038 lab=ON_H}
 C {lab_pin.sym} 1220 1250 0 0 {name=l1039 lab=VSS}
 C {lab_pin.sym} 1220 1220 0 0 {name=l1040 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=MPFSB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l1041 lab=FSB_H}
+C {lab_pin.sym} 20 1470 0 0 {name=l1041 lab=FORCEB_X}
 C {lab_pin.sym} -20 1440 0 0 {name=l1042 lab=FS_H}
 C {lab_pin.sym} 20 1410 0 0 {name=l1043 lab=VDD}
 C {lab_pin.sym} 20 1440 0 0 {name=l1044 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 1440 0 0 {name=MNFSB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 0 {name=l1045 lab=FSB_H}
+C {lab_pin.sym} 260 1410 0 0 {name=l1045 lab=FORCEB}
 C {lab_pin.sym} 220 1440 0 0 {name=l1046 lab=FS_H}
 C {lab_pin.sym} 260 1470 0 0 {name=l1047 lab=VSS}
 C {lab_pin.sym} 260 1440 0 0 {name=l1048 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1440 0 0 {name=MPFSU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1470 0 0 {name=l1049 lab=FORCEB_Y}
+C {lab_pin.sym} 460 1440 0 0 {name=l1050 lab=BOTHLOW}
+C {lab_pin.sym} 500 1410 0 0 {name=l1051 lab=FORCEB_X}
+C {lab_pin.sym} 500 1440 0 0 {name=l1052 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1440 0 0 {name=MNFSU l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 0 {name=l1053 lab=FORCEB}
+C {lab_pin.sym} 700 1440 0 0 {name=l1054 lab=BOTHLOW}
+C {lab_pin.sym} 740 1470 0 0 {name=l1055 lab=VSS}
+C {lab_pin.sym} 740 1440 0 0 {name=l1056 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1440 0 0 {name=MPFORCE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1470 0 0 {name=l1057 lab=FORCE}
+C {lab_pin.sym} 940 1440 0 0 {name=l1058 lab=FORCEB}
+C {lab_pin.sym} 980 1410 0 0 {name=l1059 lab=VDD}
+C {lab_pin.sym} 980 1440 0 0 {name=l1060 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1440 0 0 {name=MNFORCE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 0 {name=l1061 lab=FORCE}
+C {lab_pin.sym} 1180 1440 0 0 {name=l1062 lab=FORCEB}
+C {lab_pin.sym} 1220 1470 0 0 {name=l1063 lab=VSS}
+C {lab_pin.sym} 1220 1440 0 0 {name=l1064 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1440 0 0 {name=MPFSH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1470 0 0 {name=l1065 lab=FORCEB}
+C {lab_pin.sym} 1420 1440 0 0 {name=l1066 lab=BOTHHIGH}
+C {lab_pin.sym} 1460 1410 0 0 {name=l1067 lab=FORCEB_Y}
+C {lab_pin.sym} 1460 1440 0 0 {name=l1068 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1440 0 0 {name=MNFSH l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1410 0 0 {name=l1069 lab=FORCEB}
+C {lab_pin.sym} 1660 1440 0 0 {name=l1070 lab=BOTHHIGH}
+C {lab_pin.sym} 1700 1470 0 0 {name=l1071 lab=VSS}
+C {lab_pin.sym} 1700 1440 0 0 {name=l1072 lab=VSS}
+T {UNDECIDED RECEIVER} -60 1780 0 0 0.3 0.3 {}
+T {The force also acts while IN and INB are equal, both low or both high, which the receiver gives only at its balance point (lines open or shorted, the level depends on the corner) or unbiased. Such a bridge then sits in state 1 and never between states. The weak devices and CU, CH let the short overlap of a data edge pass unseen.} -40 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MPUND1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=l1200 lab=BOTHLOW_X}
+C {lab_pin.sym} -20 1900 0 0 {name=l1201 lab=IN}
+C {lab_pin.sym} 20 1870 0 0 {name=l1202 lab=VDD}
+C {lab_pin.sym} 20 1900 0 0 {name=l1203 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1900 0 0 {name=MPUND2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1930 0 0 {name=l1204 lab=BOTHLOW}
+C {lab_pin.sym} 220 1900 0 0 {name=l1205 lab=INB}
+C {lab_pin.sym} 260 1870 0 0 {name=l1206 lab=BOTHLOW_X}
+C {lab_pin.sym} 260 1900 0 0 {name=l1207 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1900 0 0 {name=MNUND1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1870 0 0 {name=l1208 lab=BOTHLOW}
+C {lab_pin.sym} 460 1900 0 0 {name=l1209 lab=IN}
+C {lab_pin.sym} 500 1930 0 0 {name=l1210 lab=VSS}
+C {lab_pin.sym} 500 1900 0 0 {name=l1211 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1900 0 0 {name=MNUND2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1870 0 0 {name=l1212 lab=BOTHLOW}
+C {lab_pin.sym} 700 1900 0 0 {name=l1213 lab=INB}
+C {lab_pin.sym} 740 1930 0 0 {name=l1214 lab=VSS}
+C {lab_pin.sym} 740 1900 0 0 {name=l1215 lab=VSS}
+T {about 150 fF, a few ns to the NOR threshold} 920 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1900 0 0 {name=CU w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 960 1870 0 0 {name=l1216 lab=BOTHLOW}
+C {lab_pin.sym} 960 1930 0 0 {name=l1217 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MPUNH1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l1218 lab=BOTHHIGHB}
+C {lab_pin.sym} -20 2100 0 0 {name=l1219 lab=IN}
+C {lab_pin.sym} 20 2070 0 0 {name=l1220 lab=VDD}
+C {lab_pin.sym} 20 2100 0 0 {name=l1221 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2100 0 0 {name=MPUNH2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 2130 0 0 {name=l1222 lab=BOTHHIGHB}
+C {lab_pin.sym} 220 2100 0 0 {name=l1223 lab=INB}
+C {lab_pin.sym} 260 2070 0 0 {name=l1224 lab=VDD}
+C {lab_pin.sym} 260 2100 0 0 {name=l1225 lab=VDD}
+T {weak, NMOS twice the length of the PMOS above} 440 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2100 0 0 {name=MNUNH1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2070 0 0 {name=l1226 lab=BOTHHIGHB}
+C {lab_pin.sym} 460 2100 0 0 {name=l1227 lab=IN}
+C {lab_pin.sym} 500 2130 0 0 {name=l1228 lab=BOTHHIGH_X}
+C {lab_pin.sym} 500 2100 0 0 {name=l1229 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2100 0 0 {name=MNUNH2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2070 0 0 {name=l1230 lab=BOTHHIGH_X}
+C {lab_pin.sym} 700 2100 0 0 {name=l1231 lab=INB}
+C {lab_pin.sym} 740 2130 0 0 {name=l1232 lab=VSS}
+C {lab_pin.sym} 740 2100 0 0 {name=l1233 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 960 2100 0 0 {name=CH w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 960 2070 0 0 {name=l1234 lab=BOTHHIGHB}
+C {lab_pin.sym} 960 2130 0 0 {name=l1235 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MPUNHI l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 0 {name=l1236 lab=BOTHHIGH}
+C {lab_pin.sym} 1180 2100 0 0 {name=l1237 lab=BOTHHIGHB}
+C {lab_pin.sym} 1220 2070 0 0 {name=l1238 lab=VDD}
+C {lab_pin.sym} 1220 2100 0 0 {name=l1239 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2100 0 0 {name=MNUNHI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2070 0 0 {name=l1240 lab=BOTHHIGH}
+C {lab_pin.sym} 1420 2100 0 0 {name=l1241 lab=BOTHHIGHB}
+C {lab_pin.sym} 1460 2130 0 0 {name=l1242 lab=VSS}
+C {lab_pin.sym} 1460 2100 0 0 {name=l1243 lab=VSS}
 T {SLEEP PULLS} -60 1560 0 0 0.3 0.3 {}
 T {stack nodes that sleep or force leaves between two off devices; each pull takes the gate signal of its off device, minimum size} -40 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1660 0 0 {name=MNPULLHIGHP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -244,3 +334,23 @@ C {lab_pin.sym} 980 1690 0 0 {name=l1116 lab=LOWN_X}
 C {lab_pin.sym} 940 1660 0 0 {name=l1117 lab=PDB_H}
 C {lab_pin.sym} 980 1630 0 0 {name=l1118 lab=VDD}
 C {lab_pin.sym} 980 1660 0 0 {name=l1119 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1660 0 0 {name=MNPULLFORCE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1630 0 0 {name=l1120 lab=FORCEB_X}
+C {lab_pin.sym} 1180 1660 0 0 {name=l1121 lab=FS_H}
+C {lab_pin.sym} 1220 1690 0 0 {name=l1122 lab=VSS}
+C {lab_pin.sym} 1220 1660 0 0 {name=l1123 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1660 0 0 {name=MNPULLUND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1630 0 0 {name=l1124 lab=BOTHLOW_X}
+C {lab_pin.sym} 1420 1660 0 0 {name=l1125 lab=IN}
+C {lab_pin.sym} 1460 1690 0 0 {name=l1126 lab=VSS}
+C {lab_pin.sym} 1460 1660 0 0 {name=l1127 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1660 0 0 {name=MNPULLFORCEY l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1630 0 0 {name=l1128 lab=FORCEB_Y}
+C {lab_pin.sym} 1660 1660 0 0 {name=l1129 lab=BOTHLOW}
+C {lab_pin.sym} 1700 1690 0 0 {name=l1130 lab=VSS}
+C {lab_pin.sym} 1700 1660 0 0 {name=l1131 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1660 0 0 {name=MPPULLUNH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1690 0 0 {name=l1132 lab=BOTHHIGH_X}
+C {lab_pin.sym} 1900 1660 0 0 {name=l1133 lab=INB}
+C {lab_pin.sym} 1940 1630 0 0 {name=l1134 lab=VDD}
+C {lab_pin.sym} 1940 1660 0 0 {name=l1135 lab=VDD}
