@@ -248,7 +248,7 @@ C {lab_pin.sym} 1660 1440 0 0 {name=l1070 lab=BOTHHIGH}
 C {lab_pin.sym} 1700 1470 0 0 {name=l1071 lab=VSS}
 C {lab_pin.sym} 1700 1440 0 0 {name=l1072 lab=VSS}
 T {UNDECIDED RECEIVER} -60 1780 0 0 0.3 0.3 {}
-T {The force also acts while IN and INB are equal, both low or both high, which the receiver gives only at its balance point (lines open or shorted, the level depends on the corner) or unbiased. Such a bridge then sits in state 1 and never between states. The weak devices and CU, CH let the short overlap of a data edge pass unseen.} -40 1810 0 0 0.2 0.2 {}
+T {The force also acts while IN and INB are equal, both low or both high. The receiver gives that only while unbiased or at its balance point, as with the lines open, where the level depends on the corner. Such a bridge then sits in state 1 and never between states. The weak devices and CU, CH let the short overlap at a data edge pass unseen.} -40 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MPUND1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 0 {name=l1200 lab=BOTHLOW_X}
 C {lab_pin.sym} -20 1900 0 0 {name=l1201 lab=IN}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 1220 1630 0 0 {name=l1120 lab=FORCEB_X}
 C {lab_pin.sym} 1180 1660 0 0 {name=l1121 lab=FS_H}
 C {lab_pin.sym} 1220 1690 0 0 {name=l1122 lab=VSS}
 C {lab_pin.sym} 1220 1660 0 0 {name=l1123 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1660 0 0 {name=MNPULLUND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1660 0 0 {name=MNPULLBOTHLOW l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1630 0 0 {name=l1124 lab=BOTHLOW_X}
 C {lab_pin.sym} 1420 1660 0 0 {name=l1125 lab=IN}
 C {lab_pin.sym} 1460 1690 0 0 {name=l1126 lab=VSS}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 1700 1630 0 0 {name=l1128 lab=FORCEB_Y}
 C {lab_pin.sym} 1660 1660 0 0 {name=l1129 lab=BOTHLOW}
 C {lab_pin.sym} 1700 1690 0 0 {name=l1130 lab=VSS}
 C {lab_pin.sym} 1700 1660 0 0 {name=l1131 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1660 0 0 {name=MPPULLUNH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1660 0 0 {name=MPPULLBOTHHIGH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 1690 0 0 {name=l1132 lab=BOTHHIGH_X}
 C {lab_pin.sym} 1900 1660 0 0 {name=l1133 lab=INB}
 C {lab_pin.sym} 1940 1630 0 0 {name=l1134 lab=VDD}
