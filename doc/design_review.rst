@@ -293,10 +293,10 @@ column names the row or bench of this project that covers each case.
        identical bits in state 0 at tt and vcm 2.4, and dyncm.
      - major
      - Equal 0.3 µA sinks on both mirror diodes bias the branch at every input level. The
-       runs in data state 0 still fail: with the comparator unbiased, as at the start of the
-       solver's gmin and source stepping, FS_H forces state 1, and the path cannot follow the
-       flip. Crossing the mirrors moved the failure to data state 1 and broke the prbs bench at
-       ss_3v0_m40, so it was taken back. Listed as open with three attempts.
+       comparator's mirrors are crossed, so that an unbiased comparator, as at the start of the
+       solver's path or at wake, reads connected lines, and the predriver forces state 1 while
+       the receiver's outputs are equal, so that an undecided receiver never leaves the bridge
+       between states. Normal mode at ss_3v0_m40 and vcm 2.4 stays open with its attempts.
      - op_normal and op_modes (operating-point sweep over corners, common modes, data states and
        modes), signoff/pending; fs_vt, fs_vt_margin, fs_hyst, fs_detect, fs_release rerun
    * - 31

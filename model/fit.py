@@ -129,6 +129,15 @@ def model_supply(table_path):
     return 1e3 * mean_between(columns["time"], columns["idd"], PRBS_T0 + 7 / RATE, PRBS_T0 + CHAIN_BITS / RATE)
 
 
+def print_codes(runner):
+    folder, _ = runner.run("drv_codes")
+    codes = driver.fit_codes(driver.read_codes(folder / "drv_codes.txt"))
+    for name, value in codes.items():
+        print(f"{name} = {value:.6g}")
+    print(f"ngspice_cpu_s = {sum(runner.cpu.values()):.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -136,8 +145,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--fit-only", action="store_true",
-                        help="fit and print the parameters, with no whole-chain comparison")
+    parser.add_argument("--codes-only", action="store_true",
+                        help="fit and print only the driver's |VOD| against code and bias")
     args = parser.parse_args(argv)
     missing = [name for name in ("corner", "header", "netlist", "folder") if not getattr(args, name)]
     if missing or args.vdd != args.vdd:
@@ -147,6 +156,8 @@ def main(argv=None):
     report = {}
     try:
         runner = Runner(args.folder, args.header, args.netlist)
+        if args.codes_only:
+            return print_codes(runner)
         parameters, extras = fit_receiver(runner, args.vdd, report)
         parameters.update(fit_driver(runner, extras, report))
         parameters.update(fit_failsafe(runner, parameters, report))
@@ -158,8 +169,8 @@ def main(argv=None):
             f"at {args.corner}, {stamp}. Do not edit."])
 
         results = {}
-        binary = None if args.fit_only else simulate.compile_model(args.folder)
-        for vcm in [] if args.fit_only else CHAIN_VCMS:
+        binary = simulate.compile_model(args.folder)
+        for vcm in CHAIN_VCMS:
             chain_table, chain_idd = chain_run(runner, vcm)
             model_table = model_run(args.folder, binary, path, vcm, args.vdd)
             transistors = delay.read_delays(chain_table, PRBS_T0)

@@ -103,10 +103,10 @@ C {lab_pin.sym} 800 690 0 0 {name=l47 lab=DR}
 C {lab_pin.sym} 760 660 0 0 {name=l48 lab=DR}
 C {lab_pin.sym} 800 630 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 800 660 0 0 {name=l50 lab=VDD}
-T {reference current up into X} 1000 590 0 0 0.2 0.2 {}
+T {pin current up into X, so X is high only on open lines and an unbiased comparator reads connected lines} 1000 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 660 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 0 {name=l51 lab=X}
-C {lab_pin.sym} 1020 660 0 0 {name=l52 lab=DR}
+C {lab_pin.sym} 1020 660 0 0 {name=l52 lab=DI}
 C {lab_pin.sym} 1060 630 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1060 660 0 0 {name=l54 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 660 0 0 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1320 630 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1320 660 0 0 {name=l58 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MP4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l59 lab=NM}
-C {lab_pin.sym} -20 880 0 0 {name=l60 lab=DI}
+C {lab_pin.sym} -20 880 0 0 {name=l60 lab=DR}
 C {lab_pin.sym} 20 850 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 20 880 0 0 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 880 0 0 {name=MN1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -124,37 +124,37 @@ C {lab_pin.sym} 280 850 0 0 {name=l63 lab=NM}
 C {lab_pin.sym} 240 880 0 0 {name=l64 lab=NM}
 C {lab_pin.sym} 280 910 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 280 880 0 0 {name=l66 lab=VSS}
-T {pin current down, X falls on open lines} 480 810 0 0 0.2 0.2 {}
+T {reference current down} 480 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 880 0 0 {name=MN2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 850 0 0 {name=l67 lab=X}
 C {lab_pin.sym} 500 880 0 0 {name=l68 lab=NM}
 C {lab_pin.sym} 540 910 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 540 880 0 0 {name=l70 lab=VSS}
 T {holds FS_H low in sleep} 740 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 880 0 0 {name=MPX l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 910 0 0 {name=l71 lab=X}
-C {lab_pin.sym} 760 880 0 0 {name=l72 lab=PDB_H}
-C {lab_pin.sym} 800 850 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 800 880 0 0 {name=l74 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 880 0 0 {name=MNX l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 850 0 0 {name=l71 lab=X}
+C {lab_pin.sym} 760 880 0 0 {name=l72 lab=PD_H}
+C {lab_pin.sym} 800 910 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 800 880 0 0 {name=l74 lab=VSS}
 T {OUTPUT} -60 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPO1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l75 lab=FS_H}
+C {lab_pin.sym} 20 1130 0 0 {name=l75 lab=FSB_H}
 C {lab_pin.sym} -20 1100 0 0 {name=l76 lab=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 20 1100 0 0 {name=l78 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1100 0 0 {name=MNO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1070 0 0 {name=l79 lab=FS_H}
+C {lab_pin.sym} 280 1070 0 0 {name=l79 lab=FSB_H}
 C {lab_pin.sym} 240 1100 0 0 {name=l80 lab=X}
 C {lab_pin.sym} 280 1130 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 280 1100 0 0 {name=l82 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=MPO2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1130 0 0 {name=l83 lab=FSB_H}
-C {lab_pin.sym} 500 1100 0 0 {name=l84 lab=FS_H}
+C {lab_pin.sym} 540 1130 0 0 {name=l83 lab=FS_H}
+C {lab_pin.sym} 500 1100 0 0 {name=l84 lab=FSB_H}
 C {lab_pin.sym} 540 1070 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 540 1100 0 0 {name=l86 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1100 0 0 {name=MNO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 0 {name=l87 lab=FSB_H}
-C {lab_pin.sym} 760 1100 0 0 {name=l88 lab=FS_H}
+C {lab_pin.sym} 800 1070 0 0 {name=l87 lab=FS_H}
+C {lab_pin.sym} 760 1100 0 0 {name=l88 lab=FSB_H}
 C {lab_pin.sym} 800 1130 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 800 1100 0 0 {name=l90 lab=VSS}
 T {WIRE LOADS} -60 1220 0 0 0.3 0.3 {}

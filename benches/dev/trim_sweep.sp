@@ -36,7 +36,7 @@ rload_b obp obn 100
 cload_bp obp 0 10p
 cload_bn obn 0 10p
 
-.options method=gear klu rshunt=1e12
+.options method=gear rshunt=1e12
 
 .control
 save v(oap) v(oan) v(obp) v(obn)

@@ -204,7 +204,7 @@ treble their run time.
 | ls_up | VDDL inverter on sg13_lv and an hv cross-coupled shifter, latched at the rails without VDDL (trim bits) |
 | ls_pd | the PD shifter: ls_up with a weak pull-up toward sleep, gated by cmref's bias line so that it draws about 7 nA while awake and nothing asleep |
 | rx_core | complementary pairs, max-current selectors, hysteresis comparator, output inverters; drawn by `layout/rx_core.py` |
-| drv_predrv | gate drives of the four bridge switches, every switch off in sleep, the bridge held in state 1 while FS_H is high |
+| drv_predrv | gate drives of the four bridge switches, every switch off in sleep, the bridge held in state 1 while FS_H is high or while the receiver outputs are equal |
 | failsafe | switched 170 kΩ rppd pull-ups on INP and INN, and a comparator of the pins' common mode against VDD less I·R with switched-tap hysteresis, giving fs_h |
 | ls_down | fs_h down to VDDL as FAILSAFE: an hv inverter on VDDL and an sg13_lv inverter |
 | drv_core | H-bridge, cascoded top PMOS and bottom NMOS trim DACs from one reference, CMFB sink, rppd sense legs with MIM capacitors |
@@ -242,13 +242,11 @@ The production trim runs on the tester, with the search in enarep_ctrl:
 3. After DONE rises, read TRIM_OUT[3:0]. The host stores the code and drives it on TRIM_IN[3:0]
    before TM falls.
 
-The trim bench does what production does, in one deck. At 3.3 V, VDDL 1.2 V and 27 C on the
-corner's process, the logic's gate netlist runs the search in tester mode, with CMP from a
-comparator in the bench. The deck reads the code on TRIM_OUT after DONE, holds it on TRIM_IN in
-normal mode at the corner's own supplies and temperature, reads it there, and then reads codes 0,
-8 and 15 for the step and the spans. The run log shows both temperatures. `measure/trim.py`
-writes the stimulus, rebuilds each of the logic's four steps from TRIM_OUT and |VOD|, and fails
-the run if a step went against its |VOD| by more than 2 mV or the deck held another code.
+The trim bench does what production does, in one deck: the logic's gate netlist searches at
+3.3 V, VDDL 1.2 V and 27 C on the corner's process with CMP from a comparator in the bench, and
+the code it finds is held and read at the corner's own supplies and temperature, followed by
+codes 0, 8 and 15 for the step and the spans. `measure/trim.py` rebuilds each of the four steps
+from TRIM_OUT and |VOD| and fails the run if a step went against its |VOD| by more than 2 mV.
 
 ## Control logic and model
 
@@ -277,12 +275,12 @@ make          # netlists, stimuli, then the prbs bench at tt_3v3_27 (errors, sup
 make test     # everything from source, the measurement tests, then signoff run on each configuration
 ```
 
-rx_core is drawn by `layout/rx_core.py`. Magic writes every finger of its layout as a transistor
-of its own, so `make build` extracts it with `signoff extract` and merges the parallel fingers
-with `layout/merge_fingers.py` (309 transistors into 71). Every bench that holds rx_core
-simulates that netlist, `build/layout/rx_core_merged.spice`, through the `extracted` key of both
-configurations. DRC and LVS still run on the GDS, and signoff matches the merged netlist against
-the schematic as well.
+rx_core is drawn by `layout/rx_core.py`. `make build` extracts it with `signoff extract` and
+merges the parallel fingers that Magic writes one by one (`layout/merge_fingers.py`, 309
+transistors into 71), and every bench that holds rx_core simulates that netlist. DRC and LVS run
+on the GDS. The kit's KLayout deck holds the latch-up rule LU.b and the wide-metal spacing rules
+(M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b, TM2.bR), so the project writes no second check of
+them.
 
 ### Bench conventions
 
@@ -301,11 +299,6 @@ and each exception. The one exception is the pair of hysteresis benches, which k
 because the stage-1 latch of rx_core stalls ngspice at the trip at the default tolerance
 (doc/failures.md). A top-level simulation of the macro needs nothing but the same setting and pin
 models (datasheet, Simulating the macro).
-
-signoff's drc step runs the kit's KLayout deck on rx_core, which holds the latch-up rule LU.b and
-the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b and TM2.bR (read in
-the drc logs front.log and back.log of `signoff run signoff/rx_core.toml`). The project writes no
-second check of them.
 
 `.ci/run` installs what it uses and calls `make test`. Five more targets are run by hand, and
 their results are recorded in the files named:

@@ -629,32 +629,47 @@ change.
   and DR, from the splitter, now bias both mirror diodes at every input level and cancel at X.
   MS2 went from 4 to 3.4 µm, so MS1 keeps its 16 µA and V_T moved by less than 1 mV
   (fs_threshold, 21:31 to 21:37 UTC).
-- **Data state 0 finds no operating point with the fail-safe's force wired to the drivers.**
+- **Data state 0 found no operating point with the fail-safe's force wired to the drivers.**
   After the sinks, the operating-point sweep still lost 13 of its 15 normal-mode runs in data
   state 0 and the tester-mode and lines-open runs at four corners (21:36 to 21:45 UTC). The
   operating points themselves are right: where ngspice's transient fallback found them, both
   outputs were in state 0 and FAILSAFE low. Hand-run copies at tt_3v3_27 and vcm 1.2 converged
   with FS_H tied low at both drivers and with the hysteresis taps fixed, and failed with cmref
   ideal, driver B taken out, a nodeset on the CMFB sink gates, a nodeset of FS_H low in the macro,
-  a weak pull-up on X, or 200 kΩ across the tap switch (21:55 to 22:07 UTC). The comparator makes
+  a weak pull-up on X, or 200 kΩ across the tap switch (21:55 to 22:07 UTC). The comparator made
   X low on open lines, so with its mirrors and bias line unbiased, as at the start of gmin and
-  source stepping, FS_H reads open lines and forces both bridges to state 1. The solver's path
-  then has to flip 7 mA of bridge current as the bias comes up, which it cannot follow where the
-  data is in state 0. Three attempts were recorded.
-  1. The comparator's mirrors crossed, so that X is high only on open lines, with two inverters to
-     FS_H and an NMOS sleep pull on X: 39 of the 45 sweep runs converged (22:12 to 22:20 UTC), but
-     data state 1 now had to flip instead, and the prbs bench at ss_3v0_m40 and the model bench's
-     whole-chain run there found no operating point at all (22:38 to 22:45 UTC), which breaks
-     locked rows. The comparator is back as it was, and the prbs bench passes there again (22:46
-     UTC).
-  2. Nodesets: FS_H low inside the macro, or the CMFB sink gates at 0.9 V inside the driver,
-     converged none of six state-0 runs at tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 (22:00 to 22:05
-     UTC).
-  3. Replacements in place at tt_3v3_27, vcm 1.2: cmref as an ideal 1.2 V source and driver B
-     taken out still failed, so no single block outside the force path decides it (21:57 UTC).
-
-  The state-0, tester-mode and lines-open runs of the sweep stand in `signoff/pending` with
-  these attempts.
+  source stepping, FS_H read open lines and forced both bridges to state 1. The solver's path then
+  had to flip 7 mA of bridge current as the bias came up, which it could not follow where the
+  data is in state 0. The comparator's mirrors are now crossed, so that the input-pair current
+  pulls X up and the reference current pulls it down, X goes through two inverters to FS_H, and
+  sleep pulls X low with an NMOS. An unbiased comparator reads connected lines, at a solver's
+  start and for a moment at every wake. With this alone, 39 of the 45 sweep runs converged (22:12
+  to 22:20 UTC), but the prbs bench at ss_3v0_m40 and the model bench's whole-chain run there
+  found no operating point at all (22:38 to 22:45 UTC), because the bridge now followed the
+  receiver from its unbiased state and had to flip where the data is in state 1.
+- **An undecided receiver put the bridge between states.** With the lines open the pins sit at
+  one voltage, and the solver finds the receiver at its balance point with both outputs equal
+  (both low at tt_3v3_27 and ff_3v6_m40, both high at ss_3v0_m40), as they are at the start of
+  every solver path. The predriver then turned on both top or both bottom switches, and the force
+  or the data had to pull the bridge out of that late on the path (operating-point sweep,
+  lines open, 22:21 to 22:31 UTC). In hand-run copies at tt_3v3_27 (22:24 to 22:36 UTC), FS_H held
+  high, the receiver outputs held in state 1, or 0.2 mV in series with INP each converged. The
+  predriver now forces state 1 while IN and INB are equal, through a NOR with a weak pull-up and
+  a NAND with a weak pull-down, each with 150 fF, so the overlap at a data edge passes and only a
+  receiver that stays undecided is caught. A real receiver at its balance point can no longer
+  short the bridge either. With the crossed comparator, 43 of the 45 sweep runs converged by
+  gmin stepping (22:57 to 23:01 UTC), and the prbs bench passed at every corner (23:14 to 23:21
+  UTC). The extra gate load on the receiver outputs added 40 to 60 ps to tpd (2.72 ns at
+  ss_3v0_85, vcm 0.2, against 2.66 ns). A first version that caught only the both-low case left
+  ss_3v0_m40 open (22:39 UTC), and always-on weak loads on the data inputs lost two more sweep
+  runs and were taken out (22:45 to 22:50 UTC).
+- **Normal mode at ss_3v0_m40 and vcm 2.4 still needs the transient fallback.** In data state 0
+  the sweep finds no operating point, and state 1 and the prbs bench there converge only by the
+  transient fallback (22:57 to 23:21 UTC). The pins sit at 2.35 and 2.45 V, within 0.25 V of the
+  fail-safe's threshold at VDD 3.0 V. A copy converged only with both the receiver outputs and
+  FS_H held ideal, not with either alone (22:52 to 22:54 UTC), and a nodeset of 0.9 V on the CMFB
+  sink gates inside the driver converged state 1 but not state 0 (22:55 UTC). It stands in
+  `signoff/pending` with these attempts and those above.
 - **The trim search stopped behind the host's 1 kΩ.** With the logic pins behind host_logic, the
   tester-mode operating point now converges at ss_3v0_m40 (trim bench, 22:00 UTC), but the search
   transient stopped with "timestep too small" 0.7 to 1.1 ns after a clock edge: at tt_3v3_27
