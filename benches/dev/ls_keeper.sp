@@ -33,7 +33,7 @@ ctrim0 trim_h0 0 0.2p
 ctrim1 trim_h1 0 0.2p
 
 .options method=gear rshunt=1e12
-.tran 1n 40u 0 20n
+.tran 1n 40u 0 5n
 .save v(pd_h) i(vdd_pd) i(vdd_trim) i(vddl)
 
 .control

@@ -133,35 +133,30 @@ channels face each other.
 
 ## Known weaknesses
 
-Each is described with its cause in doc/failures.md, and the first two stand in `signoff/pending`.
+Each is described with its cause in doc/failures.md.
 
-- ngspice finds no operating point in a few runs of the whole macro, with "trouble" named in
-  cmref's substrate PNP, and the run that fails moves with small changes of the circuit or the
-  stimulus. dyncm at tt_3v3_27 is unmeasured for that reason, and benches/dev/drv_predrv.sp stops
-  at the crossing ss_3v0_m40_bcs. Taking blocks out has pointed at cmref, the CMFB amplifiers,
-  the predrivers and the fail-safe cell in different runs, and no single device was found.
-- Three benches need more than the common solver setting. The wake bench's sleep operating point
-  needs 100 GΩ shunts and converges without the CMFB amplifiers, vddl_off needs reltol 1e-5 and
-  trtol 1 while the gate netlist loses VDDL, and the trim bench's tester-mode operating point at
-  ss_3v0_m40 converges only with its logic pins driven straight.
-- The fail-safe detects open lines with 2 pF a pin in at most 841 ns (ss_3v0_85, vcm 0.2, CI run named under Results) against 1 µs, so the
-  wiring and pads of the assembled macro have about 159 ns to spend. With 0.5 pF a pin it takes
-  284 ns at ss_3v0_85, where the reference receiver gives 80 ns. The pins rise toward VDD with
-  τ = R_pu·C_pin, and V_T lies within 0.45 V of VDD, near the end of that rise, so detection takes
-  about two time constants of the 170 kΩ pull-ups. The whole fail-safe draws 65.1 µA awake at
-  ff_3v6_m40 against 70 µA (benches/dev/fs_detect.sp, 15:00 UTC, schematic).
-- ipd is 0.523 µA at ff_3v6_85 with CLK running at 50 MHz, against 2 µA (pd bench, `signoff sim`
-  at 16:06 UTC on 2026-12-25, extracted rx_core and the whole logic). 0.506 µA of it flows from
-  VDDL into the logic's leakage and the shifters' inputs, against 0.3 µA budgeted for the logic.
-- The trim bench is the longest run of CI (226 s at ss_3v0_m40 in the CI run named under
-  Results), since every clock edge of the search at the transistor level costs about 1.6 CPU-s.
+- At ss_3v0_m40 with the inputs at 2.4 V common mode, ngspice finds the macro's operating point
+  only by its transient fallback or not at all: the sweep's normal-mode runs there and the
+  failsafe bench at vcm 2.4 stand in `signoff/pending`. Every other operating point of the sweep
+  converges by gmin stepping. The cause is not found; the receiver's outputs and FS_H held ideal
+  together let it converge, and neither alone does.
+- The receiver's hysteresis latch stops ngspice with "timestep too small" at its trip point in
+  some mismatch samples at the default reltol, so the decks that sweep the receiver's trip points
+  (hyst, rx_hyst and the model's rx_trip) run reltol 1e-4 with a 1 ns maximum step.
+- The trim bench drives its logic pins through the tester's 50 Ω channels. Behind a host's 1 kΩ
+  the clock edges take about 1 ns, and the search transient stopped ngspice just after clock
+  edges at three corners.
+- The fail-safe detects open lines with 2 pF a pin in up to @FSDETECT@ against 1 µs, so the
+  wiring and pads of the assembled macro have little time to spend. The pins rise toward VDD with
+  τ = R_pu·C_pin, and V_T lies within 0.45 V of VDD, so detection takes about two time constants
+  of the 170 kΩ pull-ups. With 0.5 pF a pin it takes about 280 ns, where the reference receiver
+  gives 80 ns.
+- The predriver's force on equal receiver outputs adds gate load to the receiver, and tpd rose
+  by 40 to 60 ps (prbs bench, 23:14 to 23:21 UTC).
 - Extracted, rx_core takes 1.85 ns from the pins to OUT at ss_3v0_85 against its 1.8 ns budget
-  (benches/dev/rx_tran.sp, 07:11 UTC run), after the wiring was cut by a third.
-- cmref settles in 103 to 123 ns alone against its 80 ns budget and draws about 130 µA against
-  0.1 mA (benches/dev/cmref_wake.sp at the locked corners and at the crossings).
-- vocm_mismatch keeps about 8 mV of margin at ff_3v6_85. Most of that spread comes from the
-  driver (VOCM less VREF has a sigma of 10.6 to 15.6 mV, benches/dev/drv_vocm_diag.sp).
-- The predriver takes 0.59 mA at tt_3v3_27 against its 0.5 mA budget (benches/dev/drv_predrv.sp).
+  (benches/dev/rx_tran.sp, 07:11 UTC run). cmref settles in 103 to 123 ns against its 80 ns
+  budget and draws about 130 µA against 0.1 mA, and the predriver takes 0.59 mA at tt_3v3_27
+  against 0.5 mA (benches/dev/cmref_wake.sp and drv_predrv.sp).
 - The real-number model's fitted sleep current is slightly negative at three corners since the
   fail-safe came in, and its fail-safe delays are fitted from large steps across the thresholds
   (doc/model.md).
@@ -290,21 +285,21 @@ to ground, a picoampere per volt, and sets at most a maximum step of its own. Th
 driven as a host drives them, with the models in `benches/host.inc`. Each logic input (CLK, RST_N,
 TM, CMP, SLEEP, TRIM_IN[3:0], and PD where a driver deck stands in for the logic) comes from a
 source with real edges through 1 kΩ, with 0.5 pF on the pin. IBIAS comes from a 20 µA source with
-10 MΩ in parallel and 1 pF on the pin. The trim bench, which models production, drives
-its pins through the tester's 50 Ω channels with the same pin capacitance (host_tester). No deck
-sets a nodeset, and a latch state that a bench needs is reached by the pin sequence that sets it
-in use. `python3 -m tests.bench_options`
-(run by `make test`) reads every deck, fails on any other option, and prints the decks it read
-and each exception. The one exception is the pair of hysteresis benches, which keep reltol 1e-4,
-because the stage-1 latch of rx_core stalls ngspice at the trip at the default tolerance
-(doc/failures.md). A top-level simulation of the macro needs nothing but the same setting and pin
-models (datasheet, Simulating the macro).
+10 MΩ in parallel and 1 pF on the pin. The trim bench, which models production, drives its pins
+through the tester's 50 Ω channels with the same pin capacitance. No deck sets a nodeset or an
+initial condition, and a latch state that a bench needs is reached by the pin sequence that sets
+it in use. `python3 -m tests.bench_options`, which `make test` runs, reads every deck, fails on
+any other option, and prints the decks it read and each exception. The decks that sweep the
+receiver's trip points (hyst, rx_hyst and the model's rx_trip) are the exception: they keep
+reltol 1e-4 with a 1 ns maximum step, because the receiver's stage-1 latch stops ngspice at the
+trip at the default tolerance (doc/failures.md). A top-level simulation of the macro needs
+nothing but the same setting and pin models (datasheet, Simulating the macro).
 
 `.ci/run` installs what it uses and calls `make test`. Five more targets are run by hand, and
 their results are recorded in the files named:
 
 ```
-make crossings                           # block benches at the crossings, prbs and trim at two (doc/crossings.md)
+make crossings                           # block benches and the sweep at the crossings, the macro at two (doc/crossings.md)
 make powerup-slow                        # powerup with 1 ms ramps at ss_3v0_m40 (doc/failures.md)
 make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at one corner
 make plots                               # the datasheet's plots in doc/, with the code sweeps (installs matplotlib)

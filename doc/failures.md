@@ -681,3 +681,7 @@ change.
   in benches/host.inc) with the same pin capacitance, and all five corners pass (22:31 to 22:40
   UTC). The host's 1 kΩ stays on every other bench, the operating-point sweep's tester-mode run
   among them.
+- **ls_keeper stopped at a PD edge at one crossing.** On the common setting, with PD behind the
+  host's 1 kΩ, ls_keeper at ff_3v6_m40_wcs stopped with "timestep too small" 3 ns after PD fell,
+  named in cmref's Q1 (make crossings, 23:36 UTC). With a 5 ns maximum step in place of 20 ns it
+  passes there (23:46 UTC), so the deck now sets 5 ns.
