@@ -62,8 +62,9 @@ rlost_an lost_hold_an lost_an 50
 rlost_bp lost_hold_bp lost_bp 50
 rlost_bn lost_hold_bn lost_bn 50
 
+* With the default 1 us step ngspice stopped the lost copy 7 us after VDDL fell.
 .options method=gear rshunt=1e12
-.tran 1u {t_loss+1m}
+.tran 1u {t_loss+1m} 0 0.5u
 
 .control
 save i(vvdd_late) i(vvdd_lost) i(vvddl_lost) i(vlate_ap) i(vlate_an) i(vlate_bp) i(vlate_bn)

@@ -311,10 +311,11 @@ column names the row or bench of this project that covers each case.
      - The bridge's common mode is set only by the CMFB loop through current sources in series,
        and the cold crossing's driver deck converged only with a nodeset on the CMFB sink gate.
      - major
-     - No circuit-level change was found, and no nodeset was added: a nodeset on the sink gates
-       converged in 6 of 10 cold runs and did not move the sweep's state-0 runs. The receiver's
-       decision driving both bridges is involved as well. Listed as open with its attempts.
-     - crossings (doc/crossings.md), signoff/pending
+     - No nodeset was added: one on the sink gates converged in 6 of 10 cold runs and did not
+       move the sweep's state-0 runs. The receiver's decision driving both bridges was the other
+       half of it. With the predriver's force on equal receiver outputs, the driver deck
+       converges at every crossing, ss_3v0_m40_bcs and sf_3v6_m40 among them, with no nodeset.
+     - crossings (doc/crossings.md), operating-point sweep
    * - 33
      - Bench aids made benches fragile: the stopped hysteresis sample passed with the default
        abstol or trtol or a 2 ns step, and dyncm failed only because of KLU.

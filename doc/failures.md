@@ -685,3 +685,8 @@ change.
   host's 1 kΩ, ls_keeper at ff_3v6_m40_wcs stopped with "timestep too small" 3 ns after PD fell,
   named in cmref's Q1 (make crossings, 23:36 UTC). With a 5 ns maximum step in place of 20 ns it
   passes there (23:46 UTC), so the deck now sets 5 ns.
+- **vddl_off stopped after the loss of VDDL.** On the common setting with its default 1 µs
+  maximum step, the lost copy stopped with "timestep too small" 7.8 µs after VDDL fell, named in
+  cmref's Q1 (CI run of 5d45758, 23:54 UTC), after the predriver's force on equal receiver
+  outputs came in. With a maximum step of 0.5 µs or 0.2 µs it passes with 0.035 µA and 0.0016 µA
+  into each held output (00:17 to 00:22 UTC on 2026-12-26), so the deck sets 0.5 µs.
