@@ -33,103 +33,94 @@ both drivers in data state 1 (section Open-line fail-safe).
 ## Results
 
 Every row below comes from one run of `bash .ci/run` (`make test`) in a fresh clone of commit
-9b1290a with an empty HOME, started at 17:50 UTC on 2026-12-25. It exited 0 with SIGNOFF OPEN for
-enarep and SIGNOFF PASS for rx_core. The run took 20.8 minutes of wall time on 8 cores, 0.8 minutes
-over the project's 20-minute aim, and 126 CPU-minutes (`make test`: 1245 s wall, 7520 s user and
-54 s system), and its longest single simulation was the trim bench at ss_3v0_m40 (226 s). The last CI run, of 6503b4f at 18:37 UTC, which
-adds documents, the code sweep's solver and pending rows with project keys, gave the same spec
-table and values to the digit and the same verdicts in 21.0 minutes of wall time and 126
-CPU-minutes (`make test`: 1254 s wall, 7484 s user and 55 s system). rx_core is drawn, so every bench that holds it runs
-its extracted netlist (Magic's capacitance, parallel fingers merged), with every other analog
-block on its schematic. Benches that hold the whole macro run the logic as the kit's standard
-cells, the whole gate netlist where it acts (trim, ipd, vddl_off) and its normal-mode output cells
-elsewhere, which the logic bench proves equal to the whole netlist with TM low (see Cells).
-"Source" says which. "Worst" is the figure nearest its limit over every corner, common mode, load
-and mismatch sample that the row runs, "where" is the run that gave it, and "margin" is its
-distance to the limit. Every bench drives the host pins through the models of Bench conventions.
+4c6d129 with an empty HOME, started at 00:20 UTC on 2026-12-26 (CI line below). rx_core is drawn,
+so every bench that holds it runs its extracted netlist (Magic's capacitance, parallel fingers
+merged), with every other analog block on its schematic. Benches that hold the whole macro run
+the logic as the kit's standard cells, the whole gate netlist where it acts (trim, ipd, vddl_off,
+the operating-point sweep) and its normal-mode output cells elsewhere. "Worst" is the figure
+nearest its limit over every corner, common mode, load and mismatch sample that the row runs,
+"where" is the run that gave it, and "margin" is its distance to the limit. Every bench drives
+the host pins through the models of Bench conventions. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum, typical and
+maximum, the production trim procedure and the plots.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum,
-typical and maximum, the production trim procedure, the untrimmed |VOD| at code 8 at every corner
-and the plots. `make datasheet` types its tables out from a run's values.
+CI line: `bash .ci/run` on that clone exited 0 in 26.9 minutes of wall time on 8 cores (00:20
+to 00:48 UTC), with 188 CPU-minutes (`make test`: 1611 s wall, 11,228 s user and 64 s system),
+and its longest single simulation was the trim bench at ss_3v0_m40 (225 s). That is over the
+project's 20 minutes and 150 CPU-minutes, which `signoff/pending` lists. The CI run of 5d45758
+(23:54 UTC on 2026-12-25) gave the same figure in every row but vddl_off, whose run stopped
+there (doc/failures.md).
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
 | repeat_tt: PRBS7 at 400 Mb/s, tt | 0 errors | 0 | tt_3v3_27, vcm 1.2 | | extracted rx_core, normal-mode logic | met |
 | prbs400: PRBS7 at 400 Mb/s, vcm 0.2, 1.2, 2.4 | 0 errors | 0 | all 15 runs | | extracted rx_core, normal-mode logic | met |
 | prbs622: PRBS7 at 622 Mb/s, tt (stretch) | 0 errors | 0 | all 3 runs | | extracted rx_core, normal-mode logic | met |
-| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.688 ns | ss_3v0_85, vcm 0.2 | 0.81 ns | extracted rx_core, normal-mode logic | met |
-| idd_400: supply current, tt | ≤ 20 mA | 10.80 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core, normal-mode logic | met |
+| tpd: propagation delay (stretch) | ≤ 3.5 ns | 2.718 ns | ss_3v0_85, vcm 0.2 | 0.78 ns | extracted rx_core, normal-mode logic | met |
+| idd_400: supply current, tt | ≤ 20 mA | 10.82 mA | tt_3v3_27, vcm 1.2 | 9.2 mA | extracted rx_core, normal-mode logic | met |
 | vod_trimmed: \|VOD\| at the code the logic found | 300 to 400 mV | 336.8 mV | tt_3v3_27 | 36.8 mV | extracted rx_core, whole logic | met |
-| vocm: common mode at that code | 1.14 to 1.26 V | 1.2100 V | ss_3v0_m40 | 50 mV | extracted rx_core, whole logic | met |
+| vocm: common mode at that code | 1.14 to 1.26 V | 1.1952 V | ff_3v6_85 | 55 mV | extracted rx_core, whole logic | met |
 | trim_lsb | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | extracted rx_core, whole logic | met |
-| trim_span_up | ≥ 25 % | 25.64 % | ss_3v0_m40 | 0.64 % | extracted rx_core, whole logic | met |
-| trim_span_down | ≥ 25 % | 29.20 % | ss_3v0_m40 | 4.2 % | extracted rx_core, whole logic | met |
+| trim_span_up | ≥ 25 % | 25.65 % | ss_3v0_m40 | 0.65 % | extracted rx_core, whole logic | met |
+| trim_span_down | ≥ 25 % | 29.19 % | ss_3v0_m40 | 4.2 % | extracted rx_core, whole logic | met |
 | vod_code8: untrimmed \|VOD\| at code 8 | none | 344.8 to 353.7 mV | all corners | | extracted rx_core, whole logic | measured |
-| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.67° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
-| wakeup | ≤ 200 ns | 144.1 ns | ss_3v0_m40 | 55.9 ns | extracted rx_core, normal-mode logic | met |
-| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 0.527 µA | ff_3v6_85 | 1.47 µA | extracted rx_core, whole logic | met |
+| cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.68° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
+| wakeup | ≤ 200 ns | 131.6 ns | ss_3v0_m40 | 68.4 ns | extracted rx_core, normal-mode logic | met |
+| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 0.530 µA | ff_3v6_85 | 1.47 µA | extracted rx_core, whole logic | met |
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
-| hysteresis, 10 mismatch samples | 15 to 45 mV | 41.8 mV in 149 runs | ss_3v0_85, vcm 2.4, sample 6 | 3.2 mV | extracted rx_core | open: sample 8 at ff_3v6_m40, vcm 0.2 stopped |
-| model_tpd: model against transistors | ≤ 15 % | 4.80 % | ff_3v6_85 | 10.2 % | model, against extracted rx_core, normal-mode logic | met |
-| logic_bench: failures | 0 | 0 | 29 cases | | RTL with the model, Icarus | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | RTL and gate netlist | | RTL and Yosys netlist, Icarus | met |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | routed block | met |
-| flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.10 ns, 11.63 ns | | 11.10 ns | routed block, 5 % derate | met |
-| flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.300 ns, 0.126 ns | | 0.126 ns | routed block, 5 % derate | met |
-| normal_mode_netlist (own): outputs that differ, TM low | 0 | 0 | Yosys proof on the gate netlists | | gate netlists | met |
+| hysteresis, 10 mismatch samples | 15 to 45 mV | 38.79 mV in 150 runs | ss_3v0_85, vcm 2.4, sample 8 | 6.2 mV | extracted rx_core | met |
+| model_tpd: model against transistors | ≤ 15 % | 4.87 % | ff_3v6_85 | 10.1 % | model, against extracted rx_core, normal-mode logic | met |
+| logic_bench, logic_reset, normal_mode_netlist | 0 | 0 | doc/logic.md | | RTL, gate netlists, Icarus and Yosys | met |
+| flow_drc, flow_antenna, flow_gds_drc | 0 | 0 | | | routed block | met |
+| flow setup slack, slow and fast | ≥ 0 ns | 11.10 ns, 11.63 ns | | 11.10 ns | routed block, 5 % derate | met |
+| flow hold slack, slow and fast | ≥ 0 ns | 0.300 ns, 0.126 ns | | 0.126 ns | routed block, 5 % derate | met |
+| op_normal (own): wrong states, normal mode | 0 | 0 in 28 runs | | | extracted rx_core, whole logic | open: ss_3v0_m40, vcm 2.4, both data states, no operating point by Newton |
+| op_modes (own): sleep, tester mode, lines open | 0 | 0 in 15 runs | | | extracted rx_core, whole logic | met |
 | model_vod_step (own): fitted \|VOD\| step | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | model, fitted from block runs | met |
-| fs_detect (own): open lines, 2 pF a pin | ≤ 1000 ns | 841 ns | ss_3v0_85, vcm 0.2 | 159 ns | extracted rx_core, normal-mode logic | met |
-| fs_release (own): errors from 100 ns after reconnection | 0 | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
-| fs_connected (own): FAILSAFE rises before the lines open | 0 | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
+| fs_detect (own): open lines, 2 pF a pin | ≤ 1000 ns | 841 ns in 9 runs | ss_3v0_85, vcm 0.2 | 159 ns | extracted rx_core, normal-mode logic | open: ss_3v0_m40, vcm 2.4, no operating point |
+| fs_release, fs_connected (own) | 0, 0 | 0, 0 in 9 runs | | | extracted rx_core, normal-mode logic | open: the same run |
 | fs_asserts_prbs, fs_asserts_wake (own) | 0, 0 | 0, 0 | all 15 and all 5 runs | | extracted rx_core, normal-mode logic | met |
-| fs_vt (own): rising threshold | ≥ 2.55 V | 2.585 V | ss_3v0_85 | 35 mV | schematic | met |
-| fs_vt_margin (own): VDD − 0.3 V − V_T | ≥ 0 | 40 mV | ff_3v6_m40 | 40 mV | schematic | met |
-| fs_hyst (own) | 20 to 60 mV | 49.95 mV | ss_3v0_85 | 10.1 mV | schematic | met |
-| fs_vt_3sigma, fs_vt_margin_3sigma (own), 30 samples | ≥ 2.55 V, ≥ 0 | 2.900 V, 53 mV | tt_3v3_27 | 53 mV | schematic | met |
-| fs_detect_fast (own, stretch): 0.5 pF a pin | none | 284 ns | ss_3v0_85, vcm 0.2 | | extracted rx_core, normal-mode logic | measured |
+| fs_vt (own): rising threshold | ≥ 2.55 V | 2.587 V | ss_3v0_85 | 37 mV | schematic | met |
+| fs_vt_margin (own): VDD − 0.3 V − V_T | ≥ 0 | 36.6 mV | ff_3v6_m40 | 36.6 mV | schematic | met |
+| fs_hyst (own) | 20 to 60 mV | 49.57 mV | ss_3v0_85 | 10.4 mV | schematic | met |
+| fs_vt_3sigma, fs_vt_margin_3sigma (own), 30 samples | ≥ 2.55 V, ≥ 0 | 2.899 V, 48 mV | tt_3v3_27 | 48 mV | schematic | met |
+| fs_detect_fast (own, stretch): 0.5 pF a pin | none | 276.9 ns | ss_3v0_85, vcm 0.2 | | extracted rx_core, normal-mode logic | measured |
 | dac_step (own): one driver, codes 0 to 15 | 10 to 14 mV | 13.09 mV | ff_3v6_m40 | 0.91 mV | schematic | met |
-| vocm_code0 (own) | 1.14 to 1.26 V | 1.194 V | ff_3v6_85 | 54 mV | extracted rx_core, whole logic | met |
-| vocm_code15 (own) | 1.14 to 1.26 V | 1.194 V | ss_3v0_85 | 54 mV | extracted rx_core, whole logic | met |
-| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.234 V | tt_3v3_27, sample 2 | 26 mV | schematic | met |
-| vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.167 V | tt_3v3_27 | 27 mV | schematic | met |
-| offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | −20.3 mV | tt_3v3_27, vcm 0.2 | 9.7 mV | extracted rx_core | met |
-| hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 41.0 mV | tt_3v3_27, vcm 0.2 | 4.0 mV | extracted rx_core | met |
-| vddl_off_idd (own): VDDL at 0 V for 1 ms | ≤ 2 µA | 0.023 µA | ff_3v6_85 | 1.98 µA | extracted rx_core, whole logic | met |
-| vddl_off_hiz (own): output current, VDDL at 0 V | ≤ 1 µA | 0.0007 µA | ff_3v6_85 | 1.0 µA | extracted rx_core, whole logic | met |
-| flow_gds_drc (own): KLayout DRC of the block | 0 | 0 | | | routed block | met |
-| dyncm_pp (own, stretch): common mode peak-to-peak | none | 317.9 to 420.5 mV at 0 pF, 63.0 to 90.4 at 2 pF, 15.0 to 20.7 at 10 pF | four corners | | extracted rx_core, normal-mode logic | measured, tt_3v3_27 open |
-| wake_vod_peak, wake_vocm_peak (own, stretch) | none | 453 to 847 mV, 1.196 to 1.290 V | all corners | | extracted rx_core, normal-mode logic | measured |
+| vocm_code0, vocm_code15 (own) | 1.14 to 1.26 V | 1.194 V, 1.1936 V | ff_3v6_85, ss_3v0_85 | 54 mV | extracted rx_core, whole logic | met |
+| vocm_mismatch (own), 10 samples | 1.14 to 1.26 V | 1.1775 V | ff_3v6_85, sample 1 | 37 mV | schematic | met |
+| vocm_3sigma (own), 30 samples, mean ± 3σ | 1.14 to 1.26 V | 1.171 V | tt_3v3_27 | 31 mV | schematic | met |
+| offset_3sigma (own), 30 samples, mean ± 3σ | ±30 mV | −22.1 mV | tt_3v3_27, vcm 0.2 | 7.9 mV | extracted rx_core | met |
+| hyst_3sigma (own), 30 samples, mean ± 3σ | 15 to 45 mV | 18.2 mV | ff_3v6_85, vcm 2.4 | 3.2 mV | extracted rx_core | met |
+| vddl_off_idd, vddl_off_hiz (own): VDDL at 0 V for 1 ms | ≤ 2 µA, ≤ 1 µA | 0.035 µA, 0.0016 µA | ff_3v6_85 | | extracted rx_core, whole logic | met |
+| dyncm_pp (own, stretch): common mode peak-to-peak | none | 276.7 to 411.8 mV at 0 pF, 60.7 to 90.0 at 2 pF, 14.5 to 20.4 at 10 pF | all corners | | extracted rx_core, normal-mode logic | measured |
+| wake_vod_peak, wake_vocm_peak (own, stretch) | none | 602.5 to 986.9 mV, 1.196 to 1.288 V | all corners | | extracted rx_core, normal-mode logic | measured |
 | rx_core: hysteresis_alone, vcm 0.2, 1.2, 2.4 | 15 to 45 mV | 35.8 mV | ss_3v0_85, vcm 2.4 | 9.2 mV | extracted rx_core | met |
 
-rx_core alone (`signoff run signoff/rx_core.toml` in the same CI run) passes DRC with zero errors
-and LVS and ends SIGNOFF PASS. enarep ends SIGNOFF OPEN: one of the 150 runs of the hysteresis row
-(sample 8 at ff_3v6_m40, vcm 0.2) stopped in ngspice, and it stands in `signoff/pending` with the
-three attempts of doc/failures.md. Each of the seven planted faults is caught in that run: the
-CMFB sink drawn ten times too wide fails cmfb_pm, the code-2 DAC unit copied from the code-4 unit
-fails model_vod_step and (a second entry) dac_step, the fail-safe's splitter diode drawn at the
-width of its tail device fails fs_vt_margin, a settle count one clock short and a decision taken
-from the first synchroniser flop each fail logic_bench, and a dummy left on its neighbour's drain
-in the layout fails LVS.
+enarep ends SIGNOFF OPEN: the only rows that miss are the four spec rows of `signoff/pending`, all from one
+operating point, ss_3v0_m40 with the inputs at 2.4 V common mode, where the sweep's two
+normal-mode runs and the failsafe bench's run found no operating point by Newton. rx_core alone
+(`signoff run signoff/rx_core.toml`) passes DRC with zero errors and LVS and ends SIGNOFF PASS.
+Each of the seven planted faults is caught: the CMFB sink drawn ten times too wide fails cmfb_pm,
+the code-2 DAC unit copied from the code-4 unit fails model_vod_step and (a second entry)
+dac_step, the fail-safe's splitter diode drawn at the width of its tail device fails
+fs_vt_margin, a settle count one clock short and a decision taken from the first synchroniser
+flop each fail logic_bench, and a dummy left on its neighbour's drain in the layout fails LVS.
 
-The powerup bench with 1 ms ramps (`make powerup-slow`, started 16:08 UTC) repeated PRBS7 with no
-error in both supply orders at ss_3v0_m40, after the bias cell's new sleep state. `make crossings`
-ran on the macro with the fail-safe from 16:03 UTC (doc/crossings.md). Every crossing run passed
-except benches/dev/drv_predrv.sp at ss_3v0_m40_bcs, which found no operating point.
+`make crossings` ran from 23:33 UTC on 2026-12-25 (doc/crossings.md): every block bench converged
+at the five crossings, and 42 of the 45 sweep runs there, all but vcm 2.4 at ss_3v0_m40_bcs and
+fs_3v0_85.
 
 ![Eye of both outputs](doc/eye.png)
 
-The eye above is from the prbs bench at tt_3v3_27 and vcm 1.2 V in the CI run named above, and the
-plot below from the code sweeps that `make plots` runs at each corner (benches/dev/trim_sweep.sp,
-run named in the datasheet).
+The eye is from the prbs bench at tt_3v3_27 and vcm 1.2 V, and the trim plot from the code sweeps
+of `make plots`; the datasheet names both runs.
 
 ![|VOD| and VOCM against trim code](doc/trim.png)
 
 ![rx_core layout](doc/rx_core.png)
 
-The layout above is rx_core as `layout/rx_core.py` draws it, 121.8 × 83.5 µm. The input pairs are
-common-centroid, the diodes, selector mirrors and stage-1 devices are interdigitated with dummies at
-the ends of each group, and the signal path sits in one N row and one mirrored P row whose wiring
-channels face each other.
+The layout is rx_core as `layout/rx_core.py` draws it, 121.8 × 83.5 µm, with common-centroid
+input pairs and interdigitated diodes, selector mirrors and stage-1 devices with dummies.
 
 ## Known weaknesses
 
@@ -146,7 +137,7 @@ Each is described with its cause in doc/failures.md.
 - The trim bench drives its logic pins through the tester's 50 Ω channels. Behind a host's 1 kΩ
   the clock edges take about 1 ns, and the search transient stopped ngspice just after clock
   edges at three corners.
-- The fail-safe detects open lines with 2 pF a pin in up to @FSDETECT@ against 1 µs, so the
+- The fail-safe detects open lines with 2 pF a pin in up to 841 ns (ss_3v0_85, vcm 0.2, CI run named under Results) against 1 µs, so the
   wiring and pads of the assembled macro have little time to spend. The pins rise toward VDD with
   τ = R_pu·C_pin, and V_T lies within 0.45 V of VDD, so detection takes about two time constants
   of the 170 kΩ pull-ups. With 0.5 pF a pin it takes about 280 ns, where the reference receiver
@@ -157,9 +148,8 @@ Each is described with its cause in doc/failures.md.
   (benches/dev/rx_tran.sp, 07:11 UTC run). cmref settles in 103 to 123 ns against its 80 ns
   budget and draws about 130 µA against 0.1 mA, and the predriver takes 0.59 mA at tt_3v3_27
   against 0.5 mA (benches/dev/cmref_wake.sp and drv_predrv.sp).
-- The real-number model's fitted sleep current is slightly negative at three corners since the
-  fail-safe came in, and its fail-safe delays are fitted from large steps across the thresholds
-  (doc/model.md).
+- The real-number model's fitted sleep current is slightly negative at three corners, and its
+  fail-safe delays are fitted from large steps across the thresholds (doc/model.md).
 
 ## Ports
 
@@ -179,18 +169,12 @@ Each is described with its cause in doc/failures.md.
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`.
 The two levels above them are hand-written SPICE: `spice/drv.sp` (one driver) and `spice/enarep.sp`
-(the macro). The control logic enters as the kit's standard cells: `make build` maps
-`rtl/enarep_ctrl.sv` with Yosys (`spice/enarep_ctrl_synth.tcl`, typical 1.2 V Liberty, tie cells
-for constants) and `spice/gates_to_spice.py` types the gate netlist out as SPICE of the kit's
-cells, 51 cells and 712 transistors.
+(the macro). `make build` maps `rtl/enarep_ctrl.sv` onto the kit's standard cells with Yosys, and
+`spice/gates_to_spice.py` types the gate netlist out as SPICE (51 cells, 712 transistors).
 
-`spice/enarep.sp` holds two versions of the macro. `enarep` has the whole gate netlist, as a
-user's top level has it, and is used where the logic acts (the trim search, the power-down current
-with CLK running, the loss of VDDL, the operating-point sweep). In normal mode TM low holds every
-flop in reset, so `enarep_normal` keeps only the nine output cells between the pins and the
-shifters, which the logic bench proves equal to the whole netlist with TM low (doc/logic.md). The
-prbs, wake, powerup, dyncm and failsafe benches use it, since the whole netlist would nearly
-treble their run time.
+`spice/enarep.sp` holds `enarep`, with the whole gate netlist as a user's top level has it, and
+`enarep_normal`, with only the nine cells that act with TM low, which the logic bench proves equal
+to the whole netlist in normal mode (doc/logic.md) and which the long normal-mode benches use.
 
 | cell | contents |
 |---|---|
@@ -212,19 +196,15 @@ Code 8 gives about 350 mV and the code range covers 350 mV ± 25 %.
 ## Open-line fail-safe
 
 When the far-end driver is absent, in high impedance or unplugged, the fail-safe pulls both pins
-up to VDD through 170 kΩ of rppd and compares their common mode with a threshold
-V_T = VDD − I·R. The current is 16 µA of a 20 µA line of the bias cell, and the other 4 µA are the
-comparator's tail. The line carries nothing in sleep, so V_T starts at VDD after every wake and
-cannot trip while the bias settles. A PMOS pair selects the threshold resistor's upper tap until
-fs_h rises and the lower tap after, which sets about 40 mV of hysteresis. fs_h forces both
-predrivers to data state 1 in their first gates, and ls_down carries it to the FAILSAFE pin. The
-logic is not involved. The design follows the pull-up fail-safe of "1-Gb/s CMOS Low-Voltage
-Differential Signaling Receiver and Fail-Safe Circuit for Display Applications" (section 2.2).
-
-The failsafe bench opens the lines of a far-end source running PRBS7 (100 Ω across the pins,
-2 pF a pin) for 1.05 µs and reconnects them with the pattern running. `measure/failsafe.py` gives
-the detection time, the release and the bit errors after reconnection. The datasheet's section
-Open-line fail-safe gives the figures at every corner and the integration notes.
+up to VDD through 170 kΩ of rppd and compares their common mode with V_T = VDD − I·R, from 16 µA
+of a 20 µA bias line that carries nothing in sleep, so V_T starts at VDD after every wake. A PMOS
+pair switches the threshold resistor's tap once fs_h rises, which sets about 45 mV of
+hysteresis. fs_h forces both predrivers to data state 1, and ls_down carries it to the FAILSAFE
+pin; the logic is not involved. The design follows the pull-up fail-safe of "1-Gb/s CMOS
+Low-Voltage Differential Signaling Receiver and Fail-Safe Circuit for Display Applications"
+(section 2.2). The failsafe bench opens the lines of a far-end source running PRBS7 for 1.05 µs
+and reconnects them with the pattern running, and the datasheet's section Open-line fail-safe
+gives the figures and the integration notes.
 
 ## Trim procedure
 
@@ -237,11 +217,9 @@ The production trim runs on the tester, with the search in enarep_ctrl:
 3. After DONE rises, read TRIM_OUT[3:0]. The host stores the code and drives it on TRIM_IN[3:0]
    before TM falls.
 
-The trim bench does what production does, in one deck: the logic's gate netlist searches at
-3.3 V, VDDL 1.2 V and 27 C on the corner's process with CMP from a comparator in the bench, and
-the code it finds is held and read at the corner's own supplies and temperature, followed by
-codes 0, 8 and 15 for the step and the spans. `measure/trim.py` rebuilds each of the four steps
-from TRIM_OUT and |VOD| and fails the run if a step went against its |VOD| by more than 2 mV.
+The trim bench runs this search on the logic's gate netlist at 3.3 V and 27 C on each corner's
+process, then holds the code at the corner's own supplies and temperature and reads codes 0, 8
+and 15 for the step and the spans (`measure/trim.py`).
 
 ## Control logic and model
 
@@ -270,30 +248,23 @@ make          # netlists, stimuli, then the prbs bench at tt_3v3_27 (errors, sup
 make test     # everything from source, the measurement tests, then signoff run on each configuration
 ```
 
-rx_core is drawn by `layout/rx_core.py`. `make build` extracts it with `signoff extract` and
-merges the parallel fingers that Magic writes one by one (`layout/merge_fingers.py`, 309
-transistors into 71), and every bench that holds rx_core simulates that netlist. DRC and LVS run
-on the GDS. The kit's KLayout deck holds the latch-up rule LU.b and the wide-metal spacing rules
-(M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.b, TM2.bR), so the project writes no second check of
-them.
+`make build` extracts rx_core with `signoff extract` and merges the parallel fingers that Magic
+writes one by one (`layout/merge_fingers.py`), and every bench that holds rx_core simulates that
+netlist. The kit's KLayout deck, which signoff runs, holds LU.b and the wide-metal spacing rules.
 
 ### Bench conventions
 
 Every bench of the sign-off and crossings configurations and of the model bench runs exactly
-`.options method=gear rshunt=1e12` on ngspice's default solver, which puts 1 TΩ from every node
-to ground, a picoampere per volt, and sets at most a maximum step of its own. The host pins are
-driven as a host drives them, with the models in `benches/host.inc`. Each logic input (CLK, RST_N,
-TM, CMP, SLEEP, TRIM_IN[3:0], and PD where a driver deck stands in for the logic) comes from a
-source with real edges through 1 kΩ, with 0.5 pF on the pin. IBIAS comes from a 20 µA source with
-10 MΩ in parallel and 1 pF on the pin. The trim bench, which models production, drives its pins
-through the tester's 50 Ω channels with the same pin capacitance. No deck sets a nodeset or an
-initial condition, and a latch state that a bench needs is reached by the pin sequence that sets
-it in use. `python3 -m tests.bench_options`, which `make test` runs, reads every deck, fails on
-any other option, and prints the decks it read and each exception. The decks that sweep the
-receiver's trip points (hyst, rx_hyst and the model's rx_trip) are the exception: they keep
-reltol 1e-4 with a 1 ns maximum step, because the receiver's stage-1 latch stops ngspice at the
-trip at the default tolerance (doc/failures.md). A top-level simulation of the macro needs
-nothing but the same setting and pin models (datasheet, Simulating the macro).
+`.options method=gear rshunt=1e12` (1 TΩ from every node to ground) on ngspice's default solver,
+with at most a maximum step of its own, and drives the host pins with the models in
+`benches/host.inc`: each logic input from a source with real edges through 1 kΩ and 0.5 pF, and
+IBIAS from 20 µA with 10 MΩ and 1 pF. The trim bench, which models production, drives its pins
+through the tester's 50 Ω channels. No deck sets a nodeset or an .ic line, and a latch state that
+a bench needs is reached by the pin sequence that sets it in use. `python3 -m tests.bench_options`
+(run by `make test`) reads every deck, fails on any other option, and prints each exception: the
+decks that sweep the receiver's trip points (hyst, rx_hyst, the model's rx_trip) keep reltol
+1e-4 with a 1 ns step, because the receiver's stage-1 latch stops ngspice at the trip at the
+default tolerance (doc/failures.md).
 
 `.ci/run` installs what it uses and calls `make test`. Five more targets are run by hand, and
 their results are recorded in the files named:
@@ -305,21 +276,3 @@ make dev BENCH=rx_tran CORNER=ss_3v0_85  # one block deck from benches/dev at on
 make plots                               # the datasheet's plots in doc/, with the code sweeps (installs matplotlib)
 make datasheet RUN_NAME="..."            # doc/datasheet.md from build/signoff and build/plots
 ```
-
-| folder | contents |
-|---|---|
-| xschem | leaf cells |
-| spice | driver and macro levels, the logic's synthesis script and its SPICE writer |
-| benches | ngspice decks, one for each bench of the specification's rows |
-| benches/dev | block decks run while designing (delay, wake of one block, sweeps) |
-| measure | PRBS7 writer, bit-error counter, trim search and wake timer used by the benches, the report readers of the logic bench and the flow, and the normal-mode proof |
-| rtl | enarep_ctrl |
-| tb | logic testbench around the model, reset test and the logic bench's script |
-| flow | ORFS configuration, SDC, the flow bench's script and its per-corner timing script |
-| layout | rx_core drawing script and the finger merge of its extraction |
-| model | real-number model, its testbench, fit and records, and the fit at tt_3v3_27 |
-| benches/model | block and whole-chain decks of the model bench |
-| tests | tests of `measure`, of the model and its fit, and of the finger merge, with their inputs in tests/cases |
-| signoff | configuration, the locked limits, the pending list |
-| crossings | configuration of the crossing corners |
-| doc | design review, failures, crossings, real-number model |

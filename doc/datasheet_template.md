@@ -108,7 +108,13 @@ holds no value of its own. The other four corners gave 317.9 to 420.5 mV at 0 pF
 
 ### Open-line fail-safe
 
-{{table fs_detect/vcm fs_release/vcm fs_connected/vcm fs_detect_fast fs_vt fs_vt_margin fs_hyst fs_vt_3sigma fs_vt_margin_3sigma fs_asserts_prbs/vcm fs_asserts_wake}}
+{{table fs_detect_fast fs_vt fs_vt_margin fs_hyst fs_vt_3sigma fs_vt_margin_3sigma fs_asserts_prbs/vcm fs_asserts_wake}}
+
+The rows fs_detect, fs_release and fs_connected have no figure in run A, since the failsafe bench
+at ss_3v0_m40 and vcm 2.4 found no operating point there (listed in `signoff/pending`). The other
+nine runs of that bench, typed from run A's logs, detect open lines in 219 to 841 ns (841 ns at
+ss_3v0_85 and vcm 0.2, against at most 1000 ns), with no bit error after reconnection and no
+FAILSAFE rise before the lines open.
 
 ### Operating points
 
@@ -118,7 +124,11 @@ the state it should find that fail (the sign and size of VOD on both outputs, or
 in sleep, FAILSAFE, DONE and TRIM_OUT in tester mode, and the supply current), and a run whose
 operating point needed ngspice's transient fallback gives no value.
 
-{{table op_normal/state op_modes/mode}}
+{{table op_modes/mode}}
+
+The row op_normal has no figure in run A, since two of its 30 runs, ss_3v0_m40 at vcm 2.4 in
+both data states, found no operating point by Newton (listed in `signoff/pending`). The other 28,
+typed from run A's logs, found every state right, with 9.39 to 10.24 mA of supply current.
 
 ### Model and logic
 
@@ -184,7 +194,7 @@ a 50 Ω source by about 1 mV.
 
 The detection time depends on the capacitance of the pins and of the line, since the pull-ups
 charge it. It is given for 2 pF a pin with 100 Ω across the pins, from 0.2 V and 2.4 V common
-mode, at every corner: at most {{max fs_detect}}. With 0.5 pF a pin it is
+mode, at every corner but ss_3v0_m40 at 2.4 V (above): at most 841 ns. With 0.5 pF a pin it is
 {{max fs_detect_fast}} at ss_3v0_85. After the lines are driven again, the outputs carry the data
 with no bit error and FAILSAFE is low from 100 ns on.
 
@@ -253,7 +263,7 @@ mismatch (run {{run rx_core:hyst hyst.txt}}, extracted rx_core).
 ![Open lines detected and released](failsafe.png)
 
 The pins' common mode, FAILSAFE and output A of the failsafe bench at every corner from 0.2 V
-common mode, as the lines open (shaded) and are driven again (run {{run failsafe failsafe.txt}},
+common mode, as the lines open (shaded) and are driven again (run {{run failsafe run.log}},
 extracted rx_core with schematic drivers and fail-safe).
 
 ![rx_core layout](rx_core.png)

@@ -668,8 +668,11 @@ change.
   transient fallback (22:57 to 23:21 UTC). The pins sit at 2.35 and 2.45 V, within 0.25 V of the
   fail-safe's threshold at VDD 3.0 V. A copy converged only with both the receiver outputs and
   FS_H held ideal, not with either alone (22:52 to 22:54 UTC), and a nodeset of 0.9 V on the CMFB
-  sink gates inside the driver converged state 1 but not state 0 (22:55 UTC). It stands in
-  `signoff/pending` with these attempts and those above.
+  sink gates inside the driver converged state 1 but not state 0 (22:55 UTC). The failsafe bench
+  at that corner and vcm 2.4 finds no operating point either since the predriver's force came in
+  (23:14 to 23:30 UTC, and the CI runs of 5d45758 and 4c6d129), while it converges at the
+  crossing ss_3v0_m40_bcs. These runs stand in `signoff/pending` with these attempts and those
+  above.
 - **The trim search stopped behind the host's 1 kΩ.** With the logic pins behind host_logic, the
   tester-mode operating point now converges at ss_3v0_m40 (trim bench, 22:00 UTC), but the search
   transient stopped with "timestep too small" 0.7 to 1.1 ns after a clock edge: at tt_3v3_27
