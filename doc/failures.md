@@ -693,3 +693,10 @@ change.
   cmref's Q1 (CI run of 5d45758, 23:54 UTC), after the predriver's force on equal receiver
   outputs came in. With a maximum step of 0.5 µs or 0.2 µs it passes with 0.035 µA and 0.0016 µA
   into each held output (00:17 to 00:22 UTC on 2026-12-26), so the deck sets 0.5 µs.
+- **The failsafe bench stopped at the trip.** At ff_3v6_85 and vcm 2.4 with its 1 ns maximum
+  step, it stopped with "timestep too small" at 542.9 ns, as the fail-safe tripped (21:41 UTC).
+  With 0.5 ns it passes (21:56 UTC), and the deck now sets 0.5 ns.
+- **The prbs bench lost an operating point with KLU.** After the sleep pulls, prbs at ss_3v0_m40
+  and vcm 0.2 with the deck's KLU found no operating point at either rate (21:41 UTC), where it had
+  converged before them (21:43 UTC). The same deck on the default solver passes both rates (21:44
+  and 21:46 UTC), and the deck no longer names KLU.
