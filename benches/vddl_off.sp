@@ -16,15 +16,8 @@ vtrim_lost host_trim_lost 0 pwl(0 {vddl} {t_loss} {vddl} {t_loss+1u} 0)
 xtrim_lost host_trim_lost trim_lost host_logic
 
 * STATIC HOST PINS, LOW
-xlate_clk 0 late_clk host_logic
-xlate_rst_n 0 late_rst_n host_logic
-xlate_tm 0 late_tm host_logic
-xlate_cmp 0 late_cmp host_logic
-xlate_sleep 0 late_sleep host_logic
-xlate_trim_in3 0 late_trim_in3 host_logic
-xlate_trim_in2 0 late_trim_in2 host_logic
-xlate_trim_in1 0 late_trim_in1 host_logic
-xlate_trim_in0 0 late_trim_in0 host_logic
+xlate_host 0 0 0 0 0 0 0 0 0 late_clk late_rst_n late_tm late_cmp late_sleep
++ late_trim_in3 late_trim_in2 late_trim_in1 late_trim_in0 host_pins
 xlost_clk 0 lost_clk host_logic
 xlost_tm 0 lost_tm host_logic
 xlost_cmp 0 lost_cmp host_logic

@@ -79,9 +79,13 @@ def fit_receiver(runner, vdd, report):
     return parameters, extras
 
 
-def fit_driver(runner, extras, report):
+def fit_code_table(runner):
     folder, _ = runner.run("drv_codes")
-    codes = driver.fit_codes(driver.read_codes(folder / "drv_codes.txt"))
+    return driver.fit_codes(driver.read_codes(folder / "drv_codes.txt"))
+
+
+def fit_driver(runner, extras, report):
+    codes = fit_code_table(runner)
     edge = extras["edge_s"] / 0.8
     folder, _ = runner.run("drv_wake", ibias="20u", bit3=1, bit2=0, bit1=0, bit0=0, edge=f"{1e12 * edge:.1f}p")
     columns = read_table(folder / "drv_wake.txt", ["pd", "vin", "vod", "vocm", "idd", "idrv"])
@@ -130,9 +134,7 @@ def model_supply(table_path):
 
 
 def print_codes(runner):
-    folder, _ = runner.run("drv_codes")
-    codes = driver.fit_codes(driver.read_codes(folder / "drv_codes.txt"))
-    for name, value in codes.items():
+    for name, value in fit_code_table(runner).items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice_cpu_s = {sum(runner.cpu.values()):.1f}")
     return 0

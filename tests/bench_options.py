@@ -117,12 +117,13 @@ def problems(path, text, extra=None):
 
 
 def host_problems(deck_cards):
-    instances = [card.split() for card in deck_cards if card[0] in "xX"]
-    nodes = lambda words: [word for word in words[1:-1] if "=" not in word]
-    subckt = lambda words: [word for word in words[1:] if "=" not in word][-1].lower()
+    instances = []
+    for card in deck_cards:
+        if card[0] in "xX":
+            words = [word for word in card.split() if "=" not in word]
+            instances.append((words[0], words[-1].lower(), words[1:-1]))
     logic_driven, bias_driven = set(), set()
-    for words in instances:
-        name, pins = subckt(words), nodes(words)
+    for _, name, pins in instances:
         if name in ("host_logic", "host_tester"):
             logic_driven.add(pins[1].lower())
         elif name == "host_pins":
@@ -130,21 +131,21 @@ def host_problems(deck_cards):
         elif name == "host_bias":
             bias_driven.add(pins[0].lower())
     found = []
-    for words in instances:
-        name, pins = subckt(words), nodes(words)
+    for instance, name, pins in instances:
         if name in MACROS:
-            found += [f"logic pin {index - 9} of {words[0]} on {pins[index]}, not through host_logic"
+            found += [f"logic pin {index - 9} of {instance} on {pins[index]}, not through host_logic"
                       for index in LOGIC_PINS if pins[index].lower() not in logic_driven]
             if pins[IBIAS_PIN].lower() not in bias_driven:
-                found.append(f"IBIAS of {words[0]} on {pins[IBIAS_PIN]}, not from host_bias")
+                found.append(f"IBIAS of {instance} on {pins[IBIAS_PIN]}, not from host_bias")
         elif name == "bias" and pins[0].lower() not in bias_driven:
-            found.append(f"IBIAS of {words[0]} on {pins[0]}, not from host_bias")
+            found.append(f"IBIAS of {instance} on {pins[0]}, not from host_bias")
     return found
 
 
 def main():
     failed = 0
-    for deck in all_decks():
+    decks = all_decks()
+    for deck in decks:
         extra, reason = EXCEPTIONS.get(deck, (None, None))
         found = problems(deck, (ROOT / deck).read_text(), extra)
         if found:
@@ -154,7 +155,7 @@ def main():
             print(f"exception {deck}: {extra} ({reason})")
         else:
             print(f"read      {deck}")
-    print(f"{len(all_decks())} decks read, {failed} differ, {len(EXCEPTIONS)} exceptions")
+    print(f"{len(decks)} decks read, {failed} differ, {len(EXCEPTIONS)} exceptions")
     return 1 if failed else 0
 
 
