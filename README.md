@@ -44,12 +44,11 @@ the host pins through the models of Bench conventions. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum, typical and
 maximum, the production trim procedure and the plots.
 
-CI line: `bash .ci/run` on that clone exited 0 in 26.9 minutes of wall time on 8 cores (00:20
-to 00:48 UTC), with 188 CPU-minutes (`make test`: 1611 s wall, 11,228 s user and 64 s system),
-and its longest single simulation was the trim bench at ss_3v0_m40 (225 s). That is over the
-project's 20 minutes and 150 CPU-minutes, which `signoff/pending` lists. The CI run of 5d45758
-(23:54 UTC on 2026-12-25) gave the same figure in every row but vddl_off, whose run stopped
-there (doc/failures.md).
+CI line: the last run, of commit 3294328 (00:58 UTC), exited 0 in 26.2 minutes of wall time on
+8 cores, with 183 CPU-minutes (`make test`: 1569 s wall, 10,977 s user and 60 s system), and its
+longest single simulation was the trim bench at ss_3v0_m40 (235 s). It gave every value of the
+run of 4c6d129 to the digit (values.csv of both configurations compared). That is over the
+project's 20 minutes and 150 CPU-minutes, which `signoff/pending` lists.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
