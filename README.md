@@ -65,7 +65,7 @@ project's 20 minutes and 150 CPU-minutes, which `signoff/pending` lists.
 | vod_code8: untrimmed \|VOD\| at code 8 | none | 344.8 to 353.7 mV | all corners | | extracted rx_core, whole logic | measured |
 | cmfb_pm: CMFB phase margin, 2 and 10 pF | ≥ 50° | 55.68° | ff_3v6_85, 2 pF | 5.7° | schematic | met |
 | wakeup | ≤ 200 ns | 131.6 ns | ss_3v0_m40 | 68.4 ns | extracted rx_core, normal-mode logic | met |
-| ipd: power-down current, CLK at 50 MHz | ≤ 2 µA | 0.530 µA | ff_3v6_85 | 1.47 µA | extracted rx_core, whole logic | met |
+| ipd: power-down current from VDD and VDDL (IBIAS keeps its 20 µA), CLK at 50 MHz | ≤ 2 µA | 0.530 µA | ff_3v6_85 | 1.47 µA | extracted rx_core, whole logic | met |
 | startup: either supply order, 1 µs ramps | 0 errors | 0 | all 10 runs | | extracted rx_core, normal-mode logic | met |
 | hysteresis, 10 mismatch samples | 15 to 45 mV | 38.79 mV in 150 runs | ss_3v0_85, vcm 2.4, sample 8 | 6.2 mV | extracted rx_core | met |
 | model_tpd: model against transistors | ≤ 15 % | 4.87 % | ff_3v6_85 | 10.1 % | model, against extracted rx_core, normal-mode logic | met |

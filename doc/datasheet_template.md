@@ -18,7 +18,8 @@ control inputs, and the macro sleeps between bursts.
 - 4-bit trim of about 13 mV a step, covering ±25 % around 350 mV
 - Production trim by an on-chip four-step binary search in tester mode, with a compare bit from
   the tester
-- Power-down below 2 µA, and a valid output within 200 ns of wake-up
+- Power-down below 2 µA from VDD and VDDL while the host keeps 20 µA into IBIAS, and a valid
+  output within 200 ns of wake-up
 - Open-line fail-safe: pull-ups on the inputs, a FAILSAFE flag and both outputs held in state 1
   while the far-end driver is absent
 
