@@ -44,11 +44,14 @@ the host pins through the models of Bench conventions. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum, typical and
 maximum, the production trim procedure and the plots.
 
-CI line: the last run, of commit 3294328 (00:58 UTC), exited 0 in 26.2 minutes of wall time on
-8 cores, with 183 CPU-minutes (`make test`: 1569 s wall, 10,977 s user and 60 s system), and its
-longest single simulation was the trim bench at ss_3v0_m40 (235 s). It gave every value of the
-run of 4c6d129 to the digit (values.csv of both configurations compared). That is over the
-project's 20 minutes and 150 CPU-minutes, which `signoff/pending` lists.
+CI line: the last run, of commit 439b5bc (11:15 UTC), exited 0 in 57.8 minutes of wall time on
+8 cores of 2.0 GHz, with 413 CPU-minutes (`make test`: 3456 s wall, 24,685 s user and 124 s
+system), and its longest single simulation was the trim bench at ss_3v0_m40 (474 s); 14 runs
+took over 5 minutes (trim, powerup and vddl_off). It ran the same benches as the run of 3294328
+(00:58 UTC, 26.2 minutes, 183 CPU-minutes, longest run 235 s) and took about 2.25 times its CPU
+time. Its ipd, wakeup, tpd, idd_400 and trim_lsb values equal those of the Results table. Both
+runs are over the project's 20 minutes and 150 CPU-minutes, and this one over its 5 minutes a
+run, which `signoff/pending` lists.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
