@@ -44,14 +44,15 @@ the host pins through the models of Bench conventions. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same rows with their minimum, typical and
 maximum, the production trim procedure and the plots.
 
-CI line: the last run, of commit 439b5bc (11:15 UTC), exited 0 in 57.8 minutes of wall time on
-8 cores of 2.0 GHz, with 413 CPU-minutes (`make test`: 3456 s wall, 24,685 s user and 124 s
-system), and its longest single simulation was the trim bench at ss_3v0_m40 (474 s); 14 runs
-took over 5 minutes (trim, powerup and vddl_off). It ran the same benches as the run of 3294328
-(00:58 UTC, 26.2 minutes, 183 CPU-minutes, longest run 235 s) and took about 2.25 times its CPU
-time. Its ipd, wakeup, tpd, idd_400 and trim_lsb values equal those of the Results table. Both
-runs are over the project's 20 minutes and 150 CPU-minutes, and this one over its 5 minutes a
-run, which `signoff/pending` lists.
+CI line: the last run, of commit 226bf45 (12:14 UTC), exited 0 in 54.0 minutes of wall time on
+8 cores of 2.0 GHz, with 384 CPU-minutes (`make test`: 3232 s wall, 22,950 s user and 109 s
+system), and its longest single simulation was the trim bench at ff_3v6_m40 (435 s); 12 runs
+took over 5 minutes (trim and powerup). It ran the same benches as the run of 3294328 (00:58 UTC,
+26.2 minutes, 183 CPU-minutes, longest run 235 s) and took about 2.1 times its CPU time. Its
+values.csv equals, in both configurations, that of the CI run of 439b5bc (11:15 UTC), and its
+ipd, wakeup, tpd, idd_400 and trim_lsb values equal those of the Results table. Both runs are
+over the project's 20 minutes and 150 CPU-minutes, and this one over its 5 minutes a run, which
+`signoff/pending` lists.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
